@@ -35,7 +35,7 @@ signoff: build
 	@set -e; for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c; done
 
-# design-review runs (benches/review.toml), every corner, recorded in docs/review.md
+# design-review runs (benches/review.toml), every corner, recorded in doc/review.md
 REVIEW ?= comparator comparator_offset col_mux clamp_op clamp_step stab_read_tian seq_cosim
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 review: build
@@ -46,7 +46,7 @@ check: build test signoff
 
 # the datasheet's plots, from the read runs of `make signoff` (tt and ff_hot)
 plots:
-	$(PYTHON) docs/plots/make_plots.py build/signoff/numbr/spec/read/tt build/signoff/numbr/spec/read/ff_hot
+	$(PYTHON) doc/plots/make_plots.py build/signoff/numbr/spec/read/tt build/signoff/numbr/spec/read/ff_hot
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ Second design review: cases that held
 
 Five cases were raised by reading the plan and the specification (no simulation). Each one
 below held for the plan; the line under it says what the project now does about it and which
-run or test shows it. Figures are in docs/review.md and the README's table of results.
+run or test shows it. Figures are in doc/review.md and the README's table of results.
 
 1. The read pattern never showed that rows 0, 7 and 15 can be selected
 ----------------------------------------------------------------------

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Draw the datasheet's plots from the read bench's own output files (schematic runs).
 
-    python3 docs/plots/make_plots.py RUN_TT RUN_FF_HOT
+    python3 doc/plots/make_plots.py RUN_TT RUN_FF_HOT
 
 RUN_TT and RUN_FF_HOT are the folders of the read bench at tt and at ff_hot, as
 `signoff sim signoff/numbr.toml read --corner tt,ff_hot` leaves them

@@ -78,7 +78,7 @@ line of that run: SIGNOFF OPEN, every miss on signoff/pending.
 | column_gap (5 ns, own row) | read.gap_min_ns | 5.675 (ff_hot) | F, read | met |
 | column_gap_max (15 ns, own row) | read.gap_max_ns | 10.515 (ss_cold) | F, read | met |
 | settle_time (35 ns, own row) | read.settle_min_ns at 48 ns CLK low | 37.105 (ss_cold) | F, read | met |
-| rbl_at_strobe (10 mV, own row) | read.rbl_err_mv, blown bits | 9.37, 5.80, **32.74**, 2.08, **24.89** | F, read | **missed** at ff_hot and fs_hot; out of reach with the 5T OTA (docs/attempts), on signoff/pending |
+| rbl_at_strobe (10 mV, own row) | read.rbl_err_mv, blown bits | 9.37, 5.80, **32.74**, 2.08, **24.89** | F, read | **missed** at ff_hot and fs_hot; out of reach with the 5T OTA (doc/attempts), on signoff/pending |
 | model_agreement (5 %) | threshold.model_error_pct | not printed: the model is not built | F, threshold | pending |
 | seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | seq.*, flow.* | not built | - | pending |
 
@@ -86,10 +86,10 @@ Further figures (no row of their own): VDDA drop during a load (design review R8
 29.25 mV at ss_cold (S, load), 36.45 mV at tt (F, load); faults: the miswired mirror reference
 unit moves the ratio error to 31.2 % and the compensation capacitor on VGR drops the read loop's
 phase margin to 42.5 deg at sf_cold, both caught (F). Review findings R1 to R10:
-docs/review.md. Plots, drawn by docs/plots/make_plots.py from F's read at tt and ff_hot:
+doc/review.md. Plots, drawn by doc/plots/make_plots.py from F's read at tt and ff_hot:
 
-![read at tt](docs/plots/read_tt.png)
-![fuse node extremes at ff_hot](docs/plots/fs_ff_hot.png)
+![read at tt](doc/plots/read_tt.png)
+![fuse node extremes at ff_hot](doc/plots/fs_ff_hot.png)
 
 ## Commands
 
@@ -99,8 +99,8 @@ docs/review.md. Plots, drawn by docs/plots/make_plots.py from F's read at tt and
                   benches and the measurement tests (pytest), then `signoff run` on each
                   configuration in signoff/
     make sim BENCH=threshold CORNER=ss_cold      one bench at one corner while designing
-    make review   the design-review benches at every corner (docs/review.md)
-    make plots    redraws docs/plots/*.png from the read runs that `make check` leaves
+    make review   the design-review benches at every corner (doc/review.md)
+    make plots    redraws doc/plots/*.png from the read runs that `make check` leaves
 
 `.ci/run` installs what the checks use and calls `make check`.
 
@@ -116,7 +116,7 @@ docs/review.md. Plots, drawn by docs/plots/make_plots.py from F's read at tt and
 
 ## Documents
 
-- docs/datasheet.md: pins, timing, currents, with the run behind each figure
-- docs/review.md: the design-review findings R1 to R10, their runs and results
-- docs/design-notes.md: each design failure met, with symptom, cause, fix and run
+- doc/datasheet.md: pins, timing, currents, with the run behind each figure
+- doc/review.md: the design-review findings R1 to R10, their runs and results
+- doc/design-notes.md: each design failure met, with symptom, cause, fix and run
 - doc/design_review.rst: the cases of the second review of the plan and what the project does

@@ -100,7 +100,7 @@ folders are under build/signoff/ and are not committed.
      40 uA to the load (near the 320 uA row) and the specification's read clamp is a
      five-transistor OTA.
 - Status: the 5T stays; finding R1 (2 mV) and the row rbl_at_strobe stay open, with the
-  figures in docs/review.md and on signoff/pending.
+  figures in doc/review.md and on signoff/pending.
 
 ## Fuse node kicked up by a rising word line
 
