@@ -2,7 +2,7 @@
 *
 * The product netlist `numbr` (numbr_analog joined to its own bank of 64 rsil fuses, all
 * intact) with the sequencer under d_cosim, sources as in the read benches (VDD through
-* 1 ohm, VREF through 1 kohm, CLK through 50 ohm with the 48 ns low phase, PD released at 1 us).
+* 1 ohm, VREF through 1 kohm, CLK through 50 ohm with the 48 ns low phase, PD released at 200 ns).
 * idd_ua = mean current from VDD from the release of PD to READY; the sequencer's own
 * supply (VDDD) is not in it. Also printed: ones = Q bits read 1 (all intact: expect 0),
 * t_load_us (release to READY), vdda_min_v (lowest VDDA from the release to READY, the
@@ -32,7 +32,7 @@ VREFS vrefs 0 0.2
 RVREF vrefs vref 1k
 VCLK clks 0 PULSE(0 {vddd} 48n 200p 200p 51.8n 100n)
 RCLK clks clk 50
-VPD pds 0 PWL(0 {vddd} 1u {vddd} 1.001u 0)
+VPD pds 0 PWL(0 {vddd} 200n {vddd} 201n 0)
 RPD pds pd 1k
 XSEQ clk pd sa_q hdr_n en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -48,7 +48,7 @@ XDUT vdd 0 vref hdr_n en sa_clk sa_q
 + numbr
 .options method=gear reltol=1e-4
 .save i(VDD) v(vdd) v(sa_clk) v(pd) v(ready) v(vddd) v(xdut.xa.vdda) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63)
-.tran 0.2n 9.5u
+.tran 1n 8.1u
 .control
 run
 let vdv = v(vddd)[0]

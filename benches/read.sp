@@ -17,4 +17,8 @@
 .param vddd=1.2
 .include patterns/read_a.inc
 .include read_body.inc
+* PD released at 200 ns, READY 78 cycles later
+VPD pds 0 PWL(0 {vddd} 200n {vddd} 201n 0)
+RPD pds pd 1k
+.tran 1n 8.1u
 .end
