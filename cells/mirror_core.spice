@@ -69,8 +69,4 @@ XD23 VDDA VDDA VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 $ dummy (6,5)
 XD24 VDDA VDDA VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 $ dummy (6,6)
 * reference resistor, substrate terminal at VSS
 XRREF RTOP VSS VSS rppd w=1u l=30.5u b=0 m=1   $ 8.0 kohm, sets 25 uA at VREF 0.2 V
-* estimated wire loads (schematic only; dropped once the array is drawn)
-XCPG  PG   VSS cparasitic c=60f   $ PG gate bus over 25 gates plus the run to the comparator: about 300 um of Metal2
-XCOUT OUT  VSS cparasitic c=40f   $ OUT drain bus over 20 units plus the run to the read clamp: about 200 um
-XCRT  RTOP VSS cparasitic c=20f   $ RTOP: resistor head to the replica clamp, about 100 um
 .ends mirror_core

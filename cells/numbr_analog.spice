@@ -31,6 +31,8 @@ XOTAP VREF RTOP VGR VBN VBP VDDA VSS ota5t $ replica clamp: VGR rises while RTOP
 XCLMP RBL SN RTOP PG VGM VGR VBN VBP DIS EN VDDA VSS clamp
 XMIR  PG SN RTOP VDDA VSS mirror_core
 XCMP  SN PG SA_CLK SA_Q VDDA VSS comparator
-XCSN  SN VSS cparasitic c=15f $ SN: mirror OUT bus to the CG drain and the comparator, about 80 um
+XCSN  SN VSS cparasitic c=15f $ SN: mirror OUT pin to the CG drain and the comparator, about 80 um
+XCPG  PG VSS cparasitic c=20f $ PG: mirror pin to the comparator and the replica CG, about 100 um
+XCRT  RTOP VSS cparasitic c=20f $ RTOP: R_REF head to the replica clamp, about 100 um
 XCVR  VREF VSS cparasitic c=30f $ VREF: pin to both OTAs, about 200 um
 .ends numbr_analog
