@@ -10,16 +10,23 @@ BENCH ?= read
 CORNER ?= tt
 PATTERNS := benches/patterns/read_a.inc benches/patterns/read_b.inc
 
-.PHONY: all build read sim test check signoff review plots clean
+.PHONY: all build layout read sim test check signoff review plots clean
 
 all: build
 
 -include mk/seq.mk
 
-build: $(PATTERNS) seq-build
+build: $(PATTERNS) seq-build layout
 
 benches/patterns/%.inc: benches/patterns/%.csv benches/patterns/gen_fuses.py
 	$(PYTHON) benches/patterns/gen_fuses.py $< > $@
+
+# the drawn mirror core (never committed)
+layout: build/layout/mirror_core.gds
+
+build/layout/mirror_core.gds: layout/mirror_core.py
+	@mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 
 read: build
 	signoff sim $(CONFIG) read --corner tt
@@ -41,6 +48,17 @@ CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 review: build
 	@set -e; for b in $(REVIEW); do for c in $(CORNERS); do \
 	  signoff sim benches/review.toml $$b --corner $$c; done; done
+
+# crossing corners (benches/crossings.toml), recorded in doc/crossings.md
+# Each run gets its own --out because signoff empties the folder first. A miss does not
+# stop the loop, so every case is recorded, and the target fails at the end.
+CROSSINGS ?= pd col_mux clamp_op stab_read stab_replica mirror comparator_offset comparator threshold_static
+CROSSING_CORNERS := ss_cold_bcs ff_hot_wcs ff_hot_low ss_hot
+.PHONY: crossings
+crossings: $(PATTERNS)
+	@miss=0; for b in $(CROSSINGS); do for c in $(CROSSING_CORNERS); do \
+	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 \
+	    --out build/signoff/crossings.$$b.$$c || miss=1; done; done; exit $$miss
 
 check: build test signoff
 
