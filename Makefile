@@ -47,7 +47,7 @@ REVIEW ?= comparator comparator_offset col_mux clamp_op clamp_step stab_read_tia
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 review: build
 	@set -e; for b in $(REVIEW); do for c in $(CORNERS); do \
-	  signoff sim benches/review.toml $$b --corner $$c; done; done
+	  signoff sim benches/review.toml $$b --corner $$c --out build/signoff/review.$$b.$$c; done; done
 
 # crossing corners (benches/crossings.toml), recorded in doc/crossings.md
 # Each run gets its own --out because signoff empties the folder first. A miss does not
