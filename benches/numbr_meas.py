@@ -292,3 +292,45 @@ def shift_pct(value, reference):
     if reference == 0:
         raise MeasureError("reference is zero")
     return abs(value - reference) / abs(reference) * 100.0
+
+
+# --------------------------------------------------------------------------- power-down
+
+def from_time(t, waves, start):
+    """The part of a run at and after start: (time, [each wave cut the same way])."""
+    if any(len(w) != len(t) for w in waves):
+        raise MeasureError("every wave needs one value per time point")
+    i = 0
+    while i < len(t) and t[i] < start:
+        i += 1
+    if len(t) - i < 2:
+        raise MeasureError(f"fewer than two points after {start}")
+    return t[i:], [w[i:] for w in waves]
+
+
+def ready_fall_ns(t, pd, ready, vdd):
+    """Worst, over every PD rise, of the time from that rise to READY low for good, in ns.
+
+    Each rise of PD opens a window that its next fall (or the end of the run) closes. The
+    time is that of READY's last fall below half supply inside the window, 0 if READY is low
+    through it, and the whole window if READY is still high when it closes, so a READY that
+    rises again while PD is high gives a large figure.
+    """
+    if len(pd) != len(t) or len(ready) != len(t):
+        raise MeasureError("PD and READY need one value per time point")
+    level = vdd / 2
+    rises = crossings(t, pd, level, "rise")
+    if not rises:
+        raise MeasureError("PD never rises")
+    falls = crossings(t, pd, level, "fall")
+    ready_falls = crossings(t, ready, level, "fall")
+    worst = 0.0
+    for r in rises:
+        end = next((f for f in falls if f > r), t[-1])
+        if sample(t, ready, end) >= level:
+            late = end - r
+        else:
+            inside = [x for x in ready_falls if r <= x <= end]
+            late = inside[-1] - r if inside else 0.0
+        worst = max(worst, late)
+    return worst * 1e9

@@ -1,19 +1,22 @@
 """Post script of the read benches: figures from what the deck wrote in its run folder.
 
-    python3 benches/post_read.py PATTERN.csv [RUN_FOLDER]
+    python3 benches/post_read.py PATTERN.csv [RUN_FOLDER] [--ready-fall]
 
 RUN_FOLDER defaults to $SIGNOFF_DIR. It reads read_summary.txt (vdd, final Q of each site,
 max and min of each fuse site's voltage over the whole run) and read_wave.txt (PD, READY,
 DIS, SA_CLK strobe, RBL and VREF at the clamp against time), and prints:
   bit_errors      sites whose Q differs from the pattern
-  t_ready_us      release of PD to READY
+  t_ready_us      release of PD to READY (PD's last fall: the release before the full read)
   vfuse_peak_v    max over the run and all 64 sites of |V(FS[k])|
+  ready_fall_ns   with --ready-fall: the worst time from a rise of PD to READY low for good
   gap_min_ns, gap_max_ns      the column gaps (DIS high between two bits)
   settle_min_ns   least time from the end of a gap to the strobe (design review R3)
   rbl_err_mv      max |V(RBL) - V(VREF)| at the strobes of the blown bits (design review R2)
   rbl_intact_mv   lowest V(RBL) - V(VREF) at the strobes of the intact bits (the clamp is
                   out of current there by design; printed, not judged)
-It exits non-zero if any input is missing or garbled.
+Gaps, settle times and strobes are those after PD's last fall, so a deck that powers down
+in the middle of a load is judged on its full read. It exits non-zero if any input is
+missing or garbled.
 """
 import os
 import sys
@@ -23,6 +26,8 @@ import numbr_meas as m  # noqa: E402
 
 
 def main(argv):
+    want_fall = "--ready-fall" in argv[1:]
+    argv = [a for a in argv if a != "--ready-fall"]
     if len(argv) not in (2, 3):
         print(__doc__, file=sys.stderr)
         return 2
@@ -41,10 +46,14 @@ def main(argv):
         errors = m.bit_errors(q, expected, vdd)
         wrong = [k for k in sorted(expected) if (q[k] > vdd / 2) != bool(expected[k])]
         tr = m.t_ready_us(t, w["pd"], w["ready"], vdd)
+        fall = m.ready_fall_ns(t, w["pd"], w["ready"], vdd) if want_fall else None
         peak = m.vfuse_peak(fs)
-        gaps, settles = m.gaps_and_settle(t, w["dis"], w["sa_clk"], vdd)
-        rbl = m.at_strobes(t, w["rbl"], w["sa_clk"], vdd)
-        vr = m.at_strobes(t, w["vrefc"], w["sa_clk"], vdd)
+        release = m.crossings(t, w["pd"], vdd / 2, "fall")[-1]
+        tl, (dis, stb, rblw, vrw) = m.from_time(t, [w["dis"], w["sa_clk"], w["rbl"], w["vrefc"]],
+                                                release)
+        gaps, settles = m.gaps_and_settle(tl, dis, stb, vdd)
+        rbl = m.at_strobes(tl, rblw, stb, vdd)
+        vr = m.at_strobes(tl, vrw, stb, vdd)
         rbl_err, rbl_low = m.rbl_error_blown(rbl, vr, expected)
     except m.MeasureError as e:
         print(f"post_read: {e}", file=sys.stderr)
@@ -55,6 +64,8 @@ def main(argv):
     print(f"bit_errors = {errors}")
     print(f"t_ready_us = {tr:.4f}")
     print(f"vfuse_peak_v = {peak:.4f}")
+    if want_fall:
+        print(f"ready_fall_ns = {fall:.3f}")
     print(f"gap_min_ns = {min(gaps) * 1e9:.3f}")
     print(f"gap_max_ns = {max(gaps) * 1e9:.3f}")
     print(f"settle_min_ns = {min(settles) * 1e9:.3f}")

@@ -1,7 +1,4 @@
-* read_b: the whole circuit reads a 64-bit fuse pattern (pattern B: every row its own word, bit 0 intact)
-*
-* Circuit, sources and measurement: read_body.inc. Fuses: patterns/read_b.csv, written as
-* patterns/read_b.inc by patterns/gen_fuses.py. Figures: benches/post_read.py.
+* read_b: pattern B read after a power-down in the middle of a load
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -17,8 +14,17 @@
 .param vddd=1.2
 .include patterns/read_b.inc
 .include read_body.inc
-* PD released at 200 ns, READY 78 cycles later
-VPD pds 0 PWL(0 {vddd} 200n {vddd} 201n 0)
+
+* PD TIMING
+* Released at 200 ns, so bit 0 is applied at the clock fall of 1.5 us. PD rises 30 ns into
+* bit 2, after the longest column gap (13 ns) and before the strobe (48 ns), and is released
+* 200 ns later, 30 ns clear of a clock fall. READY follows at 9.6 us; the last PD rise
+* comes 30 ns after it, while EN is still high.
+.param t_mid=1.73u
+.param t_wake=1.93u
+.param t_off=9.63u
+VPD pds 0 PWL(0 {vddd} 200n {vddd} 201n 0 {t_mid} 0 {t_mid+1n} {vddd}
++ {t_wake} {vddd} {t_wake+1n} 0 {t_off} 0 {t_off+1n} {vddd})
 RPD pds pd 1k
-.tran 1n 8.1u
+.tran 1n {t_off+100n}
 .end

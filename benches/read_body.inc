@@ -8,9 +8,10 @@
 *   PD from the deck (source VPD into node pds), through 1 kohm.
 * The sequencer's outputs enter the blocks through each block's own transistor buffers.
 * Each deck sets its PD waveform and its .tran (1 ns step ceiling).
-* Written for the post script: read_summary.txt (vdd, the final Q of each site, max and min
-* of each V(FS[k]) over the whole run, wake-up included) and read_wave.txt (PD, READY, DIS,
-* the strobe, RBL and VREF at the clamp), both in the run folder.
+* Written for the post script: read_summary.txt (vdd, Q of each site at the last point with
+* PD low, max and min of each V(FS[k]) over the whole run, wake-up included) and
+* read_wave.txt (PD, READY, DIS, the strobe, RBL and VREF at the clamp), both in the run
+* folder. Q is taken there because a deck that ends in a power-down has Q cleared by then.
 .include lib/numbr_seq_cosim.spice
 VDD vdds 0 {vdd}
 RVDD vdds vdd 1
@@ -54,9 +55,10 @@ let vrefc = v(vref)
 wrdata read_wave.txt pd ready dis sa_clk rbl vrefc
 let last = length(time) - 1
 let vdv = v(vddd)[last]
+let qat = vecmax(vector(length(time)) * (pd lt vdv / 2))
 echo "vdd $&vdv" > read_summary.txt
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
-  let qf = v(q$k)[last]
+  let qf = v(q$k)[qat]
   echo "q $k $&qf" >> read_summary.txt
 end
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63

@@ -1,0 +1,94 @@
+"""Writes the power-down test cases in tests/cases (run from the repository root):
+
+    python3 tests/cases/make_pd_cases.py
+
+read_b_ok/: a read_b run whose answers are known, for benches/post_read.py with
+read_pattern_alt.csv. PD falls at 200 ns, rises at 1.73 us in the middle of bit 2 (two
+strobes and one 3 ns gap before it), falls at 1.93 us and rises again at 9.63 us. The full
+read has gaps of 7 ns and 10 ns with strobes 41 ns and 38 ns after them and 64 strobes in
+all; RBL is 5 mV above VREF at the strobe of bit 1. READY rises at 9.6 us (t_ready 7.67 us
+from the last release) and falls 4 ns after the last PD rise. Site 40 peaks at -0.29 V.
+pd_ok/: a pd_load run: PD rises at 1.903 us, 3 ns into the gap that DIS opens at 1.9006 us;
+READY stays low (ready_fall 0); site 12 peaks at 0.285 V.
+pd_garbled/: pd_ok without the READY column.
+"""
+import os
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+VDD = 1.2
+
+
+def wave(edges, t_end, start=0, tr=1e-9):
+    t, v, lvl = [0.0], [start * VDD], start
+    for te, new in edges:
+        t += [te, te + tr]
+        v += [lvl * VDD, new * VDD]
+        lvl = new
+    return t + [t_end], v + [lvl * VDD]
+
+
+def at(t, v, x):
+    for i in range(1, len(t)):
+        if t[i] >= x:
+            if t[i] == t[i - 1]:
+                return v[i]
+            return v[i - 1] + (v[i] - v[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
+    return v[-1]
+
+
+def write_case(name, columns, q, fs):
+    waves = dict(columns)
+    ts = sorted(set(x for t, _ in waves.values() for x in t))
+    d = os.path.join(HERE, name)
+    os.makedirs(d, exist_ok=True)
+    with open(os.path.join(d, "read_wave.txt"), "w") as f:
+        f.write(" time " + " ".join(waves) + "\n")
+        for x in ts:
+            f.write(" ".join(f"{y:.10e}" for y in [x] + [at(*w, x) for w in waves.values()]) + "\n")
+    with open(os.path.join(d, "read_summary.txt"), "w") as f:
+        f.write(f"vdd {VDD}\n")
+        for k in range(64):
+            f.write(f"q {k} {q[k]}\n")
+        for k in range(64):
+            f.write(f"fs {k} {fs[k][0]} {fs[k][1]}\n")
+
+
+def read_b_case():
+    end = 9.73e-6
+    pd = wave([(200e-9, 0), (1.73e-6, 1), (1.93e-6, 0), (9.63e-6, 1)], end, start=1)
+    ready = wave([(9.6e-6, 1), (9.634e-6, 0)], end)
+    dis = wave([(0.5e-6, 1), (1.51e-6, 0), (1.6e-6, 1), (1.603e-6, 0), (1.731e-6, 1),
+                (3.21e-6, 0), (3.3e-6, 1), (3.307e-6, 0), (3.4e-6, 1), (3.41e-6, 0),
+                (9.6e-6, 1)], end)
+    first = [(1.548e-6, 1), (1.595e-6, 0), (1.648e-6, 1), (1.695e-6, 0)]
+    full = [e for k in range(64) for e in ((3.248e-6 + k * 1e-7, 1), (3.295e-6 + k * 1e-7, 0))]
+    stb = wave(first + full, end)
+    rbl = ([0.0, 3.33e-6, 3.33e-6 + 1e-12, 3.36e-6, 3.36e-6 + 1e-12, end],
+           [0.2, 0.2, 0.205, 0.205, 0.2, 0.2])
+    vref = ([0.0, end], [0.2, 0.2])
+    q = {k: VDD if k % 2 else 0.0 for k in range(64)}
+    fs = {k: (0.1, -0.02) for k in range(64)}
+    fs[40] = (0.05, -0.29)
+    write_case("read_b_ok", [("pd", pd), ("ready", ready), ("dis", dis), ("sa_clk", stb),
+                             ("rbl", rbl), ("vrefc", vref)], q, fs)
+
+
+def pd_cases():
+    end = 2.903e-6
+    pd = wave([(200e-9, 0), (1.903e-6, 1)], end, start=1)
+    ready = ([0.0, end], [0.0, 0.0])
+    dis = wave([(0.5e-6, 1), (1.51e-6, 0), (1.6e-6, 1), (1.607e-6, 0), (1.7e-6, 1),
+                (1.707e-6, 0), (1.8e-6, 1), (1.807e-6, 0), (1.9006e-6, 1)], end)
+    stb = wave([e for k in range(4) for e in ((1.548e-6 + k * 1e-7, 1), (1.595e-6 + k * 1e-7, 0))],
+               end)
+    q = {k: 0.0 for k in range(64)}
+    fs = {k: (0.2, -0.05) for k in range(64)}
+    fs[12] = (0.285, -0.1)
+    cols = [("pd", pd), ("ready", ready), ("dis", dis), ("sa_clk", stb)]
+    write_case("pd_ok", cols, q, fs)
+    write_case("pd_garbled", [c for c in cols if c[0] != "ready"], q, fs)
+
+
+if __name__ == "__main__":
+    read_b_case()
+    pd_cases()

@@ -1,0 +1,135 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+import numbr_meas as m
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+VDD = 1.2
+
+
+def logic(edges, t_end, start=0, tr=1e-9):
+    t, v, lvl = [0.0], [start * VDD], start
+    for te, new in edges:
+        t += [te, te + tr]
+        v += [lvl * VDD, new * VDD]
+        lvl = new
+    return t + [t_end], v + [lvl * VDD]
+
+
+def on_one_time(*waves):
+    t = sorted(set(x for w in waves for x in w[0]))
+    return t, [[m.sample(*w, x) for x in t] for w in waves]
+
+
+def pd_and_ready(pd_edges, ready_edges, t_end=3e-6, ready_start=0):
+    t, (pd, ready) = on_one_time(logic(pd_edges, t_end, start=1),
+                                 logic(ready_edges, t_end, start=ready_start))
+    return t, pd, ready
+
+
+# READY FALL
+
+def test_ready_fall_known_answer():
+    # both 50 % points sit 0.5 ns into their 1 ns ramps: 1.0125 - 1.0000 us
+    t, pd, ready = pd_and_ready([(0.2e-6, 0), (1.0e-6, 1)], [(1.0125e-6, 0)], ready_start=1)
+    assert m.ready_fall_ns(t, pd, ready, VDD) == pytest.approx(12.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("first,second", [(5e-9, 15e-9), (15e-9, 5e-9)])
+def test_ready_fall_takes_the_worst_rise_in_either_order(first, second):
+    t, pd, ready = pd_and_ready(
+        [(0.2e-6, 0), (1.0e-6, 1), (1.2e-6, 0), (2.0e-6, 1)],
+        [(0.5e-6, 1), (1.0e-6 + first, 0), (1.5e-6, 1), (2.0e-6 + second, 0)])
+    assert m.ready_fall_ns(t, pd, ready, VDD) == pytest.approx(15.0, abs=1e-3)
+
+
+def test_ready_fall_is_zero_when_ready_stays_low():
+    t, pd, ready = pd_and_ready([(0.2e-6, 0), (1.0e-6, 1)], [])
+    assert m.ready_fall_ns(t, pd, ready, VDD) == 0.0
+
+
+def test_ready_rising_while_pd_is_high_counts_to_its_last_fall():
+    # low at the rise, up at 1.1 us and down again at 1.15 us: 150 ns
+    t, pd, ready = pd_and_ready([(0.2e-6, 0), (1.0e-6, 1), (1.3e-6, 0)], [(1.1e-6, 1), (1.15e-6, 0)])
+    assert m.ready_fall_ns(t, pd, ready, VDD) == pytest.approx(150.0, abs=1e-3)
+
+
+def test_ready_still_high_when_pd_falls_gives_the_whole_window():
+    t, pd, ready = pd_and_ready([(0.2e-6, 0), (1.0e-6, 1), (1.2e-6, 0)], [(0.5e-6, 1)])
+    assert m.ready_fall_ns(t, pd, ready, VDD) == pytest.approx(200.0, abs=1e-3)
+
+
+def test_ready_fall_fails_without_a_pd_rise_or_with_short_lists():
+    t, pd, ready = pd_and_ready([(0.2e-6, 0)], [(1.0e-6, 1)])
+    with pytest.raises(m.MeasureError):
+        m.ready_fall_ns(t, pd, ready, VDD)
+    t, pd, ready = pd_and_ready([(0.2e-6, 0), (1.0e-6, 1)], [])
+    with pytest.raises(m.MeasureError):
+        m.ready_fall_ns(t, pd, ready[:-1], VDD)
+
+
+# WINDOW FROM A TIME
+
+def test_from_time_keeps_the_points_at_and_after_start():
+    t = [0.0, 1.0, 2.0, 3.0, 4.0]
+    tl, (a, b) = m.from_time(t, [[10, 11, 12, 13, 14], [0, 1, 0, 1, 0]], 2.0)
+    assert tl == [2.0, 3.0, 4.0] and a == [12, 13, 14] and b == [0, 1, 0]
+
+
+def test_from_time_fails_on_short_or_unequal_input():
+    with pytest.raises(m.MeasureError):
+        m.from_time([0.0, 1.0, 2.0], [[1, 2, 3]], 1.5)
+    with pytest.raises(m.MeasureError):
+        m.from_time([0.0, 1.0, 2.0], [[1, 2]], 0.0)
+
+
+# POST SCRIPTS ON WRITTEN CASES
+
+def figures(stdout):
+    return dict(ln.split(" = ") for ln in stdout.splitlines() if " = " in ln)
+
+
+def run(script, *args):
+    return subprocess.run([sys.executable, os.path.join(ROOT, "benches", script), *args],
+                          capture_output=True, text=True)
+
+
+def test_post_read_on_a_power_down_mid_bit():
+    r = run("post_read.py", os.path.join(CASES, "read_pattern_alt.csv"),
+            os.path.join(CASES, "read_b_ok"), "--ready-fall")
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["bit_errors"] == "0"
+    assert f["strobes"] == "64"                     # the two before the power-down are left out
+    assert float(f["t_ready_us"]) == pytest.approx(7.67, abs=1e-3)
+    assert float(f["ready_fall_ns"]) == pytest.approx(4.0, abs=1e-3)
+    assert float(f["vfuse_peak_v"]) == pytest.approx(0.29)
+    assert float(f["gap_min_ns"]) == pytest.approx(7.0, abs=1e-2)     # not the 3 ns before it
+    assert float(f["settle_min_ns"]) == pytest.approx(38.0, abs=1e-2)
+    assert float(f["rbl_err_mv"]) == pytest.approx(5.0, abs=1e-2)
+
+
+def test_post_read_prints_ready_fall_only_when_asked():
+    r = run("post_read.py", os.path.join(CASES, "read_pattern_alt.csv"), os.path.join(CASES, "read_b_ok"))
+    assert r.returncode == 0, r.stderr
+    assert "ready_fall_ns" not in figures(r.stdout)
+
+
+def test_post_pd_load_on_a_case_with_known_figures():
+    r = run("post_pd_load.py", os.path.join(CASES, "pd_ok"))
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert float(f["vfuse_peak_v"]) == pytest.approx(0.285)
+    assert float(f["ready_fall_ns"]) == 0.0
+    assert "DIS high there" in r.stdout
+
+
+def test_post_pd_load_fails_on_a_missing_column_or_folder():
+    r = run("post_pd_load.py", os.path.join(CASES, "pd_garbled"))
+    assert r.returncode != 0 and "vfuse_peak_v" not in r.stdout
+    r = run("post_pd_load.py", os.path.join(CASES, "no_such_case"))
+    assert r.returncode != 0
