@@ -9,6 +9,10 @@ CONFIG ?= signoff/numbr.toml
 BENCH ?= read
 CORNER ?= tt
 PATTERNS := benches/patterns/read_a.inc benches/patterns/read_b.inc
+# all cores but two from six up: eight runs on eight cores cost 1.55 times the CPU time of
+# one alone, six 1.33 times (threshold_static, eight copies), so CI keeps within its budget
+CORES := $(shell nproc)
+JOBS ?= $(shell n=$(CORES); if [ $$n -ge 6 ]; then echo $$((n - 2)); else echo $$n; fi)
 
 .PHONY: all build layout read sim test check signoff review plots clean
 
@@ -40,9 +44,9 @@ test: build seq-test
 
 signoff: build
 	@set -e; for c in $(CONFIGS); do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c; done
+	  echo "== signoff run $$c -j $(JOBS)"; signoff run $$c -j $(JOBS); done
 
-# design-review runs (benches/review.toml), every corner, recorded in doc/review.md
+# design-review runs (benches/review.toml), every corner, recorded in doc/design_review.rst
 REVIEW ?= comparator comparator_offset col_mux clamp_op clamp_step stab_read_tian seq_cosim
 CORNERS := tt ss_cold ff_hot sf_cold fs_hot
 review: build

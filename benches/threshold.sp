@@ -3,11 +3,11 @@
 * numbr_analog with bench-driven controls (bench sources through 1 kohm, 200 ps edges), at
 * the sequencer's timing with the shortest clock low phase (48 ns): the bias is settled
 * (the operating point, EN high, HDR_N low, every column off), then
-*   t = 100 ns  falling edge: row 0 and column 0 on: the bit before (site 0, RPREV)
-*   t = 148 ns  rising edge: strobe (SA_CLK high for 52 ns)
-*   t = 200 ns  falling edge: column 0 off, column 1 on: the fuse under test (site 1, RFUT)
-*   t = 248 ns  strobe
-*   t = 300 ns  falling edge: the sequencer would capture SA_Q here (read at 299 ns).
+*   t = 10 ns   falling edge: row 0 and column 0 on: the bit before (site 0, RPREV)
+*   t = 58 ns   rising edge: strobe (SA_CLK high for 52 ns)
+*   t = 110 ns  falling edge: column 0 off, column 1 on: the fuse under test (site 1, RFUT)
+*   t = 158 ns  strobe
+*   t = 210 ns  falling edge: the sequencer would capture SA_Q here (read at 209 ns).
 * The bit before is 500 ohm (intact) in one pass and 1 Gohm (open) in the other, since each
 * leaves the read bit line and the sense node in a different state at the gap.
 * A static pass (column 1 on in DC, no strobe) first finds where V(SN) = V(PG); each strobed
@@ -52,9 +52,9 @@ echo "static $&rx 1 $&vrbls $&vfss" >> thr_iter.txt
 set rx_s = "$&rx"
 
 * STROBED THRESHOLD
-alter @vcl1[pulse] = [ 0 $vdd_s 200n 200p 200p 100n 1 ]
-alter @vwl0[pulse] = [ 0 $vdd_s 100n 200p 200p 200n 1 ]
-alter @vsa[pulse] = [ 0 $vdd_s 148n 200p 200p 52n 100n ]
+alter @vcl1[pulse] = [ 0 $vdd_s 110n 200p 200p 100n 1 ]
+alter @vwl0[pulse] = [ 0 $vdd_s 10n 200p 200p 200n 1 ]
+alter @vsa[pulse] = [ 0 $vdd_s 58n 200p 200p 52n 100n ]
 foreach rpv 500 1e9
   alter rprev = $rpv
   set pass = open
@@ -71,10 +71,10 @@ foreach rpv 500 1e9
     let mid = sqrt($lo * $hi)
     set mid_s = "$&mid"
     alter rfut = $mid_s
-    tran 1n 300n
-    meas tran qd find v(sa_q) at=299n
-    meas tran vrbl find v(xdut.rbl) at=248n
-    meas tran vfs find v(fs1) at=248n
+    tran 1n 210n
+    meas tran qd find v(sa_q) at=209n
+    meas tran vrbl find v(xdut.rbl) at=158n
+    meas tran vfs find v(fs1) at=158n
     if qd gt ($vth / 2)
       set hi = $mid_s
       echo "$pass $mid_s 1 $&vrbl $&vfs" >> thr_iter.txt

@@ -15,13 +15,13 @@ VHN hns 0 0
 RHN hns hdr_n 1k
 VEN ens 0 {vddd}
 REN ens en 1k
-VWL0 wl0s 0 PULSE(0 {vddd} 100n 200p 200p 200n 1)
+VWL0 wl0s 0 PULSE(0 {vddd} 10n 200p 200p 200n 1)
 RWL0 wl0s wli0 1k
-VCL0 cl0s 0 PULSE(0 {vddd} 100n 200p 200p 100n 1)
+VCL0 cl0s 0 PULSE(0 {vddd} 10n 200p 200p 100n 1)
 RCL0 cl0s coli0 1k
-VCL1 cl1s 0 PULSE(0 {vddd} 200n 200p 200p 100n 1)
+VCL1 cl1s 0 PULSE(0 {vddd} 110n 200p 200p 100n 1)
 RCL1 cl1s coli1 1k
-VSA sas 0 PULSE(0 {vddd} 148n 200p 200p 52n 100n)
+VSA sas 0 PULSE(0 {vddd} 58n 200p 200p 52n 100n)
 RSA sas sa_clk 1k
 VLO lo 0 0
 RLO lo low 1k
@@ -100,5 +100,7 @@ R60 fs60 0 500
 R61 fs61 0 500
 R62 fs62 0 500
 R63 fs63 0 500
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
+* rshunt: one ss_cold bisection step stopped with "timestep too small" at the VDD pin; 1 Tohm
+* on every node is far below any current of the read path (0.2 pA at VREF)
 .save v(sa_q) v(xdut.rbl) v(fs1) v(xdut.sn) v(xdut.pg) v(sa_clk) v(pv)

@@ -10,7 +10,7 @@
 * Gate buffer on VDD (the sequencer's HDR_N is a VDDD-level signal): two inverters, the
 *      second 2/4 um driving the header gate (about 0.2 pF) in under 1 ns. L = 0.2 um to cut
 *      their own leakage on VDD in power-down.
-* Decoupling: twenty NMOS gate capacitors 10/5 um (about 15 pF, 1000 um^2) on VDDA. Each
+* Decoupling: one NMOS gate capacitor of twenty 10/5 um fingers (about 15 pF, 1000 um^2) on VDDA. Each
 *      step draws about 0.2 pC in under a nanosecond (word-line and column drivers, DIS, the
 *      comparator's reset and its decision), which the header (about 80 ohm) cannot supply in
 *      time: with 3 pF the drop peaked 54 mV at ss_cold. VDDA is off in power-down, so their
@@ -27,26 +27,7 @@ XH2N HG HB VSS VSS sg13_lv_nmos w=2u l=0.2u ng=1 $ stage 2: drives the header ga
 XH2P HG HB VDD VDD sg13_lv_pmos w=4u l=0.2u ng=1 $ turns the header off: 4 um takes its gate to VDD in under 1 ns
 XHP VDDA HG VDD VDD sg13_lv_pmos w=64u l=0.3u ng=8 $ header: 19 mV at 240 uA (ss_cold), about 123 nA off (ff_hot, scaled)
 * VDDA decoupling
-XCD0 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD1 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD2 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD3 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD4 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD5 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD6 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD7 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD8 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD9 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD10 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD11 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD12 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD13 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD14 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD15 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD16 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD17 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD18 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
-XCD19 VSS VDDA VSS VSS sg13_lv_nmos w=10u l=5u ng=1 $ MOS capacitor, 0.75 pF
+XCD VSS VDDA VSS VSS sg13_lv_nmos w=200u l=5u ng=20 $ MOS capacitor, 15 pF: twenty 10/5 um fingers hold VDDA through each step's current peaks
 XCVA VDDA VSS cparasitic c=50f $ VDDA: 300 um of Metal3 strap to the blocks
 * EN buffer, on VDDA
 XE1N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum inverters: each drives a few 1/0.3 um switch gates (under 10 fF)

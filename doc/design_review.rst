@@ -1,49 +1,261 @@
-Second design review: cases that held
-=====================================
+Numbr design review
+===================
 
-Five cases were raised by reading the plan and the specification (no simulation). Each one
-below held for the plan; the line under it says what the project now does about it and which
-run or test shows it. Figures are in doc/review.md and the README's table of results.
+The plan was reviewed three times before and during the design: a first review of the plan
+(findings R1 to R10), a second one of the same plan against the specification (cases C1 to
+C5), and a review of the second plan, which added the model, power-down during a load and the
+drawn core (R11 to R18). Every finding is listed once below with its failing case, its
+severity, what we changed, the test or run that shows the change, and the result.
 
-1. The read pattern never showed that rows 0, 7 and 15 can be selected
-----------------------------------------------------------------------
-Pattern A opens every fuse of rows 0, 7 and 15, so a word line of those rows that is never
-driven, or two swapped rows, still reads as expected, and an intact bit 0 right after wake-up
-is never read. Now: a second whole-circuit read, bench ``read_b`` (pattern B,
-``benches/patterns/read_b.csv``), gives every row its own 4-bit word, mixed words on rows 0, 7
-and 15, and an intact bit 0. The project row ``read_rows`` holds its ``bit_errors`` at 0 at every
-corner, beside the locked ``read`` row on pattern A.
+Severity: **high** means a row of the specification or the sign-off itself would fail, or a
+block would not work; **medium** means a budget or a margin of the plan would not hold;
+**low** means a minor case with a simple fix.
 
-2. No minimum clock low time
-----------------------------
-The address changes on the falling edge and the strobe comes on the rising edge, so the column
-gap and the settling must fit inside the low phase, which the plan did not bound. Now: CLK must
-stay low for at least 48 ns (Pins, datasheet). Every bench that clocks the read path runs at that
-shortest low phase (48 ns low, 52 ns high). The project rows ``column_gap`` (5 ns or more),
-``column_gap_max`` (15 ns or less) and ``settle_time`` (35 ns or more from the end of each gap to
-its strobe, the settling budget of the plan) are read off the whole-circuit read at every corner.
-A first choice of 45 ns left 34.0 ns at ss_cold, where the gap is longest (10.3 ns).
+Runs: F is the full ``signoff run`` of each configuration in signoff/ made by the clean-clone
+``.ci/run`` recorded at the end of this note (folders build/signoff/numbr/ and
+build/signoff/mirror/ of that clone). F0 is the previous full run of the schematic before the
+core was drawn, whose figures are kept where no later run repeats them. S is
+``signoff sim signoff/numbr.toml BENCH --corner C``, R is ``signoff sim benches/review.toml
+BENCH --corner C`` (``make review``), X is ``signoff sim benches/crossings.toml BENCH
+--corner C`` (``make crossings``, doc/crossings.md). Corners are listed as tt, ss_cold,
+ff_hot, sf_cold, fs_hot. Figures are from the schematic with the mirror core extracted
+(F and S after the core was drawn), from the schematic alone (F0, R, X), or from the
+extracted core alone (mirror configuration).
 
-3. The settling budget allowed a threshold shift that row 7 does not
--------------------------------------------------------------------
-A decision that starts from the blown side and is strobed before the sense node settles moves the
-threshold, which the model's static equation would not show. Now: the threshold bench finds the
-strobed threshold (after an intact and after an open bit, at the 48 ns low phase) and the static
-one (a DC sweep to V(SN) = V(PG)); the project row ``strobe_shift`` holds the larger difference to
-2% or less at every corner: 0.26% (ff_hot) to 0.85% (fs_hot), 0.83% at tt (threshold, full
-sign-off run, schematic).
+Findings
+--------
 
-4. Signed error figures would pass any negative error
------------------------------------------------------
-A ratio of 3.90 gives a signed error of -2.5%, which meets a maximum of 0.5%. Now:
-``mirror.ratio_error_pct`` is the magnitude ``|100 (ratio / 4 - 1)|`` (the signed value is printed
-beside it under another name), and the measurement code's ``shift_pct`` is a magnitude; the
-tests feed both a negative and a positive error that must exceed the limit. The model's
-``model_error_pct`` will be defined the same way when the model is built.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 6 22 16 26
 
-5. No defined reset when the supply rises with PD low
------------------------------------------------------
-With no reset pin and no PD edge, the flops start in random states. Now: PD high is the
-asynchronous reset of every sequencer flop, READY and Q included, with or without a clock, and
-Pins requires PD to be held high until both supplies are valid. The Icarus reset bench holds
-CLK stopped while PD rises and checks that READY, Q and every output are cleared and known.
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+     - result
+   * - R1
+     - A PMOS-input OTA cannot lift the clamp gate at sf_cold: about 25 mV of reach.
+     - high
+     - NMOS-input five-transistor OTA behind two matched PMOS source followers, in both
+       clamps.
+     - R clamp_op, five corners: \|V(RBL) - VREF\| and \|V(RTOP) - VREF\| at threshold within
+       2 mV, every OTA and follower device above vdsat.
+     - **Open.** The OTA reaches the gate at every corner (VGM 0.566, 0.636, 0.483, 0.624,
+       0.483 V) but its systematic offset is 2.18, -8.30, 14.34, -4.87, 1.23 mV (R); the
+       replica has the same offset within 0.5 mV, so R_TH holds. The read OTA's tail is
+       1.3 mV into triode at ff_hot. At the crossings (X) the offset is -9.9 to 16.4 mV.
+       Three attempts in doc/attempts and the design notes.
+   * - R2
+     - The gate equaliser drives an open bit line above 0.3 V and kicks the reference.
+     - high
+     - No equaliser: a column gap in which DIS holds VGM low and the bit lines at VSS; bleeds
+       of 10 uA and 2.5 uA keep both loops regulating.
+     - read, directed steps, five corners: vfuse_peak_v within 0.25 V, \|V(RBL) - VREF\|
+       within 10 mV at every strobe of a blown bit.
+     - Fuse part met: vfuse_peak_v 0.2283, 0.2182, 0.2491, 0.2221, 0.2399 V (F). RBL part
+       **open**: rbl_err_mv 9.37, 5.80, 32.74, 2.08, 24.89 (F), the R1 offset; row
+       rbl_at_strobe on signoff/pending.
+   * - R3
+     - Nothing could make a few-nanosecond pulse at 10 MHz.
+     - high
+     - Address on the falling edge, strobe on the rising edge; the gap comes from the column
+       drivers, DIS is combinational.
+     - read, five corners: gap at least 5 ns, settling at least 35 ns (rows column_gap,
+       column_gap_max, settle_time).
+     - Met (F): gap 5.675 ns (ff_hot) to 10.515 ns (ss_cold), settling at least 37.105 ns
+       (ss_cold).
+   * - R4
+     - A NAND SR latch cannot hold a PMOS-input StrongARM whose outputs reset low.
+     - high
+     - NOR SR latch, captured 50 ns from either edge of SA_CLK.
+     - R comparator, five corners, inputs alternating +-3 mV and +-300 mV through 1 kohm;
+       read and read_b with alternating bits.
+     - Met at the five corners: errors 0 (R), bit_errors 0 in both reads (F). At the crossing
+       ff_hot_wcs the +-3 mV case with the macro's input impedances decided four -3 mV cycles
+       wrong (offset -3.03 mV, X); listed on signoff/pending as crossing_comparator.
+   * - R5
+     - The planned loop break at the OTA output misreads the phase margin.
+     - medium
+     - Break where RBL drives the follower gate, checked against Tian's double injection.
+     - stab_read and R stab_read_tian at tt, 2 kohm: within 2 deg.
+     - Met: 84.534 against 84.473 deg (F0, R).
+   * - R6
+     - A falling word line kicks a blown fuse's node to about -0.3 V.
+     - high
+     - A keeper NMOS per site, on while its row is off (gate NAND(WLI, WL)).
+     - read with 1 Gohm on rows 0, 7 and 15 at ff_hot and fs_hot: V(FS[k]) within +-0.25 V.
+     - Met (F0): ff_hot 0.2491 / -0.0425 V, fs_hot 0.2399 / -0.0333 V.
+   * - R7
+     - Open bit lines carry charge to the next fuse.
+     - medium
+     - Bit-line pull-downs while a column is off; every column off while the bias settles.
+     - read (directed steps, bit 0 at 1 Gohm after the wake) and read_b, five corners.
+     - Met: bit_errors 0 in both patterns at every corner (F).
+   * - R8
+     - Header drop and header leakage conflict at minimum length.
+     - medium
+     - Header 64/0.3 um, 15 pF of MOS capacitors on VDDA.
+     - pd at ff_hot; load: VDDA drop within 30 mV at ss_cold.
+     - Met: idd_na 171.98 (F); drop 29.25 mV at ss_cold (S, before the core was drawn),
+       36.45 mV at tt (F).
+   * - R9
+     - The headroom stack assumed PG at 0.45 V or more.
+     - medium
+     - PG at 0.40 V or more with W/L >= 2 units; CG Vds at least 0.2 V at the decision.
+     - R clamp_op and R comparator at ss_cold and fs_hot: operating-point dump.
+     - Recorded: ss_cold VDDA 1.0657 V, PG 0.4724 V, CG vds - vdsat 169.6 mV, pair vsg
+       0.538 V, tail-switch drop 30.4 mV; fs_hot 1.0588, 0.5274 V, 150.6 mV, 0.528 V,
+       35.8 mV (R).
+   * - R10
+     - A 4 um^2 mirror unit misses the stretch sigma.
+     - medium
+     - Units of 6/2 um (12 um^2).
+     - mirror, 30 fixed-seed samples at tt.
+     - Met: sigma/mean 0.281 % (F0), ratio error 0.0017 % (F, extracted core).
+   * - C1
+     - Pattern A never shows that rows 0, 7 and 15 can be selected, nor an intact bit 0
+       after the wake.
+     - medium
+     - Second pattern (read_b): every row its own 4-bit word, bit 0 intact.
+     - read_b, five corners (row read_rows).
+     - Met: bit_errors 0 at every corner (F).
+   * - C2
+     - No minimum clock low time: gap and settling must fit the low phase.
+     - high
+     - CLK low at least 48 ns (Pins, datasheet); every clocked bench at 48 ns low.
+     - read, five corners (rows column_gap, column_gap_max, settle_time).
+     - Met, as R3. A 45 ns low phase left 34.0 ns of settling at ss_cold.
+   * - C3
+     - A decision strobed before SN settles moves the threshold, which a static model would
+       not show.
+     - medium
+     - Threshold bench with both the strobed and the static threshold.
+     - threshold, five corners (row strobe_shift, 2 %).
+     - Met (F): see the table of results in the README.
+   * - C4
+     - Signed error figures pass any negative error.
+     - medium
+     - ratio_error_pct and shift_pct are magnitudes; model_error_pct will be one.
+     - pytest cases of both signs; mirror row.
+     - Met for the mirror and the shift; model_error_pct comes with the model (open).
+   * - C5
+     - No defined reset when the supply rises with PD low.
+     - high
+     - PD high is the asynchronous clear of every sequencer flop; PD held high until both
+       supplies are valid.
+     - Icarus reset bench with CLK stopped (``make test``).
+     - Met: unknown outputs 0.
+   * - R11
+     - The second plan takes CI to about 96 minutes on 8 cores (load inside the threshold
+       bench, the model fault at five corners, a wake and a read per corner for PD).
+     - high
+     - 1 ns step ceiling and a 200 ns lead-in in the whole-circuit transients; the strobed
+       bisection in +-15 % around the static threshold down to 0.5 % with a 1 ns step
+       ceiling; PD mid-bit inside read_b, a short pd_load at two corners; no parameter from
+       load.
+     - Before and after at tt and the worst corner (table below); the timed clean-clone
+       ``.ci/run``.
+     - See "CI time" below.
+   * - R12
+     - The layout key disarms the mirror schematic fault.
+     - high
+     - The mirror_ref_unit fault moves to signoff/mirror.toml, where LVS catches it.
+     - ``signoff run`` on both configurations, faults included.
+     - Caught (F): LVS reports the changed reference unit.
+   * - R13
+     - Row 7 cannot fail if the model's parameters come from the threshold point.
+     - high
+     - Every parameter from its block alone at a forced point; the model fault puts the far
+       end of the SN-to-PG resistor on VSS.
+     - That fault, caught by model_agreement at every corner.
+     - **Open**: the model comes in the next stage (signoff/pending).
+   * - R14
+     - A layout fault caught only by the list it edits.
+     - medium
+     - Centroids from the written GDS, devices grouped by extracted drain net; the fault
+       exchanges the drain vias of REF (1,1) and OUT (1,2) in the script.
+     - The fault in signoff/mirror.toml: LVS must match and the centroid row fail.
+     - Caught (F): centroid offset 0.875 um against 0.01 um, with LVS matching; the
+       drawn core gives 0.000 um.
+   * - R15
+     - Dummy gates on the PG strap fail LVS.
+     - low
+     - The gate strap joins the active units only; dummies tie gate, source and drain to
+       VDDA.
+     - LVS in signoff/mirror.toml.
+     - Met (F): 50 devices and 5 ports match.
+   * - R16
+     - The plan's 15 ns gap plus 35 ns of settling overrun the 48 ns low phase.
+     - low
+     - Gap budget 5 to 13 ns; row column_gap_max tightened to 13 ns.
+     - read, five corners.
+     - Met (F): gap_max_ns at most 10.515 (ss_cold).
+   * - R17
+     - Power-down during a load was never simulated.
+     - high
+     - The runs of "Power-down during a load": PD mid-bit in read_b at every corner, pd_load
+       in a column gap and at a strobe at ff_hot and ss_cold.
+     - read_b and pd_load (project rows read_b_fuse_voltage, read_b_ready_fall,
+       pd_load_fuse_voltage, pd_load_ready_fall).
+     - Met (F): see the table of results in the README.
+   * - R18
+     - The threshold was never run in mismatch.
+     - medium
+     - Static threshold with 30 fixed-seed samples at tt in CI (row threshold_mismatch),
+       recorded at sf_cold and fs_hot.
+     - threshold_static, 30 samples.
+     - Met: every sample within 1.4 to 2.8 kohm. The spread is larger than the plan's
+       budget: see "Threshold in mismatch" below. The separate offset sigmas of both clamps
+       and the comparator come with the model (open).
+
+Threshold in mismatch
+---------------------
+
+The static threshold (V(SN) = V(PG) in DC, fuse swept) with 30 fixed-seed samples, run
+``signoff sim signoff/numbr.toml threshold_static --corner C --samples 30``, schematic:
+
+======== ================ =============== ==============================
+corner   threshold (ohm)  sigma / mean    run folder
+======== ================ =============== ==============================
+tt       1868.6 to 2122.8 3.63 %          build/signoff/me.ts30.tt
+sf_cold  from 1669.5      3.67 to 3.72 %  build/signoff/me.ts30.skew
+fs_hot   up to 2375.6     (both corners)  build/signoff/me.ts30.skew
+======== ================ =============== ==============================
+
+Every sample holds the specification's 1.4 to 2.8 kohm. The spread comes from the read
+clamp's offset: V(RBL) - VREF has a sigma of 5.5 mV at tt, against the 2 mV that the plan's
+threshold budget took per clamp (1.6 % in all). The stretch row threshold_sigma prints it
+against that budget (2 %) and gates nothing.
+
+CI time
+-------
+
+Before and after the changes of R11, same bench, same corner. Before: F0 (0.2 ns step
+ceiling, PD released at 1 us, bisection from 1 to 4 kohm to 0.25 %, 0.1 ns step ceiling).
+After: ``signoff sim`` of the same schematic with only the bench changes applied (the core
+not yet drawn, the estimated wire loads still in mirror_core).
+
+================ ======== ============================ ============================
+bench            corner   before (F0)                  after (S)
+================ ======== ============================ ============================
+read             tt       vfuse 0.2284 V, gap 7.241 /  vfuse 0.2283 V, gap 7.241 /
+                          7.423 ns, settle 40.285 ns,  7.422 ns, settle 40.294 ns,
+                          rbl 9.37 mV, 0 errors        rbl 9.367 mV, 0 errors
+read             ff_hot   vfuse 0.2491 V, gap 5.675 /  vfuse 0.2491 V, gap 5.675 /
+                          5.835 ns, settle 41.932 ns,  5.835 ns, settle 41.927 ns,
+                          rbl 32.74 mV, 0 errors       rbl 32.739 mV, 0 errors
+load             tt       272.95 uA, drop 36.45 mV     272.87 uA, drop 36.452 mV
+threshold        tt       1960.1 / 1962.4 ohm,         1956.0 / 1963.4 ohm,
+                          shift 0.830 %                shift 1.037 %
+threshold        fs_hot   up to 2234.4 ohm,            2225.0 / 2232.4 ohm,
+                          shift 0.849 %                shift 0.760 %
+================ ======== ============================ ============================
+
+Every figure of read and load is the same to within its last digit or two. The threshold
+moves by up to 0.21 %, inside the new bisection's bracket of 0.44 % (the figure is the
+geometric mean of the bracket's ends, so it is known to +-0.22 %); with a 0.1 ns and a 1 ns
+step ceiling the bisection made exactly the same decisions at tt and fs_hot. Wall time of
+threshold at tt on a machine with two other runs: 152 s with the 1 ns ceiling, 585 s with
+0.1 ns and six other runs beside it.

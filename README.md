@@ -6,9 +6,11 @@ rsil fuses, one per 100 ns clock cycle, into the shadow register Q[63:0] and rai
 within 10 us of PD falling. A bit reads 1 (blown) when its read path (fuse + select + column
 mux) is above the read threshold, nominally R_REF / 4 = 2 kohm.
 
-This is a first cut on transistors (schematic only): every block is a hand-written SPICE
-subcircuit, the sequencer is synthesisable SystemVerilog run under ngspice's d_cosim (Icarus).
-Nothing is drawn yet; the model, the sequencer's flow and the mirror layout are not built
+Every block is a hand-written SPICE subcircuit and the sequencer is synthesisable
+SystemVerilog, run under ngspice's d_cosim (Icarus) in the whole-circuit benches. The core,
+the 1:4 mirror with its reference resistor, is drawn by layout/mirror_core.py, passes DRC and
+LVS, and every bench of the macro simulates its extraction; the other blocks are schematics
+with estimated wire loads. The real-number model and the sequencer's flow are not built yet
 (see `signoff/pending`).
 
 ## Block diagram
@@ -29,10 +31,10 @@ Nothing is drawn yet; the model, the sequencer's flow and the mirror layout are 
 |---|---|
 | fuse_bank | 64 rsil links at drawn size (product netlist `numbr` only) |
 | fuse_array | 64 selects, a keeper per site, 16 word-line drivers |
-| col_mux | 4 transmission gates, break-before-make drivers (5 to 15 ns gap), BL pull-downs, DIS |
+| col_mux | 4 transmission gates, break-before-make drivers (5 to 13 ns gap), BL pull-downs, DIS |
 | ota5t | NMOS-input 5-transistor OTA behind two matched PMOS source followers (both clamps) |
 | clamp | both common-gate devices (4:1), bleeds (4:1), the gap hold of VGM, SN-PG resistor, bias |
-| mirror_core | 7 x 7 PMOS units (5 REF, 20 OUT, 24 dummies), the 8 kohm rppd R_REF |
+| mirror_core | 7 x 7 PMOS units (5 REF, 20 OUT, 24 dummies), the 8 kohm rppd R_REF; drawn (layout/mirror_core.py) |
 | comparator | PMOS-input StrongARM with kick-back cancellation, NOR SR latch, strobe buffer |
 | header | PMOS header VDD -> VDDA, switches that hold the bias nodes off while EN is low |
 | numbr_analog, numbr | parents: all blocks wired; `numbr` adds the fuse bank |
@@ -46,7 +48,7 @@ Nothing is drawn yet; the model, the sequencer's flow and the mirror layout are 
   drain voltage and the 4:1 ratio holds without a cascode. The bleeds (10 uA and 2.5 uA, units
   of one bias in 4:1) keep both loops regulating on an open fuse and cancel out of R_TH.
 - **A column gap with gate discharge that bounds fuse stress.** Each step turns the old column
-  off at once and the new one on 5 to 15 ns later (the drivers' own delay). In that gap DIS
+  off at once and the new one on 5 to 13 ns later (the drivers' own delay). In that gap DIS
   pulls every bit line to VSS and holds the read clamp's gate at a diode level where the clamp
   cannot conduct, so RBL reaches VREF from below on every bit and an open fuse never sees more
   than VREF plus the loop's small overshoot (peak |V(FS)| 0.249 V at ff_hot in the read of run F
@@ -111,12 +113,25 @@ doc/review.md. Plots, drawn by doc/plots/make_plots.py from F's read at tt and f
   limits (signoff/numbr.limits.toml, an unchanged copy) and the project's own rows. Its last
   line is the verdict: **only SIGNOFF PASS is signed off.** SIGNOFF OPEN means that everything
   that failed is on the pending list, `signoff/pending`, which CI prints.
-- ngspice (with OSDI and d_cosim), Icarus Verilog (iverilog, vvp), the IHP SG13G2 kit under
-  $PDK_ROOT, Python 3 with pytest (and NumPy and matplotlib for the plots), make and patch.
+- ngspice (with OSDI and d_cosim), Icarus Verilog (iverilog, vvp), KLayout (the `klayout`
+  binary for the layout script and the kit's PCells), the IHP SG13G2 kit under $PDK_ROOT,
+  Python 3 with pytest, the klayout module (centroid bench) and NumPy and matplotlib (plots),
+  make and patch.
+
+## Checks
+
+`signoff run signoff/mirror.toml` judges the drawn core: DRC with the kit's KLayout decks,
+LVS, the extraction, the mirror ratio on it (the locked row) and the project's centroid row.
+The kit's decks hold the latch-up rule LU.b (N+ outside a well within 20 um of a substrate
+tie) and the wide-line spacing rules of Metal1 to TopMetal2, so the project writes no second
+script for those two rules: signoff's DRC runs them, and the project writes no copy of a
+check that signoff makes. `signoff run signoff/numbr.toml` judges the macro's rows on the
+schematics with the core extracted.
 
 ## Documents
 
 - doc/datasheet.md: pins, timing, currents, with the run behind each figure
-- doc/review.md: the design-review findings R1 to R10, their runs and results
+- doc/design_review.rst: every finding of the design reviews (R1 to R18, C1 to C5) with its
+  run and result, the threshold in mismatch, and CI's time
+- doc/crossings.md: each block's shortest bench at the crossing corners
 - doc/design-notes.md: each design failure met, with symptom, cause, fix and run
-- doc/design_review.rst: the cases of the second review of the plan and what the project does

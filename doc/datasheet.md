@@ -6,7 +6,8 @@ Q[63:0] and raises READY. A bit reads 1 (blown) when its read path (fuse + selec
 mux) is above the read threshold, nominally R_REF / 4 = 2 kohm.
 
 Every figure names its source (model, schematic or extracted layout) and the run that made it.
-Nothing here is from an extracted layout yet: no block is drawn.
+The mirror core is drawn: figures of runs made since then simulate its extraction with the
+other blocks as schematics ("schematic, core extracted"). No figure comes from the model yet.
 
 ## Pins
 
@@ -15,7 +16,7 @@ Nothing here is from an extracted layout yet: no block is drawn.
 | VDD | supply | 1.08 to 1.32 V | analog supply, through the macro's own PMOS header to VDDA |
 | VDDD | supply | equal to VDD | the sequencer's supply |
 | VSS | supply | 0 | ground of both |
-| CLK | in | VDDD | 10 MHz clock. Low phase at least 48 ns (each bit's column gap, at most 15 ns, and its 35 ns of settling fit inside it; the strobe is the rising edge). High phase at least 50 ns (the comparator decides and its latch is captured 50 ns from either strobe edge). |
+| CLK | in | VDDD | 10 MHz clock. Low phase at least 48 ns (each bit's column gap, at most 13 ns, and its 35 ns of settling fit inside it; the strobe is the rising edge). High phase at least 50 ns (the comparator decides and its latch is captured 50 ns from either strobe edge). |
 | PD | in | VDDD | 1 = power-down, asynchronous: clears READY, Q and every sequencer flop at once, with or without a clock, and turns the read path off. **PD must be held high until VDD and VDDD are both valid**; the load starts on its release. |
 | VREF | in | 0.2 V | read reference from the chip (the benches drive it through 1 kohm); it cancels out of the threshold to first order |
 | Q[63:0] | out | VDDD | shadow register, Q[k] = fuse k (1 = blown); valid while READY is high |
@@ -29,7 +30,7 @@ the benches.
 
 One bit per 100 ns clock cycle, the column the fastest address bit. On each falling edge the
 sequencer captures the last decision and applies the next address; the old column turns off at
-once and the new one turns on after a gap of 5 to 15 ns made by the column drivers (an rppd and
+once and the new one turns on after a gap of 5 to 13 ns made by the column drivers (an rppd and
 cmim delay), in which the clamp gate and every bit line are pulled to VSS. The comparator
 strobes on the rising edge. Wake: two synchroniser cycles, header and bias on, 10 cycles of
 bias settling with every column off, 64 bits, READY: 77 falling edges after PD falls (the
@@ -67,4 +68,9 @@ Corners tt, ss_cold, ff_hot, sf_cold, fs_hot; CLK 48 ns low, 52 ns high, 200 ps 
 
 ## Area
 
-Not drawn yet: no area is given.
+| part | area | source |
+|---|---|---|
+| mirror core (7 x 7 units, R_REF, rings) | 2804.6 um^2 | extracted layout: mirror_core.area_um2 of `signoff run signoff/mirror.toml` (F) |
+| rest of the macro | not given | the other blocks are not drawn and the sequencer's flow is not built |
+
+![mirror core](plots/mirror_core.png)

@@ -38,8 +38,15 @@ folders are under build/signoff/ and are not committed.
 - Cause: an asynchronous clear has no order of its own.
 - Fix: kept the simultaneous clear (PD must work with the clock stopped); the order is held
   by the analog side: WL and COL fall within their drivers' delay (under 1 ns) while VDDA
-  decays through its 15 pF of decoupling over far longer. Not yet shown by a run with PD rising
-  during a read.
+  decays through its 15 pF of decoupling over far longer.
+- Run: read_b raises PD 30 ns into bit 2 and again after READY, at every corner, and pd_load
+  raises it inside a column gap and at a strobe at ff_hot and ss_cold (every fuse open). No
+  bit error in the read that follows, READY low within 0.49 ns, peak |V(FS)| 0.2491 V at
+  ff_hot, set by the first open bit of the wake and not by the power-down. After PD the
+  fuse nodes stay between -42 and +3 mV, except a site that is selected when PD rises at a
+  strobe, which starts from the 0.240 V of its read and only decays (ff_hot; 0.209 V at
+  ss_cold). Figures from the runs `signoff sim signoff/numbr.toml read_b|pd_load --corner C`
+  with the core extracted.
 
 ## Threshold bench: every bisection step read as "blown"
 
@@ -100,7 +107,7 @@ folders are under build/signoff/ and are not committed.
      40 uA to the load (near the 320 uA row) and the specification's read clamp is a
      five-transistor OTA.
 - Status: the 5T stays; finding R1 (2 mV) and the row rbl_at_strobe stay open, with the
-  figures in doc/review.md and on signoff/pending.
+  figures in doc/design_review.rst and on signoff/pending.
 
 ## Fuse node kicked up by a rising word line
 
@@ -146,3 +153,32 @@ folders are under build/signoff/ and are not committed.
   deck).
 - Run: threshold at all five corners: ff_hot 1799 to 1803 ohm with the 48 um header, and the
   figures in the README's table with the committed header.
+
+## Comparator offset at a crossing corner
+
+- Symptom: the comparator bench with the macro's input impedances (inputs alternating
+  +-3 mV and +-300 mV) decided four of the -3 mV cycles as 1 at the crossing ff_hot_wcs (ff,
+  1.32 V, 125 C, passives at wcs); no error at the five locked corners or the other three
+  crossings.
+- Cause: the kick-back cancellation leaves a systematic offset near 3 mV at the hot and cold
+  ends (comparator_offset: -2.78 mV at ff_hot, -3.03 mV at ff_hot_wcs, +3.02 mV at
+  ss_cold_bcs), so the +-3 mV test of design review R4 has no margin there. The 0.25 mV
+  between ff_hot and ff_hot_wcs comes from the wire loads, the only passives of the bench.
+- Fix: none yet; the case is on signoff/pending (crossing_comparator). In the read 3 mV is
+  about 0.6 % of R_TH, because SN crosses PG by about 50 mV for a path 10 % off R_TH; the read
+  itself was not run at the crossings.
+- Run: `make crossings` (comparator and comparator_offset at ff_hot_wcs), doc/crossings.md.
+
+## Threshold spread in mismatch above the budget
+
+- Symptom: the static threshold with 30 fixed-seed samples at tt spreads 3.63 % (sigma over
+  mean), against about 1.6 % in the plan's threshold budget (two clamp offsets of 2 mV sigma
+  and a 0.6 % mirror).
+- Cause: V(RBL) - VREF at the static threshold has a sigma of 5.5 mV over the samples, the
+  read clamp's offset with its followers and pair in mismatch. Which devices set it is not
+  measured yet; the clamps' own offset runs come with the model.
+- Fix: none needed for row 1: every sample lies within 1.4 to 2.8 kohm, 1669.5 ohm at the
+  lowest (sf_cold) and 2375.6 ohm at the highest (fs_hot). The spread is printed by the
+  stretch row threshold_sigma.
+- Run: `signoff sim signoff/numbr.toml threshold_static --corner tt --samples 30`, and at
+  sf_cold and fs_hot (schematic core), recorded in doc/design_review.rst.
