@@ -69,6 +69,7 @@ check: build test signoff
 # the datasheet's plots, from the read runs of `make signoff` (tt and ff_hot)
 plots:
 	$(PYTHON) doc/plots/make_plots.py build/signoff/numbr/spec/read/tt build/signoff/numbr/spec/read/ff_hot
+	$(PYTHON) layout/plot_mirror.py build/layout/mirror_core.gds doc/plots/mirror_core.png
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@
 * phase (48 ns):
 *   t = 100 ns  column 0 on (the bit before);            t = 148 ns  strobe
 *   t = 200 ns  column 0 off, column 1 on; col_mux opens its gap (DIS high, VGM held, BLs low)
-*               and closes it 5 to 15 ns later (the gap end: DIS falling through VDDA/2);
+*               and closes it 5 to 13 ns later (the gap end: DIS falling through VDDA/2);
 *   t = 248 ns  strobe (SA_CLK high for 52 ns); SA_Q read at 299 ns.
 * First the static threshold: column 1 on in DC, RFUT swept until V(SN) = V(PG)
 * (rth_static_ohm, the bench resistor; the TG adds about 100 ohm). Then six transients:

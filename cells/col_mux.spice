@@ -5,7 +5,7 @@
 *   COLI -> INV a -> R (rppd 33 k) -> C (cmim 300 fF) -> INV b -> DLY     (delayed copy)
 *   COLB = NAND(COLI, DLY); COL = INV(COLB)
 * so a column turns OFF within two gate delays of COLI falling, and ON only about
-* RC ln 2 = 7 ns after COLI rises: every address step opens a gap (5 to 15 ns over corners;
+* RC ln 2 = 7 ns after COLI rises: every address step opens a gap (5 to 13 ns over corners;
 * rppd +-10 % and cmim set it, not transistor speed). In the gap every BL is pulled to VSS
 * and DIS = NOR(COL) is high, holding the read clamp's gate VGM at VSS, so RBL approaches
 * VREF from below after each gap (design review R2, R3, R7).

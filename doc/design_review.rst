@@ -12,8 +12,8 @@ block would not work; **medium** means a budget or a margin of the plan would no
 **low** means a minor case with a simple fix.
 
 Runs: F is the full ``signoff run`` of each configuration in signoff/ made by the clean-clone
-``.ci/run`` recorded at the end of this note (folders build/signoff/numbr/ and
-build/signoff/mirror/ of that clone). F0 is the previous full run of the schematic before the
+``.ci/run`` of commit 4c2b7f2 (folders build/signoff/numbr/ and build/signoff/mirror/ of that
+clone; CI's time is at the end of this note). F0 is the previous full run of the schematic before the
 core was drawn, whose figures are kept where no later run repeats them. S is
 ``signoff sim signoff/numbr.toml BENCH --corner C``, R is ``signoff sim benches/review.toml
 BENCH --corner C`` (``make review``), X is ``signoff sim benches/crossings.toml BENCH
@@ -54,8 +54,8 @@ Findings
        of 10 uA and 2.5 uA keep both loops regulating.
      - read, directed steps, five corners: vfuse_peak_v within 0.25 V, \|V(RBL) - VREF\|
        within 10 mV at every strobe of a blown bit.
-     - Fuse part met: vfuse_peak_v 0.2283, 0.2182, 0.2491, 0.2221, 0.2399 V (F). RBL part
-       **open**: rbl_err_mv 9.37, 5.80, 32.74, 2.08, 24.89 (F), the R1 offset; row
+     - Fuse part met: vfuse_peak_v 0.2283, 0.2183, 0.2491, 0.2221, 0.2399 V (F). RBL part
+       **open**: rbl_err_mv 9.37, 5.80, 32.74, 2.07, 24.89 (F), the R1 offset; row
        rbl_at_strobe on signoff/pending.
    * - R3
      - Nothing could make a few-nanosecond pulse at 10 MHz.
@@ -64,7 +64,7 @@ Findings
        drivers, DIS is combinational.
      - read, five corners: gap at least 5 ns, settling at least 35 ns (rows column_gap,
        column_gap_max, settle_time).
-     - Met (F): gap 5.675 ns (ff_hot) to 10.515 ns (ss_cold), settling at least 37.105 ns
+     - Met (F): gap 5.675 ns (ff_hot) to 10.51 ns (ss_cold), settling at least 37.09 ns
        (ss_cold).
    * - R4
      - A NAND SR latch cannot hold a PMOS-input StrongARM whose outputs reset low.
@@ -99,7 +99,7 @@ Findings
      - Header 64/0.3 um, 15 pF of MOS capacitors on VDDA.
      - pd at ff_hot; load: VDDA drop within 30 mV at ss_cold.
      - Met: idd_na 171.98 (F); drop 29.25 mV at ss_cold (S, before the core was drawn),
-       36.45 mV at tt (F).
+       36.65 mV at tt (F).
    * - R9
      - The headroom stack assumed PG at 0.45 V or more.
      - medium
@@ -113,7 +113,8 @@ Findings
      - medium
      - Units of 6/2 um (12 um^2).
      - mirror, 30 fixed-seed samples at tt.
-     - Met: sigma/mean 0.281 % (F0), ratio error 0.0017 % (F, extracted core).
+     - Met: sigma/mean 0.265 % and ratio error 0.0017 % (F, extracted core; 0.281 % on the
+       schematic in F0).
    * - C1
      - Pattern A never shows that rows 0, 7 and 15 can be selected, nor an intact bit 0
        after the wake.
@@ -133,7 +134,7 @@ Findings
      - medium
      - Threshold bench with both the strobed and the static threshold.
      - threshold, five corners (row strobe_shift, 2 %).
-     - Met (F): see the table of results in the README.
+     - Met (F): strobe_shift_pct 0.662, 0.222, 0.028, 0.506, 1.299 %.
    * - C4
      - Signed error figures pass any negative error.
      - medium
@@ -157,13 +158,14 @@ Findings
        load.
      - Before and after at tt and the worst corner (table below); the timed clean-clone
        ``.ci/run``.
-     - See "CI time" below.
+     - Met: 24.3 min wall and 139.1 CPU-minutes for the whole clean-clone ``.ci/run`` on
+       8 cores (F); see "CI time" below.
    * - R12
      - The layout key disarms the mirror schematic fault.
      - high
      - The mirror_ref_unit fault moves to signoff/mirror.toml, where LVS catches it.
      - ``signoff run`` on both configurations, faults included.
-     - Caught (F): LVS reports the changed reference unit.
+     - Caught (F): LVS finds XR1 at W = 24 um in the schematic against 30 um in the layout.
    * - R13
      - Row 7 cannot fail if the model's parameters come from the threshold point.
      - high
@@ -191,7 +193,7 @@ Findings
      - low
      - Gap budget 5 to 13 ns; row column_gap_max tightened to 13 ns.
      - read, five corners.
-     - Met (F): gap_max_ns at most 10.515 (ss_cold).
+     - Met (F): gap_max_ns at most 10.51 (ss_cold).
    * - R17
      - Power-down during a load was never simulated.
      - high
@@ -199,15 +201,20 @@ Findings
        in a column gap and at a strobe at ff_hot and ss_cold.
      - read_b and pd_load (project rows read_b_fuse_voltage, read_b_ready_fall,
        pd_load_fuse_voltage, pd_load_ready_fall).
-     - Met (F): see the table of results in the README.
+     - Met (F): read_b reads pattern B with no error after the power-down at every corner;
+       peak \|V(FS)\| 0.2491 V (ff_hot) over both power-downs and wakes; READY low within
+       0.642 ns (tt) of PD; pd_load keeps READY low throughout and its peak, 0.2491 V, is the
+       first open bit of the wake. After PD the fuse nodes stay within -42 and +3 mV, except
+       a site selected at the strobe, which starts from its read level (0.240 V at ff_hot)
+       and decays (S, waveforms of pd_load written out in a copy of the run).
    * - R18
      - The threshold was never run in mismatch.
      - medium
      - Static threshold with 30 fixed-seed samples at tt in CI (row threshold_mismatch),
        recorded at sf_cold and fs_hot.
      - threshold_static, 30 samples.
-     - Met: every sample within 1.4 to 2.8 kohm. The spread is larger than the plan's
-       budget: see "Threshold in mismatch" below. The separate offset sigmas of both clamps
+     - Met: every sample within 1.4 to 2.8 kohm, 1839.5 to 2092.3 ohm at tt (F). The spread
+       is larger than the plan's budget: see "Threshold in mismatch" below. The separate offset sigmas of both clamps
        and the comparator come with the model (open).
 
 Threshold in mismatch
@@ -216,46 +223,103 @@ Threshold in mismatch
 The static threshold (V(SN) = V(PG) in DC, fuse swept) with 30 fixed-seed samples, run
 ``signoff sim signoff/numbr.toml threshold_static --corner C --samples 30``, schematic:
 
-======== ================ =============== ==============================
-corner   threshold (ohm)  sigma / mean    run folder
-======== ================ =============== ==============================
-tt       1868.6 to 2122.8 3.63 %          build/signoff/me.ts30.tt
-sf_cold  from 1669.5      3.67 to 3.72 %  build/signoff/me.ts30.skew
-fs_hot   up to 2375.6     (both corners)  build/signoff/me.ts30.skew
-======== ================ =============== ==============================
+======== ================ =============== ===============================================
+corner   threshold (ohm)  sigma / mean    run
+======== ================ =============== ===============================================
+tt       1839.5 to 2092.3 3.33 %          F, core extracted, 10 ohm sweep steps
+tt       1868.6 to 2122.8 3.63 %          S, schematic core, 5 ohm steps
+sf_cold  from 1669.5      3.67 to 3.72 %  S, schematic core, 5 ohm steps, both corners
+fs_hot   up to 2375.6     (both corners)  S, as sf_cold
+======== ================ =============== ===============================================
+
+The two tt runs draw different mismatch: every device of the extracted core is its own
+instance with its own name, so its draws differ from those of the schematic's units.
 
 Every sample holds the specification's 1.4 to 2.8 kohm. The spread comes from the read
 clamp's offset: V(RBL) - VREF has a sigma of 5.5 mV at tt, against the 2 mV that the plan's
 threshold budget took per clamp (1.6 % in all). The stretch row threshold_sigma prints it
 against that budget (2 %) and gates nothing.
 
+Rows 1 and 2 before and after extraction
+----------------------------------------
+
+Before: the schematic core with its three estimated wire loads (60 fF on PG, 40 fF on OUT,
+20 fF on RTOP). After: the extracted core (104.1 fF of wiring on PG, 80.2 fF on OUT, each
+counting the 31.4 fF between them), with estimates of 20 fF on PG and on RTOP for the runs
+between blocks in numbr_analog.
+
+================================ ============================ ============================
+figure                           before (schematic core)      after (extracted core)
+================================ ============================ ============================
+threshold, strobed (row 1)       1754.1 (sf_cold) to 2234.4   1755.9 (sf_cold) to 2244.4
+                                 (fs_hot) ohm, F0             (fs_hot) ohm, F
+static threshold at tt           1976.5 ohm, S                1976.5 ohm, F
+mirror ratio error (row 2)       0.0017 % (3.99993), F0       0.0017 % (3.99993), F and the
+                                                              mirror configuration
+mirror sigma / mean (row 2)      0.281 %, F0                  0.265 %, F
+threshold sigma / mean at tt     3.63 %, S                    3.33 %, F
+================================ ============================ ============================
+
+The extraction holds capacitance only, so the DC figures (static threshold, mirror ratio)
+cannot move and did not. The strobed threshold also changed bench (see "CI time"), so its
+0.45 % at fs_hot is not the extraction's alone. The sigmas differ by their draws: the
+extracted devices are new instances with their own mismatch draws.
+
 CI time
 -------
 
-Before and after the changes of R11, same bench, same corner. Before: F0 (0.2 ns step
-ceiling, PD released at 1 us, bisection from 1 to 4 kohm to 0.25 %, 0.1 ns step ceiling).
-After: ``signoff sim`` of the same schematic with only the bench changes applied (the core
-not yet drawn, the estimated wire loads still in mirror_core).
+The whole clean-clone ``.ci/run`` (empty HOME, ``time bash .ci/run``, 8 cores, nothing else
+running):
+
+================================ ========= =============== ===============================
+run                              wall time CPU, user + sys result
+================================ ========= =============== ===============================
+previous stage, 8 jobs           22 min    160 min         SIGNOFF OPEN (fewer benches)
+this stage, first try, 8 jobs    27.3 min  185.4 min       SIGNOFF FAIL: threshold stopped
+                                                           at ss_cold (design notes)
+this stage, F (4c2b7f2), 6 jobs  24.3 min  139.1 min       SIGNOFF PASS mirror, SIGNOFF
+                                                           OPEN numbr, exit 0
+================================ ========= =============== ===============================
+
+Eight ngspice runs on eight cores cost more CPU time each than one alone: eight copies of one
+threshold_static sample took 12.3 s of CPU each against 7.9 s alone, six took 10.5 s and four
+9.6 s. The sign-off therefore runs ``nproc - 2`` jobs from six cores up (all cores below),
+which cut the CPU time by about a sixth for a minute or two of wall time. On two cores the
+same work is about 120 CPU-minutes at two jobs, about an hour of wall time, inside the
+120 minutes of a CI run.
+
+Wall time of each bench at one corner in F (six jobs side by side, from the run folders'
+file times): read 698 s (tt), read_b 605 s (tt), load 704 s (tt), threshold 144 s (tt),
+pd_load 69 s (ff_hot, each case), pd 22 s (ff_hot), threshold_static 6 s a sample, mirror,
+stab_read and stab_replica about 1 s each; the mirror configuration with DRC, LVS, the
+extraction and both faults 17 s. The sign-off's spec check of numbr took 1420 s of the 24.3
+minutes.
+
+The changes, before and after at tt and the worst corner. Before: F0 (0.2 ns step ceiling,
+PD released at 1 us, bisection from 1 to 4 kohm to 0.25 % at a 0.1 ns ceiling). After, for
+read and load: ``signoff sim`` of the same schematic with only the step ceiling and the
+lead-in changed (S). After, for threshold: F, which also has the 10 ns lead-in of each
+bisection step and the core extracted.
 
 ================ ======== ============================ ============================
-bench            corner   before (F0)                  after (S)
+bench            corner   before (F0)                  after
 ================ ======== ============================ ============================
 read             tt       vfuse 0.2284 V, gap 7.241 /  vfuse 0.2283 V, gap 7.241 /
                           7.423 ns, settle 40.285 ns,  7.422 ns, settle 40.294 ns,
-                          rbl 9.37 mV, 0 errors        rbl 9.367 mV, 0 errors
+                          rbl 9.37 mV, 0 errors        rbl 9.367 mV, 0 errors (S)
 read             ff_hot   vfuse 0.2491 V, gap 5.675 /  vfuse 0.2491 V, gap 5.675 /
                           5.835 ns, settle 41.932 ns,  5.835 ns, settle 41.927 ns,
-                          rbl 32.74 mV, 0 errors       rbl 32.739 mV, 0 errors
-load             tt       272.95 uA, drop 36.45 mV     272.87 uA, drop 36.452 mV
-threshold        tt       1960.1 / 1962.4 ohm,         1956.0 / 1963.4 ohm,
-                          shift 0.830 %                shift 1.037 %
-threshold        fs_hot   up to 2234.4 ohm,            2225.0 / 2232.4 ohm,
-                          shift 0.849 %                shift 0.760 %
+                          rbl 32.74 mV, 0 errors       rbl 32.739 mV, 0 errors (S)
+load             tt       272.95 uA, drop 36.45 mV     272.87 uA, drop 36.452 mV (S)
+threshold        tt       1960.1 / 1962.4 ohm,         1963.5 / 1970.9 ohm, static
+                          shift 0.830 %                1976.5 ohm, shift 0.662 % (F)
+threshold        fs_hot   up to 2234.4 ohm,            2244.4 / 2236.9 ohm, static
+                          shift 0.849 %                2215.6 ohm, shift 1.299 % (F)
 ================ ======== ============================ ============================
 
-Every figure of read and load is the same to within its last digit or two. The threshold
-moves by up to 0.21 %, inside the new bisection's bracket of 0.44 % (the figure is the
-geometric mean of the bracket's ends, so it is known to +-0.22 %); with a 0.1 ns and a 1 ns
-step ceiling the bisection made exactly the same decisions at tt and fs_hot. Wall time of
-threshold at tt on a machine with two other runs: 152 s with the 1 ns ceiling, 585 s with
-0.1 ns and six other runs beside it.
+Every figure of read and load is the same to within its last digit or two. The strobed
+threshold is now known to +-0.22 % (the geometric mean of a bracket of 0.44 %); it moved by
+up to 0.45 %, about one bracket step, and strobe_shift, the difference of two such figures,
+by up to 0.45 points against its 2 % row. The step ceiling alone did not move it: with 0.1 ns
+and 1 ns the bisection made exactly the same decisions at tt and fs_hot (S). The static
+threshold, a DC figure, did not move (1976.5 ohm at tt, 2215.6 ohm at fs_hot).

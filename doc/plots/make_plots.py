@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the datasheet's plots from the read bench's own output files (schematic runs).
+"""Draw the datasheet's plots from the read bench's own output files (schematic runs, the mirror core extracted).
 
     python3 doc/plots/make_plots.py RUN_TT RUN_FF_HOT
 
@@ -54,7 +54,7 @@ def plot_read(run, out):
     a1.plot(t, w["ready"], label="READY")
     a1.set_xlabel("time (us)")
     a1.set_ylabel("V")
-    a1.set_title("read, pattern A, tt (schematic): PD release to READY")
+    a1.set_title("read, pattern A, tt (schematic, core extracted): PD release to READY")
     a1.legend(loc="center right")
     m = (t > 2.2) & (t < 2.85)
     a2.plot(t[m], w["sa_clk"][m] * 0.25, label="SA_CLK / 4")
@@ -82,7 +82,7 @@ def plot_fs(run, out):
     ax.axhline(0.3, color="k", lw=1)
     ax.set_xlabel("fuse site k")
     ax.set_ylabel("V")
-    ax.set_title("read, pattern A, ff_hot (schematic): fuse node extremes (limit 0.3 V)")
+    ax.set_title("read, pattern A, ff_hot (schematic, core extracted): fuse node extremes (limit 0.3 V)")
     ax.legend(loc="lower right", fontsize=7)
     fig.tight_layout()
     fig.savefig(out)

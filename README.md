@@ -56,42 +56,58 @@ with estimated wire loads. The real-number model and the sequencer's flow are no
 
 ## Results
 
-Source: schematic (no extracted layout yet). Run F is the full `signoff run
-signoff/numbr.toml` of this design (folders build/signoff/numbr/spec/BENCH/CORNER/); S is
-`signoff sim signoff/numbr.toml BENCH --corner C` (folders build/signoff/numbr.sim.BENCH/).
-Corners: all five unless named; the worst is given where a row runs at all five. The last
-line of that run: SIGNOFF OPEN, every miss on signoff/pending.
+Source: schematic with the mirror core extracted (every bench of signoff/numbr.toml simulates
+the core's extraction; the other blocks are schematics with estimated wire loads), and the
+extracted core alone for the rows of signoff/mirror.toml. No figure comes from the model yet.
+Run F is the clean-clone `.ci/run` of commit 4c2b7f2 (`make check`, whose `signoff run` wrote
+build/signoff/numbr/ and build/signoff/mirror/ in that clone): SIGNOFF PASS for mirror,
+SIGNOFF OPEN for numbr with every miss on signoff/pending. Corners: all five unless named;
+the worst is given where a row runs at all five.
 
-| row (limit) | figure | result (schematic) | run | status |
+| row (limit) | figure | result | run | status |
 |---|---|---|---|---|
 | read_tt (0) | read.bit_errors at tt | 0; Q = 0xfad639c6f9639aef | F, read | met |
 | read (0) | read.bit_errors | 0 at every corner | F, read | met |
-| read_rows (0, own row) | read_b.bit_errors, pattern B | 0 at every corner; Q = 0x5edcba7098f43216 | F, read_b | met |
+| read_rows (0, own row) | read_b.bit_errors, pattern B after a power-down mid-bit | 0 at every corner; Q = 0x5edcba7098f43216 | F, read_b | met |
 | wake_time (10 us), stretch 8 us | read.t_ready_us | 7.6998 to 7.6999 | F, read | met |
-| fuse_voltage (0.3 V) | read.vfuse_peak_v | 0.2284, 0.2182, 0.2491, 0.2221, 0.2399 (tt, ss_cold, ff_hot, sf_cold, fs_hot) | F, read | met |
-| threshold (1.4 to 2.8 kohm) | threshold.rth_ohm, after an intact and after an open bit | 1754.1 (sf_cold) to 2234.4 (fs_hot); tt 1960.1 and 1962.4 | F, threshold | met |
-| strobe_shift (2 %, own row) | threshold.strobe_shift_pct | 0.262 to 0.849 (fs_hot) | F, threshold | met |
-| mirror_error (0.5 %) | mirror.ratio_error_pct at tt | 0.0017 (ratio 3.99993) | F, mirror | met |
-| mirror_sigma (1.5 %), stretch 0.75 % | mirror.ratio sigma/mean, 30 samples | 0.281 % | F, mirror | met |
-| load_current (320 uA) | load.idd_ua at tt | 272.95 | F, load | met |
+| fuse_voltage (0.3 V) | read.vfuse_peak_v | 0.2283, 0.2183, 0.2491, 0.2221, 0.2399 (tt, ss_cold, ff_hot, sf_cold, fs_hot) | F, read | met |
+| threshold (1.4 to 2.8 kohm) | threshold.rth_ohm, after an intact and after an open bit | 1755.9 (sf_cold) to 2244.4 (fs_hot); tt 1963.5 and 1970.9 | F, threshold | met |
+| strobe_shift (2 %, own row) | threshold.strobe_shift_pct | 0.028 (ff_hot) to 1.299 (fs_hot) | F, threshold | met |
+| mirror_error (0.5 %), both configurations | mirror.ratio_error_pct at tt | 0.0017 (ratio 3.99993), extracted core | F, mirror | met |
+| mirror_sigma (1.5 %), stretch 0.75 % | mirror.ratio sigma/mean, 30 samples | 0.265 %, extracted core | F, mirror | met |
+| load_current (320 uA) | load.idd_ua at tt | 273.22 | F, load | met |
 | pd_current (200 nA) | pd.idd_na at ff_hot | 171.98 | F, pd | met |
-| stability_read (45 deg) | stab_read.pm_deg, 2 k, 5 k and 1 Gohm | 61.29 (tt, 1 Gohm) to 88.66 | F, stab_read | met |
-| stability_replica (45 deg) | stab_replica.pm_deg | 88.50 (sf_cold) to 91.26 | F, stab_replica | met |
+| stability_read (45 deg) | stab_read.pm_deg, 2 k, 5 k and 1 Gohm | 62.20 (tt, 1 Gohm) to 89.36 | F, stab_read | met |
+| stability_replica (45 deg) | stab_replica.pm_deg | 89.00 (sf_cold) to 91.71 | F, stab_replica | met |
 | column_gap (5 ns, own row) | read.gap_min_ns | 5.675 (ff_hot) | F, read | met |
-| column_gap_max (15 ns, own row) | read.gap_max_ns | 10.515 (ss_cold) | F, read | met |
-| settle_time (35 ns, own row) | read.settle_min_ns at 48 ns CLK low | 37.105 (ss_cold) | F, read | met |
-| rbl_at_strobe (10 mV, own row) | read.rbl_err_mv, blown bits | 9.37, 5.80, **32.74**, 2.08, **24.89** | F, read | **missed** at ff_hot and fs_hot; out of reach with the 5T OTA (doc/attempts), on signoff/pending |
+| column_gap_max (13 ns, own row) | read.gap_max_ns | 10.51 (ss_cold) | F, read | met |
+| settle_time (35 ns, own row) | read.settle_min_ns at 48 ns CLK low | 37.09 (ss_cold) | F, read | met |
+| read_b_fuse_voltage (0.3 V, own row) | read_b.vfuse_peak_v, both power-downs and wakes | 0.2491 (ff_hot) | F, read_b | met |
+| read_b_ready_fall (20 ns, own row) | read_b.ready_fall_ns | 0.642 (tt) | F, read_b | met |
+| pd_load_fuse_voltage (0.3 V, own row) | pd_load.vfuse_peak_v, PD in a gap and at a strobe, ff_hot and ss_cold | 0.2491 (ff_hot) | F, pd_load | met |
+| pd_load_ready_fall (20 ns, own row) | pd_load.ready_fall_ns | 0 (READY low throughout) | F, pd_load | met |
+| threshold_mismatch (1.4 to 2.8 kohm, own row) | threshold_static.rth_static_ohm, 30 samples at tt | 1839.5 to 2092.3 | F, threshold_static | met |
+| threshold_sigma (stretch 2 %, own row) | its sigma/mean | 3.33 % | F, threshold_static | missed (stretch, gates nothing) |
+| centroid (0.01 um, own row) | centroid.centroid_offset_um from the GDS | 0.000 (REF and OUT both at 11.84, 25.50 um) | F, mirror | met |
+| DRC, LVS of mirror_core | signoff/mirror.toml | no violation; 50 devices and 5 ports match; 2804.6 um^2 | F, mirror | met |
+| rbl_at_strobe (10 mV, own row) | read.rbl_err_mv, blown bits | 9.37, 5.80, **32.74**, 2.07, **24.89** | F, read | **missed** at ff_hot and fs_hot; out of reach with the 5T OTA (doc/attempts), on signoff/pending |
 | model_agreement (5 %) | threshold.model_error_pct | not printed: the model is not built | F, threshold | pending |
 | seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | seq.*, flow.* | not built | - | pending |
 
-Further figures (no row of their own): VDDA drop during a load (design review R8, 30 mV):
-29.25 mV at ss_cold (S, load), 36.45 mV at tt (F, load); faults: the miswired mirror reference
-unit moves the ratio error to 31.2 % and the compensation capacitor on VGR drops the read loop's
-phase margin to 42.5 deg at sf_cold, both caught (F). Review findings R1 to R10:
-doc/review.md. Plots, drawn by doc/plots/make_plots.py from F's read at tt and ff_hot:
+Further figures (no row of their own): extracted wiring capacitance of the core 104.1 fF on
+PG and 80.2 fF on OUT (each counts the 31.4 fF between them; F, centroid); VDDA drop during a
+load 36.65 mV at tt (F, load). Faults, all caught (F): the drain vias of REF (1,1) and OUT
+(1,2) exchanged in the layout script move the centroid offset to 0.875 um with LVS still
+matching; the miswired reference unit in the core's schematic is caught by LVS; the
+compensation capacitor on VGR drops the read loop's phase margin to 42.5 deg at sf_cold.
+The design-review findings, the threshold in mismatch and CI's time are in
+doc/design_review.rst, the crossing corners in doc/crossings.md. The plots of the read are
+drawn by doc/plots/make_plots.py from F's read at tt and ff_hot, the core's picture by
+layout/plot_mirror.py from the built GDS:
 
 ![read at tt](doc/plots/read_tt.png)
 ![fuse node extremes at ff_hot](doc/plots/fs_ff_hot.png)
+![mirror core](doc/plots/mirror_core.png)
 
 ## Commands
 
@@ -102,7 +118,8 @@ doc/review.md. Plots, drawn by doc/plots/make_plots.py from F's read at tt and f
                   configuration in signoff/
     make sim BENCH=threshold CORNER=ss_cold      one bench at one corner while designing
     make review   the design-review benches at every corner (doc/review.md)
-    make plots    redraws doc/plots/*.png from the read runs that `make check` leaves
+    make plots    redraws doc/plots/*.png from the read runs that `make check` leaves and
+                  the built layout
 
 `.ci/run` installs what the checks use and calls `make check`.
 

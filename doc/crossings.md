@@ -26,9 +26,9 @@ layout key, so the core is not extracted in these runs.
 
 Each bench ran once at each crossing, one run at a time:
 
-    signoff sim benches/crossings.toml BENCH --corner C -j 2 --samples 0 --out build/signoff/helperC.BENCH.C
+    signoff sim benches/crossings.toml BENCH --corner C -j 2 --samples 0 --out build/signoff/xing.BENCH.C
 
-The run folder of each figure is build/signoff/helperC.BENCH.C/spec/BENCH/C (stab_read adds
+The run folder of each figure is build/signoff/xing.BENCH.C/spec/BENCH/C (stab_read adds
 the fuse path, as in C_rfuse_2000). `make crossings` runs the same set into
 build/signoff/crossings.BENCH.C and fails at the end if any run broke or missed a row. Note
 that clamp offset, column gap and the comparator's error counts have no row in
@@ -92,7 +92,7 @@ cancellation (1.75 um) leaves -3 to +2.5 mV over the locked corners and -3.03 to
 the crossings, so the 3 mV test has no margin at either end. At ss_cold_bcs the offset is +3.02 mV, yet the transient decided every
 +3 mV cycle right. In the read, SN crosses PG by about 50 mV for a path 10 % off R_TH, so 3 mV
 moves the threshold by about 0.6 %. The read itself was not run here. No cell was changed, and
-the case is listed here.
+the case is on signoff/pending (crossing_comparator).
 
 ## Not run
 

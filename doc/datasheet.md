@@ -35,36 +35,43 @@ cmim delay), in which the clamp gate and every bit line are pulled to VSS. The c
 strobes on the rising edge. Wake: two synchroniser cycles, header and bias on, 10 cycles of
 bias settling with every column off, 64 bits, READY: 77 falling edges after PD falls (the
 sequencer's Icarus bench tb/numbr_seq_tb.sv in `make test`, PD released at several phases of
-CLK), 7.70 us on transistors (read, F).
+CLK), 7.70 us on transistors (read, F, schematic with the core extracted).
 
-All from the schematic. F is the full `signoff run signoff/numbr.toml`; S is `signoff sim
-signoff/numbr.toml BENCH --corner C`; R is `signoff sim benches/review.toml BENCH --corner C`.
-Corners tt, ss_cold, ff_hot, sf_cold, fs_hot; CLK 48 ns low, 52 ns high, 200 ps edges.
+F is the clean-clone CI run of commit 4c2b7f2 (`signoff run` of signoff/numbr.toml and
+signoff/mirror.toml), schematic with the mirror core extracted; F0 is the previous full run,
+schematic only, kept where no later run repeats the figure; S is `signoff sim
+signoff/numbr.toml BENCH --corner C` (S0 before the core was drawn); R is `signoff sim
+benches/review.toml BENCH --corner C` (schematic). Corners tt, ss_cold, ff_hot, sf_cold,
+fs_hot; CLK 48 ns low, 52 ns high, 200 ps edges.
 
 | parameter | min | typ (tt) | max | unit | run |
 |---|---|---|---|---|---|
 | PD falling to READY rising (64 bits) | 7.6998 | 7.6998 | 7.6999 | us | F, read (limit 10, stretch 8) |
-| column gap (break before make) | 5.675 (ff_hot) | 7.241 | 10.515 (ss_cold) | ns | F, read |
-| settling from the end of the gap to the strobe | 37.105 (ss_cold) | 40.285 | 41.932 | ns | F, read (budget 35) |
+| column gap (break before make) | 5.675 (ff_hot) | 7.241 | 10.51 (ss_cold) | ns | F, read |
+| settling from the end of the gap to the strobe | 37.09 (ss_cold) | 40.285 | 41.929 | ns | F, read (budget 35) |
 | comparator strobe to SA_Q | 0.50 (ff_hot) | 0.82 | 2.32 (ss_cold) | ns | R, comparator |
+| PD rising to READY falling, during or after a load | 0.263 (ss_cold) | 0.642 | 0.642 (tt) | ns | F, read_b (project row 20 ns) |
 | PD rising to READY falling, CLK stopped | 0.209 | 0.262 | 0.263 | ns | R, seq_cosim (sequencer alone) |
-| read threshold R_TH (strobed) | 1754 (sf_cold) | 1960 to 1962 | 2234 (fs_hot) | ohm | F, threshold (limit 1400 to 2800) |
-| strobed against static threshold | 0.262 | 0.830 | 0.849 (fs_hot) | % | F, threshold |
-| peak \|V(FS)\| of any fuse during a read | 0.2182 (ss_cold) | 0.2284 | 0.2491 (ff_hot) | V | F, read (limit 0.3) |
-| read loop phase margin, 2 k to 1 Gohm | 61.29 (tt, 1 G) | 61.29 to 84.53 | 88.66 | deg | F, stab_read |
-| replica loop phase margin | 88.50 (sf_cold) | 88.67 | 91.26 | deg | F, stab_replica |
+| read threshold R_TH (strobed) | 1755.9 (sf_cold) | 1963.5 to 1970.9 | 2244.4 (fs_hot) | ohm | F, threshold (limit 1400 to 2800) |
+| static read threshold (V(SN) = V(PG)) | 1764.8 (sf_cold) | 1976.5 | 2215.6 (fs_hot) | ohm | F, threshold |
+| static threshold in mismatch, 30 samples | 1839.5 | sigma 3.33 % | 2092.3 | ohm | F, threshold_static (tt) |
+| strobed against static threshold | 0.028 (ff_hot) | 0.662 | 1.299 (fs_hot) | % | F, threshold |
+| peak \|V(FS)\| of any fuse during a read | 0.2183 (ss_cold) | 0.2283 | 0.2491 (ff_hot) | V | F, read (limit 0.3) |
+| same, with PD raised mid-bit and after the load | 0.2182 (ss_cold) | 0.2283 | 0.2491 (ff_hot) | V | F, read_b |
+| read loop phase margin, 2 k to 1 Gohm | 62.20 (tt, 1 G) | 62.20 to 85.86 | 89.36 | deg | F, stab_read |
+| replica loop phase margin | 89.00 (sf_cold) | 89.20 | 91.71 | deg | F, stab_replica |
 
 ## Currents
 
 | parameter | value | unit | condition | run |
 |---|---|---|---|---|
-| supply current while loading, mean from PD falling to READY | 272.95 | uA | tt, 1.2 V, 27 C, all fuses intact, product netlist | F, load (limit 320) |
-| same | 200.72 | uA | ss_cold, 1.08 V, -40 C | S, load |
+| supply current while loading, mean from PD falling to READY | 273.22 | uA | tt, 1.2 V, 27 C, all fuses intact, product netlist | F, load (limit 320) |
+| same | 200.72 | uA | ss_cold, 1.08 V, -40 C | S0, load |
 | supply current in power-down | 171.98 | nA | ff_hot, 1.32 V, 125 C, settled transient | F, pd (limit 200) |
-| VDDA drop while loading, peaks included | 29.25 | mV | ss_cold | S, load (design budget 30) |
-| same | 36.45 | mV | tt | F, load |
-| mirror ratio (OUT / REF) | 3.99993 | - | tt, OUT held at V(PG) | F, mirror |
-| mirror ratio sigma / mean | 0.281 | % | tt, 30 fixed-seed mismatch samples | F, mirror (limit 1.5, stretch 0.75) |
+| VDDA drop while loading, peaks included | 29.25 | mV | ss_cold | S0, load (design budget 30) |
+| same | 36.65 | mV | tt | F, load |
+| mirror ratio (OUT / REF) | 3.99993 | - | tt, OUT held at V(PG), core extracted | F, mirror |
+| mirror ratio sigma / mean | 0.265 | % | tt, 30 fixed-seed mismatch samples, core extracted | F, mirror (limit 1.5, stretch 0.75) |
 
 ## Area
 

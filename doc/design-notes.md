@@ -182,3 +182,19 @@ folders are under build/signoff/ and are not committed.
   stretch row threshold_sigma.
 - Run: `signoff sim signoff/numbr.toml threshold_static --corner tt --samples 30`, and at
   sf_cold and fs_hot (schematic core), recorded in doc/design_review.rst.
+
+## Threshold bench: ngspice stopped at ss_cold after the step ceiling was raised
+
+- Symptom: with the strobed bisection at a 1 ns step ceiling, the first step of the intact
+  pass at ss_cold ended with "timestep too small" at node vdd, 9 ns after the bit before was
+  made; the same deck ran at the other four corners, and every variant we tried by hand ran
+  (0.5 ns ceiling, gmin 1e-13, a shunt on every node), as did the same step alone.
+- Cause: not found. The VDD pin of the bench is a 1 ohm source with 2 pF, a 2 ps time
+  constant, and the failure depends on the exact history of the run (the static sweep before
+  it, the measures), which points at a numerical corner of the step control rather than the
+  circuit.
+- Fix: `rshunt=1e12` in the threshold decks' options: 1 Tohm from every node to ground, 0.2 pA
+  at VREF, far below any current of the read path.
+- Run: threshold at ss_cold in the first clean-clone CI run of this stage (failed) and in a
+  copy of that run folder with each variant; then threshold at tt and ss_cold with the fix
+  (`signoff sim signoff/numbr.toml threshold --corner tt,ss_cold`), and the full run.
