@@ -11,13 +11,8 @@ CASES = os.path.join(ROOT, "tests", "cases")
 VDD = 1.2
 
 
-def logic(edges, t_end, start=0, tr=1e-9):
-    t, v, lvl = [0.0], [start * VDD], start
-    for te, new in edges:
-        t += [te, te + tr]
-        v += [lvl * VDD, new * VDD]
-        lvl = new
-    return t + [t_end], v + [lvl * VDD]
+sys.path.insert(0, CASES)
+from make_read_cases import wave as logic  # noqa: E402
 
 
 def on_one_time(*waves):

@@ -13,27 +13,11 @@ READY stays low (ready_fall 0); site 12 peaks at 0.285 V.
 pd_garbled/: pd_ok without the READY column.
 """
 import os
+import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-VDD = 1.2
-
-
-def wave(edges, t_end, start=0, tr=1e-9):
-    t, v, lvl = [0.0], [start * VDD], start
-    for te, new in edges:
-        t += [te, te + tr]
-        v += [lvl * VDD, new * VDD]
-        lvl = new
-    return t + [t_end], v + [lvl * VDD]
-
-
-def at(t, v, x):
-    for i in range(1, len(t)):
-        if t[i] >= x:
-            if t[i] == t[i - 1]:
-                return v[i]
-            return v[i - 1] + (v[i] - v[i - 1]) * (x - t[i - 1]) / (t[i] - t[i - 1])
-    return v[-1]
+sys.path.insert(0, HERE)
+from make_read_cases import VDD, at, wave  # noqa: E402
 
 
 def write_case(name, columns, q, fs):

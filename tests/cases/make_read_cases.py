@@ -15,8 +15,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 VDD = 1.2
 
 
-def wave(edges, t_end, tr=1e-9):
-    t, v, lvl = [0.0], [0.0], 0
+def wave(edges, t_end, start=0, tr=1e-9):
+    t, v, lvl = [0.0], [start * VDD], start
     for te, new in edges:
         t += [te, te + tr]
         v += [lvl * VDD, new * VDD]

@@ -140,6 +140,9 @@ folders are under build/signoff/ and are not committed.
 - Attempts (same scratch run, ss_cold, to 3.2 us: the first 9 bits): decoupling 15 pF with the 48 um
   header: 35.8 mV; 15 pF and a 64/0.3 um header: 29.3 mV, pd at ff_hot 172 nA (row 200 nA).
 - Fix: header 64/0.3 um, twenty 10/5 um NMOS gate capacitors (about 15 pF) on VDDA.
+  Since commit 4c2b7f2 the twenty are one NMOS of twenty 10/5 um fingers: the same gate area
+  and capacitance, and one device for ngspice to evaluate instead of twenty (load at tt
+  273.22 uA and 36.65 mV against 272.87 uA and 36.45 mV before, F; pd unchanged at 171.98 nA).
 - Run: load over the whole read: vdda_drop_mv 29.25 at ss_cold (`signoff sim`), 36.45 at tt
   (full sign-off run), where VDDA stays at 1.161 V or more; pd at ff_hot 171.98 nA.
 
