@@ -279,6 +279,8 @@ this stage, first try, 8 jobs    27.3 min  185.4 min       SIGNOFF FAIL: thresho
                                                            at ss_cold (design notes)
 this stage, F (4c2b7f2), 6 jobs  24.3 min  139.1 min       SIGNOFF PASS mirror, SIGNOFF
                                                            OPEN numbr, exit 0
+again on ce71f67, 6 jobs         20.8 min  117.3 min       the same, every figure of
+                                                           numbr the same as in F
 ================================ ========= =============== ===============================
 
 Eight ngspice runs on eight cores cost more CPU time each than one alone: eight copies of one

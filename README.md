@@ -61,7 +61,8 @@ the core's extraction; the other blocks are schematics with estimated wire loads
 extracted core alone for the rows of signoff/mirror.toml. No figure comes from the model yet.
 Run F is the clean-clone `.ci/run` of commit 4c2b7f2 (`make check`, whose `signoff run` wrote
 build/signoff/numbr/ and build/signoff/mirror/ in that clone): SIGNOFF PASS for mirror,
-SIGNOFF OPEN for numbr with every miss on signoff/pending. Corners: all five unless named;
+SIGNOFF OPEN for numbr with every miss on signoff/pending. The same run on commit ce71f67, whose
+changes after 4c2b7f2 are documents, comments and test helpers, printed the same figures. Corners: all five unless named;
 the worst is given where a row runs at all five.
 
 | row (limit) | figure | result | run | status |
