@@ -19,8 +19,9 @@ JOBS ?= $(shell n=$(CORES); if [ $$n -ge 6 ]; then echo $$((n - 2)); else echo $
 all: build
 
 -include mk/seq.mk
+-include mk/flow.mk
 
-build: $(PATTERNS) seq-build layout
+build: $(PATTERNS) seq-build layout flow
 
 benches/patterns/%.inc: benches/patterns/%.csv benches/patterns/gen_fuses.py
 	$(PYTHON) benches/patterns/gen_fuses.py $< > $@
@@ -53,6 +54,14 @@ review: build
 	@set -e; for b in $(REVIEW); do for c in $(CORNERS); do \
 	  signoff sim benches/review.toml $$b --corner $$c --out build/signoff/review.$$b.$$c; done; done
 
+# yield sweep of the model (not in CI), recorded in doc/yield.md
+YIELD := build/yield
+.PHONY: yield
+yield: build
+	signoff sim $(CONFIG) threshold -j $(JOBS) --out $(YIELD)/threshold
+	signoff sim $(CONFIG) mirror clamp_offset cmp_offset --corner tt --samples 30 -j $(JOBS) --out $(YIELD)/draws
+	$(PYTHON) benches/model_yield.py $(YIELD) doc/yield.md doc/plots/yield.png
+
 # crossing corners (benches/crossings.toml), recorded in doc/crossings.md
 # Each run gets its own --out because signoff empties the folder first. A miss does not
 # stop the loop, so every case is recorded, and the target fails at the end.
@@ -68,7 +77,7 @@ check: build test signoff
 
 # the datasheet's plots, from the read runs of `make signoff` (tt and ff_hot)
 plots:
-	$(PYTHON) doc/plots/make_plots.py build/signoff/numbr/spec/read/tt build/signoff/numbr/spec/read/ff_hot
+	$(PYTHON) doc/plots/make_plots.py build/signoff/numbr
 	$(PYTHON) layout/plot_mirror.py build/layout/mirror_core.gds doc/plots/mirror_core.png
 
 clean:

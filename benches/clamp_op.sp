@@ -1,20 +1,4 @@
 * clamp_op: operating point of both clamps at threshold current
-*
-* header + mirror_core + clamp + the two ota5t (read: VREF, RBL -> VGM; replica: VREF, RTOP
-* -> VGR) + the comparator as the load of SN and PG, as numbr_analog wires them. The fuse
-* path is a resistor RF from RBL to VSS with 0.5 pF of bit lines. SN's wire load is 15 fF.
-* The threshold current is found first: RF is swept until V(SN) = V(PG) (the static
-* threshold, rth_static_ohm); the operating point is then taken there.
-* Figures:
-*   rbl_err_mv, rtop_err_mv   V(RBL) - VREF and V(RTOP) - VREF at the OTA inputs
-*   min_vds_margin_mv         smallest |vds| - |vdsat| over the nine devices of both OTAs
-*                             (the device is echoed on the next line)
-*   cg_vds_margin_mv          |vds| - |vdsat| of the read CG at threshold (SN = PG)
-*   v_pg, v_vgm, v_vgr, v_vdda
-*   idd_ua                    current from VDD (mirror, both OTAs, bias, comparator at rest),
-*                             mean of the last 200 ns of a 1 us transient at the same point
-*   ota_ua                    one OTA: tail + both follower bias currents
-*   bias_ua                   the bias generator: rppd branch + VBP branch
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -25,9 +9,8 @@
 .include ../cells/comparator.spice
 .param vdd=1.2
 .param rfuse=2000
-* supply through 1 ohm; VREF 0.2 V through 1 kohm (the chip's reference, pin wire 30 fF);
-* controls from bench sources through 1 kohm: HDR_N low (header on), EN high (bias on),
-* DIS low (column on), SA_CLK low (comparator in reset, as between strobes)
+* SOURCES
+* header on, bias on, column on, comparator in reset as between strobes
 VDD vdds 0 {vdd}
 RVDD vdds vdd 1
 VREFS vrefs 0 0.2
@@ -41,6 +24,7 @@ VDS diss 0 0
 RDS diss dis 1k
 VSA sas 0 0
 RSA sas sa_clk 1k
+* READ PATH, COMPARATOR AS THE LOAD OF SN AND PG
 XHDR vdd vdda hdr_n en pg vbp vbn vgm vgr 0 header
 XMIR pg sn rtop vdda 0 mirror_core
 XCLMP rbl sn rtop pg vgm vgr vbn vbp dis en vdda 0 clamp
@@ -59,6 +43,7 @@ meas dc rth when dsp = 0 cross=1
 set rths = "$&rth"
 alter rf = $rths
 op
+* smallest vds margin over the nine devices of both OTAs
 let mm = 10
 let mg = abs(@n.xotar.xfp.nsg13_lv_pmos[vds]) - abs(@n.xotar.xfp.nsg13_lv_pmos[vdss])
 if mg < mm
@@ -150,6 +135,7 @@ if mg < mm
   let mm = mg
   set mdev = xotap.xt
 end
+* FIGURES AT THRESHOLD
 let rerr = 1000 * (v(rbl) - v(vref))
 let terr = 1000 * (v(rtop) - v(vref))
 let mmv = 1000 * mm

@@ -1,31 +1,4 @@
 * clamp_step: the make transient of the read clamp after a column gap, and the strobed decision
-*
-* header + mirror_core + clamp + both ota5t + comparator + col_mux, wired as in numbr_analog.
-* Two bit lines: BL0 carries the bit before (RPREV), BL1 the fuse under test (RFUT); each BL
-* has 60 fF (16 select junctions and wire) and RBL 0.5 pF (TG junctions, clamp, wire, an
-* estimate). The fuse path is the bench resistor plus the mux TG. Controls from bench sources
-* through 1 kohm with 200 ps edges, at the sequencer's timing with the shortest clock low
-* phase (48 ns):
-*   t = 100 ns  column 0 on (the bit before);            t = 148 ns  strobe
-*   t = 200 ns  column 0 off, column 1 on; col_mux opens its gap (DIS high, VGM held, BLs low)
-*               and closes it 5 to 13 ns later (the gap end: DIS falling through VDDA/2);
-*   t = 248 ns  strobe (SA_CLK high for 52 ns); SA_Q read at 299 ns.
-* First the static threshold: column 1 on in DC, RFUT swept until V(SN) = V(PG)
-* (rth_static_ohm, the bench resistor; the TG adds about 100 ohm). Then six transients:
-*   1, 2  bit before 500 ohm (intact: SN low, VGM at the top), RFUT = 0.98 and 1.02 x R_TH
-*   3, 4  bit before 1 Gohm (open: SN at VDDA), RFUT = 0.98 and 1.02 x R_TH
-*   5     500 ohm, then 1 Gohm (the largest RBL overshoot)
-*   6     1 Gohm, then 500 ohm
-* Figures:
-*   sn_pg_098_mv, sn_pg_102_mv  V(SN) - V(PG) 30 ns after the gap end, worst of the two bits
-*         before (the largest for 0.98 x R_TH, which must be < 0; the smallest for 1.02 x R_TH,
-*         which must be > 0): both signs right = the threshold decided at 30 ns is within 2%
-*         of the static one
-*   sn_pg_098_strobe_mv, sn_pg_102_strobe_mv  the same at the strobe (248 ns)
-*   strobe_errors   comparator decisions (SA_Q) that differ from the static answer, of six
-*   rbl_overshoot_mv  largest V(RBL) - VREF after the gap end, of all six
-*   vfuse_peak_v      largest V(BL1) (the fuse under test) after the gap end, of all six
-*   gap_min_ns, gap_max_ns  width of DIS (VDDA/2 to VDDA/2)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -36,6 +9,8 @@
 .include ../cells/comparator.spice
 .include ../cells/col_mux.spice
 .param vdd=1.2
+* SOURCES
+* column 0 on at 100 ns, column 1 at 200 ns, strobes at 148 and 248 ns
 VDD vdds 0 {vdd}
 RVDD vdds vdd 1
 VPV pv 0 {vdd}
@@ -55,6 +30,8 @@ VSA sas 0 PULSE(0 {vdd} 148n 200p 200p 52n 100n)
 RSA sas sa_clk 1k
 VLO lo 0 0
 RLO lo low 1k
+* READ PATH WITH TWO BIT LINES
+* bit lines 60 fF each and RBL 0.5 pF, estimates
 XHDR vdd vdda hdr_n en pg vbp vbn vgm vgr 0 header
 XMIR pg sn rtop vdda 0 mirror_core
 XCLMP rbl sn rtop pg vgm vgr vbn vbp dis en vdda 0 clamp
@@ -71,6 +48,7 @@ CB3 bl3 0 60f
 RB2 bl2 0 500
 RB3 bl3 0 500
 CRBL rbl 0 0.5p
+* the bit before on BL0, the fuse under test on BL1
 RPREV bl0 0 500
 RFUT bl1 0 2000
 .options method=gear reltol=1e-4
@@ -96,7 +74,8 @@ set rhi_s = "$&rhi"
 alter @vcl0[pulse] = [ 0 $vdd_s 100n 200p 200p 100n 1 ]
 alter @vcl1[pulse] = [ 0 $vdd_s 200n 200p 200p 100n 1 ]
 alter @vsa[pulse] = [ 0 $vdd_s 148n 200p 200p 52n 100n ]
-* cases: bit before (500 ohm intact or 1 Gohm open) and fuse under test
+* SIX CASES
+* bit before (500 ohm intact or 1 Gohm open) and fuse under test
 * case 1
 alter rprev = 500
 alter rfut = $rlo_s
@@ -265,7 +244,8 @@ set q_6 = "$&qb"
 set ov_6 = "$&ov"
 set fm_6 = "$&fmax"
 echo "case 6: prev 1e9 fut 500: gap $&gap ns, SN-PG $&d30m mV at 30 ns, $&dstm mV at the strobe, SA_Q $&qb, RBL peak over VREF $&ov mV"
-* summary (expected SA_Q: 0 for 0.98 x R_TH and 500 ohm, 1 for 1.02 x R_TH and 1 Gohm)
+* SUMMARY
+* expected SA_Q: 0 for 0.98 x R_TH and 500 ohm, 1 for 1.02 x R_TH and 1 Gohm
 let wrong = $q_1 + (1 - $q_2) + $q_3 + (1 - $q_4) + (1 - $q_5) + $q_6
 let ovs = max(max(max($ov_1, $ov_2), max($ov_3, $ov_4)), max($ov_5, $ov_6))
 let d98 = max($d30_1, $d30_3)

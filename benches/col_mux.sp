@@ -1,20 +1,18 @@
 * col_mux: break-before-make gap of the column drivers and DIS
-*
-* COLI0 falls and COLI1 rises together (one address step, as the sequencer does at a falling
-* clock edge), from bench sources through 1 kohm with 200 ps edges. BLs carry 60 fF each
-* (16 select junctions and wire, an estimate) and RBL 0.5 pF (TG junctions, clamp, wire).
-* Prints gap_ns (COL0 below VDDA/2 to COL1 above it), t_off_ns (COLI0 edge to COL0 off),
-* dis_ns (width of DIS above VDDA/2) and bl_mv (BL1 just before its TG turns on).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../cells/col_mux.spice
 .param vdd=1.2
+* SOURCES
+* one address step, COLI0 falling as COLI1 rises
 VDDA vdda 0 {vdd}
 V0 c0s 0 PULSE({vdd} 0 20n 200p 200p 200n 400n)
 V1 c1s 0 PULSE(0 {vdd} 20n 200p 200p 200n 400n)
 R0 c0s coli0 1k
 R1 c1s coli1 1k
+* MUX WITH ITS LOADS
+* bit lines 60 fF each and RBL 0.5 pF, estimates
 XDUT bl0 bl1 bl2 bl3 coli0 coli1 0 0 rbl dis vdda 0 col_mux
 C0 bl0 0 60f
 C1 bl1 0 60f

@@ -1,28 +1,4 @@
 comparator: decisions at +-3 mV and +-300 mV, strobe to SA_Q, kick-back and supply current
-* Two copies of the comparator run side by side on their own supplies:
-*   A  the review case: both inputs through 1 kohm from bench sources, INN at VCM,
-*      INP at VCM + dv with dv = +3, -3, +300, -300 mV, twice, then in the reverse
-*      order (-300, +300, -3, +3), twice: 16 strobes. dv changes at the falling edge
-*      of SA_CLK, where the sequencer applies the next address.
-*   B  the macro's input impedances: INN (= PG) 3 pF parallel to 1.5 kohm to VCM,
-*      INP (= SN) 50 fF (the low end of SN's 50 to 100 fF) fed through 100 kohm
-*      (a high-impedance node that holds the kick through the decision but settles
-*      between strobes), the same dv sequence.
-* VDDA = vdd - 30 mV: the header drop budget at full load.
-* SA_CLK: 0 to vddd at 10 MHz, 200 ps edges, high 52 ns (the clock at its shortest low phase, 48 ns), through 50 ohm.
-* SA_Q loads: 5 fF, the sequencer's input buffer (its adc_bridge draws nothing).
-* Figures:
-*   errors     cycles of A where SA_Q is not the decision (threshold vddd/2) anywhere
-*              from 5 ns after that cycle's strobe to the next strobe (min and max of
-*              SA_Q over the window, 20 ps grid)
-*   errors_sn  the same count for B
-*   t_cq_ns    A: strobe (SA_CLK at the pin, 50 %) to SA_Q within 10 % of its new
-*              rail, worst over the cycles whose decision changes
-*   kick_mv    B: peak |V(INN) - VCM| from the first strobe to the end
-*   kick_sn_mv B: peak |V(INP) - its source| from 1 ns before to 5 ns after each strobe
-*   idd_ua     A: mean VDDA current over the 16 cycles (strobe buffer included)
-*   tail_drop_mv, pair_vsg_v  A: VDDA - V(T) and V(T) - V(INN) when CKN reaches
-*              10 % of VDDA (tail fully on), worst over the strobes
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -33,7 +9,7 @@ comparator: decisions at +-3 mV and +-300 mV, strobe to SA_Q, kick-back and supp
 .include ../cells/comparator.spice
 .options method=gear reltol=1e-4
 
-* supplies
+* supplies, 30 mV below vdd for the header's drop
 VSA vdda_a 0 {vdd-0.03}
 VSB vdda_b 0 {vdd-0.03}
 
@@ -68,7 +44,7 @@ RNA vcm inna 1k
 XA inpa inna clka qa vdda_a 0 comparator
 CQA qa 0 5f
 
-* B: the macro's impedances
+* B: the macro's impedances (PG 3 pF and 1.5 kohm, SN 50 fF fed through 100 kohm)
 RPB vin inpb 100k
 CPB inpb 0 50f
 RNB vcm innb 1.5k
@@ -77,6 +53,7 @@ XB inpb innb clkb qb vdda_b 0 comparator
 CQB qb 0 5f
 
 .control
+* FIGURES
 save v(vin) v(vcm) v(vdda_a) v(clka) v(qa) v(qb) v(inpa) v(inna) v(inpb) v(innb) v(xa.t) v(xa.ckn) i(vsa)
 tran 20p 1620n
 linearize

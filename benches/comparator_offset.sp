@@ -1,14 +1,4 @@
 comparator: input offset by bisection, with the macro's input impedances and with 1 kohm sources
-* Each trial is a fresh transient of two strobes (10 MHz, 52 ns high, 200 ps edges,
-* through 50 ohm) with INP held at VCM + dv; the decision is SA_Q after the second
-* strobe. Sixteen halvings of the dv range give the dv at which SA_Q changes:
-*   offset_mv     the macro's impedances: INN (= PG) 3 pF parallel to 1.5 kohm to VCM,
-*                 INP (= SN) 50 fF fed through 100 kohm. This includes the net kick-back
-*                 on SN during the decision, and is the figure for the macro's model.
-*   offset_1k_mv  both inputs through 1 kohm, where the kick-back hardly counts
-* Sign: SA_Q = 1 when V(INP) - V(INN) > offset. Both ends of each range are tried first
-* and must decide 0 and 1; if not, the figure is printed as 1000.
-* Without mismatch models these are the systematic offsets only.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
@@ -19,6 +9,7 @@ comparator: input offset by bisection, with the macro's input impedances and wit
 .include ../cells/comparator.spice
 .options method=gear reltol=1e-4
 
+* supplies, 30 mV below vdd for the header's drop, and the strobe
 VSA vdda_a 0 {vdd-0.03}
 VSB vdda_b 0 {vdd-0.03}
 VCK ck 0 pulse(0 {vddd} 19.9n 0.2n 0.2n 51.8n 100n)
@@ -26,14 +17,14 @@ RCKA ck clka 50
 RCKB ck clkb 50
 VCM vcm 0 {vcm}
 
-* A: 1 kohm sources; VPA and VPB carry dv on top of VCM
+* A: 1 kohm sources, VPA and VPB carry dv on top of VCM
 VPA pa vcm 0
 RPA pa inpa 1k
 RNA vcm inna 1k
 XA inpa inna clka qa vdda_a 0 comparator
 CQA qa 0 5f
 
-* B: the macro's impedances
+* B: the macro's impedances (PG 3 pF and 1.5 kohm, SN 50 fF fed through 100 kohm)
 VPB pb vcm 0
 RPB pb inpb 100k
 CPB inpb 0 50f
@@ -44,7 +35,9 @@ CQB qb 0 5f
 
 .control
 save v(qa) v(qb) v(vdda_a)
-* dv ranges in V; trial 0 tries the low ends, trial 1 the high ends
+* BISECTION
+* dv ranges in V. Trial 0 tries the low ends and trial 1 the high ends, which must decide
+* 0 and 1, else the figure is printed as 1000.
 let loa = -0.02
 let hia = 0.02
 let lob = -0.1

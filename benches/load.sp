@@ -1,13 +1,4 @@
 * load: mean analog supply current during a load, product netlist, all fuses intact
-*
-* The product netlist `numbr` (numbr_analog joined to its own bank of 64 rsil fuses, all
-* intact) with the sequencer under d_cosim, sources as in the read benches (VDD through
-* 1 ohm, VREF through 1 kohm, CLK through 50 ohm with the 48 ns low phase, PD released at 200 ns).
-* idd_ua = mean current from VDD from the release of PD to READY; the sequencer's own
-* supply (VDDD) is not in it. Also printed: ones = Q bits read 1 (all intact: expect 0),
-* t_load_us (release to READY), vdda_min_v (lowest VDDA from the release to READY, the
-* header's turn-on included) and vdda_drop_mv (largest VDD - VDDA from one cycle before the
-* first strobe to READY: the header's drop while the bits are read).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -24,6 +15,7 @@
 .include lib/numbr_seq_cosim.spice
 .param vdd=1.2
 .param vddd=1.2
+* SOURCES
 VDD vdds 0 {vdd}
 RVDD vdds vdd 1
 VPV vddd 0 {vddd}
@@ -34,6 +26,7 @@ VCLK clks 0 PULSE(0 {vddd} 48n 200p 200p 51.8n 100n)
 RCLK clks clk 50
 VPD pds 0 PWL(0 {vddd} 200n {vddd} 201n 0)
 RPD pds pd 1k
+* SEQUENCER AND PRODUCT NETLIST, EVERY FUSE INTACT
 XSEQ clk pd sa_q hdr_n en
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + col0 col1 col2 col3 sa_clk ready
@@ -58,12 +51,14 @@ meas tran trdy when v(ready) = half rise=1
 meas tran iavg avg i(VDD) from=trel to=trdy
 meas tran vmin min v(xdut.xa.vdda) from=trel to=trdy
 meas tran tstb when v(sa_clk) = half rise=1
+* header drop from one cycle before the first strobe, after the turn-on
 let tdrop = tstb - 100n
 let vdrop = v(vdd) - v(xdut.xa.vdda)
 meas tran dmax max vdrop from=$&tdrop to=trdy
 let dropmv = dmax * 1000
 let idd = -iavg * 1e6
 let tload = (trdy - trel) * 1e6
+* Q bits read 1
 let last = length(time) - 1
 let ones = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63

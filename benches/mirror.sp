@@ -1,10 +1,4 @@
 * mirror: ratio of the 1:4 mirror core, OUT held at the reference drain voltage V(PG)
-*
-* REF is fed the replica's threshold current, 27.5 uA (25 uA through R_REF plus the
-* 2.5 uA bleed), from a bench sink. OUT is held at V(PG) by a unity follower made of a
-* bench controlled source; a 0 V source in each drain path reads the current.
-* ratio = I(OUT) / I(REF); ratio_error_pct = |100 (ratio / 4 - 1)| (a magnitude: a low
-* ratio is as much an error as a high one).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -15,7 +9,7 @@ XDUT pg out rtop vdda 0 mirror_core
 * REF: 27.5 uA out of PG, read by VREF0
 VREF0 pg pgs 0
 IREF pgs 0 27.5u
-* OUT held at V(PG); VOUT0 reads the output current
+* OUT held at V(PG), read by VOUT0
 EHOLD outh 0 pg 0 1
 VOUT0 out outh 0
 * RTOP held at 0.2 V, as the replica clamp holds it (no current reaches the mirror from it)

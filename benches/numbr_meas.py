@@ -1,8 +1,3 @@
-"""Measurements of the Numbr benches, from what an ngspice deck wrote.
-
-Each function takes plain lists and raises MeasureError when its input cannot give the
-figure (a missing column, no edge, a garbled line): a figure is never guessed.
-"""
 import csv
 import math
 
@@ -11,13 +6,10 @@ class MeasureError(Exception):
     """The input cannot give the figure."""
 
 
-# --------------------------------------------------------------------------- reading
+# READING
 
 def read_table(path):
-    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames.
-
-    Returns {name: [floats]}; the first column is the time, named 'time'.
-    """
+    """{name: [floats]} of an ngspice wrdata file (wr_singlescale, wr_vecnames), time first."""
     try:
         with open(path) as f:
             lines = [ln.split() for ln in f if ln.strip()]
@@ -47,10 +39,7 @@ def read_table(path):
 
 
 def read_summary(path):
-    """Read the deck's summary lines: 'vdd V', 'q K V', 'fs K VMAX VMIN'.
-
-    Returns (vdd, {k: v}, {k: (vmax, vmin)}).
-    """
+    """(vdd, {k: q}, {k: (vmax, vmin)}) from 'vdd V', 'q K V' and 'fs K VMAX VMIN' lines."""
     vdd = None
     q, fs = {}, {}
     try:
@@ -76,11 +65,7 @@ def read_summary(path):
 
 
 def read_pattern(path):
-    """Read a fuse pattern CSV (k, kind, ohm) and return {k: expected bit}.
-
-    Intact (0): the kit's rsil link, or a resistor of 500 ohm or less. Blown (1): 5 kohm or
-    more. Anything between is no valid pattern entry.
-    """
+    """{k: expected bit} of a pattern CSV (k, kind, ohm). Between 500 ohm and 5 kohm is invalid."""
     exp = {}
     try:
         with open(path) as f:
@@ -109,7 +94,7 @@ def read_pattern(path):
     return exp
 
 
-# --------------------------------------------------------------------------- edges
+# EDGES
 
 def crossings(t, v, level, edge):
     """Times where v crosses level, linearly interpolated; edge is 'rise' or 'fall'."""
@@ -142,7 +127,7 @@ def sample(t, v, at):
     return v[lo] + (v[hi] - v[lo]) * (at - t[lo]) / (t[hi] - t[lo])
 
 
-# --------------------------------------------------------------------------- figures
+# FIGURES
 
 def t_ready_us(t, pd, ready, vdd):
     """Release of power-down (PD's last fall) to READY's first rise after it, in us."""
@@ -172,11 +157,9 @@ def vfuse_peak(fs):
 
 
 def gaps_and_settle(t, dis, strobe, vdd, longest_gap=50e-9):
-    """Column gaps (DIS high pulses shorter than longest_gap) and the settle time each leaves.
+    """(gap widths, settle times) in s, a gap being a DIS pulse under longest_gap.
 
-    Returns (gap widths, settle times), in seconds: settle is from the end of a gap (DIS
-    falls: the new column is made) to the next strobe rise. Longer DIS pulses (the bias
-    settle with every column off, the idle state) are not gaps.
+    Settle runs from the end of a gap to the next strobe rise.
     """
     lvl = vdd / 2
     rises = crossings(t, dis, lvl, "rise")
@@ -209,13 +192,10 @@ def at_strobes(t, x, strobe, vdd):
 
 
 def rbl_error_blown(rbl, vref, expected):
-    """Largest |V(RBL) - VREF| at the strobes of the bits that should read blown.
+    """(largest |V(RBL) - VREF| over blown bits, lowest V(RBL) - VREF over intact bits).
 
-    rbl and vref are the values at the strobes, the k-th strobe reading bit k; expected maps
-    bit -> 0/1. On an intact bit the clamp runs out of current by design (the mirror gives
-    about 100 uA, the path would take more), so RBL sits below VREF and is not counted; on a
-    blown bit the clamp must hold RBL at VREF (design review R2). Also returns the lowest
-    V(RBL) - VREF over the intact bits, for the record.
+    Strobe k reads bit k. An intact bit takes more current than the mirror gives, so RBL
+    sits below VREF there by design and only the blown bits are judged.
     """
     if len(rbl) != len(expected) or len(vref) != len(expected):
         raise MeasureError(f"{len(rbl)} strobes for {len(expected)} bits")
@@ -226,13 +206,10 @@ def rbl_error_blown(rbl, vref, expected):
     return max(blown), (min(intact) if intact else float("nan"))
 
 
-# --------------------------------------------------------------------------- threshold
+# THRESHOLD
 
 def read_threshold_log(path):
-    """Read thr_iter.txt: 'vdd V', then 'PASS R DECISION VRBL VFS' lines.
-
-    Returns (vdd, {pass: [(r, decision, vrbl, vfs)]}).
-    """
+    """(vdd, {pass: [(r, decision, vrbl, vfs)]}) from thr_iter.txt."""
     vdd = None
     passes = {}
     try:
@@ -266,11 +243,9 @@ def path_resistance(r_fuse, v_rbl, v_fs):
 
 
 def bisection_threshold(points, rel_bracket=0.005):
-    """Threshold of one bisection pass, as path resistance (fuse + select + mux).
+    """Path resistance at the flip of one pass of (fuse ohm, decision, V(RBL), V(FS)) points.
 
-    points: (fuse ohm, decision 1 = blown, V(RBL), V(FS)) of each iteration. The flip lies
-    between the largest fuse read 0 and the smallest read 1; both must exist, in that order
-    (a decision that is not monotonic in the fuse fails), and be within rel_bracket.
+    The largest fuse read 0 must lie below the smallest read 1, within rel_bracket.
     """
     zeros = [p for p in points if p[1] == 0]
     ones = [p for p in points if p[1] == 1]
@@ -294,7 +269,7 @@ def shift_pct(value, reference):
     return abs(value - reference) / abs(reference) * 100.0
 
 
-# --------------------------------------------------------------------------- power-down
+# POWER-DOWN
 
 def from_time(t, waves, start):
     """The part of a run at and after start: (time, [each wave cut the same way])."""
@@ -309,12 +284,9 @@ def from_time(t, waves, start):
 
 
 def ready_fall_ns(t, pd, ready, vdd):
-    """Worst, over every PD rise, of the time from that rise to READY low for good, in ns.
+    """Worst time in ns from a rise of PD to READY low for good, before PD falls again.
 
-    Each rise of PD opens a window that its next fall (or the end of the run) closes. The
-    time is that of READY's last fall below half supply inside the window, 0 if READY is low
-    through it, and the whole window if READY is still high when it closes, so a READY that
-    rises again while PD is high gives a large figure.
+    A READY still high when PD falls counts the whole window.
     """
     if len(pd) != len(t) or len(ready) != len(t):
         raise MeasureError("PD and READY need one value per time point")
@@ -334,3 +306,38 @@ def ready_fall_ns(t, pd, ready, vdd):
             late = inside[-1] - r if inside else 0.0
         worst = max(worst, late)
     return worst * 1e9
+
+
+# MODEL
+
+def read_figures(text, names):
+    """{name: value} of 'name = number' lines in a log; the last line of each name counts.
+
+    Every name must be there with a finite number: a missing or garbled one fails.
+    """
+    found = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) != 2 or parts[0].strip() not in names:
+            continue
+        name, value = parts[0].strip(), parts[1].strip()
+        try:
+            v = float(value)
+        except ValueError:
+            raise MeasureError(f"{name}: {value!r} is no number")
+        if not math.isfinite(v):
+            raise MeasureError(f"{name}: {value!r} is not finite")
+        found[name] = v
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise MeasureError(f"missing {', '.join(missing)}")
+    return found
+
+
+def model_error_pct(rth_model, rth_passes):
+    """Worst |100 (R_TH model / R_TH transistors - 1)| over the transistor passes."""
+    if not rth_passes:
+        raise MeasureError("no transistor threshold")
+    if rth_model <= 0 or any(r <= 0 for r in rth_passes):
+        raise MeasureError("a threshold is not positive")
+    return max(abs(100.0 * (rth_model / r - 1.0)) for r in rth_passes)

@@ -1,10 +1,4 @@
 * pd: analog supply current in power-down
-*
-* numbr_analog with the sequencer's power-down outputs: HDR_N at VDD (header off), EN low,
-* every word line, column and the strobe low, all from bench sources through 1 kohm. The
-* fuse sites carry read pattern A. The current is taken from a settled transient (a failed
-* operating point would silently become a transient one): 20 us, the mean of the last 5 us.
-* idd_na = mean current drawn from VDD, in nA. The sequencer's own supply is not in it.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -18,10 +12,12 @@
 .include ../cells/numbr_analog.spice
 .include patterns/read_a.inc
 .param vdd=1.2
+* SOURCES
 VDD vdd 0 {vdd}
 * VREF stays driven in power-down (it is the chip's reference), through 1 kohm
 VREFS vrefs 0 0.2
 RVREF vrefs vref 1k
+* the sequencer's power-down outputs: header off, everything else low
 VHN hns 0 {vdd}
 RHN hns hdr_n 1k
 VLO lo 0 0
@@ -29,6 +25,7 @@ REN lo en 1k
 RSA lo sa_clk 1k
 RWL lo wli 1k
 RCL lo coli 1k
+* MACRO, FUSES OF PATTERN A
 XDUT vdd 0 vref hdr_n en sa_clk sa_q
 + wli wli wli wli wli wli wli wli wli wli wli wli wli wli wli wli
 + coli coli coli coli
@@ -40,6 +37,7 @@ XDUT vdd 0 vref hdr_n en sa_clk sa_q
 CSAQ sa_q 0 5f
 .options method=gear reltol=1e-4
 .save i(VDD) v(xdut.vdda)
+* A settled transient, since a failed operating point would silently become a transient one.
 .tran 10n 20u
 .control
 run

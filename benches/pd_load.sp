@@ -83,10 +83,8 @@ RFUSE63 fs63 0 1e9
 .include read_body.inc
 
 * PD TIMING
-* Released at 200 ns, so bit k is applied at the clock fall of 1.5 us + k x 100 ns and
-* strobed 48 ns later. t_pd = 1.903u: 3 ns after the fall that applies bit 4, inside the
-* gap in which word line 0 falls over an open row and word line 1 rises.
-* t_pd = 1.848u: with the clock edge that strobes bit 3, the last site of that row.
+* t_pd = 1.903u is 3 ns into the gap where word line 0 falls and word line 1 rises, and
+* 1.848u is the strobe of bit 3. Signoff runs both.
 .param t_pd=1.903u
 VPD pds 0 PWL(0 {vddd} 200n {vddd} 201n 0 {t_pd} 0 {t_pd+1n} {vddd})
 RPD pds pd 1k

@@ -1,4 +1,4 @@
-"""Figures of the pd_load bench: python3 benches/post_pd_load.py [RUN_FOLDER]"""
+"""usage: python3 benches/post_pd_load.py [RUN_FOLDER]"""
 import os
 import sys
 

@@ -1,23 +1,4 @@
-"""Post script of the read benches: figures from what the deck wrote in its run folder.
-
-    python3 benches/post_read.py PATTERN.csv [RUN_FOLDER] [--ready-fall]
-
-RUN_FOLDER defaults to $SIGNOFF_DIR. It reads read_summary.txt (vdd, final Q of each site,
-max and min of each fuse site's voltage over the whole run) and read_wave.txt (PD, READY,
-DIS, SA_CLK strobe, RBL and VREF at the clamp against time), and prints:
-  bit_errors      sites whose Q differs from the pattern
-  t_ready_us      release of PD to READY (PD's last fall: the release before the full read)
-  vfuse_peak_v    max over the run and all 64 sites of |V(FS[k])|
-  ready_fall_ns   with --ready-fall: the worst time from a rise of PD to READY low for good
-  gap_min_ns, gap_max_ns      the column gaps (DIS high between two bits)
-  settle_min_ns   least time from the end of a gap to the strobe (design review R3)
-  rbl_err_mv      max |V(RBL) - V(VREF)| at the strobes of the blown bits (design review R2)
-  rbl_intact_mv   lowest V(RBL) - V(VREF) at the strobes of the intact bits (the clamp is
-                  out of current there by design; printed, not judged)
-Gaps, settle times and strobes are those after PD's last fall, so a deck that powers down
-in the middle of a load is judged on its full read. It exits non-zero if any input is
-missing or garbled.
-"""
+"""usage: python3 benches/post_read.py PATTERN.csv [RUN_FOLDER] [--ready-fall]"""
 import os
 import sys
 

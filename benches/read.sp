@@ -1,7 +1,4 @@
 * read: the whole circuit reads a 64-bit fuse pattern (pattern A: directed steps, rows 0, 7 and 15 open)
-*
-* Circuit, sources and measurement: read_body.inc. Fuses: patterns/read_a.csv, written as
-* patterns/read_a.inc by patterns/gen_fuses.py. Figures: benches/post_read.py.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -17,7 +14,9 @@
 .param vddd=1.2
 .include patterns/read_a.inc
 .include read_body.inc
-* PD released at 200 ns, READY 78 cycles later
+
+* PD TIMING
+* released at 200 ns, once
 VPD pds 0 PWL(0 {vddd} 200n {vddd} 201n 0)
 RPD pds pd 1k
 .tran 1n 8.1u

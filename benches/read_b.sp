@@ -16,10 +16,8 @@
 .include read_body.inc
 
 * PD TIMING
-* Released at 200 ns, so bit 0 is applied at the clock fall of 1.5 us. PD rises 30 ns into
-* bit 2, after the longest column gap (13 ns) and before the strobe (48 ns), and is released
-* 200 ns later, 30 ns clear of a clock fall. READY follows at 9.6 us; the last PD rise
-* comes 30 ns after it, while EN is still high.
+* PD rises 30 ns into bit 2, between the longest gap and the strobe, and again 30 ns after
+* READY while EN is still high. Each release is 30 ns clear of a clock fall.
 .param t_mid=1.73u
 .param t_wake=1.93u
 .param t_off=9.63u

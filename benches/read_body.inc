@@ -1,17 +1,4 @@
-* read_body.inc: the whole-circuit read, shared by the read decks (read.sp: pattern A;
-* read_b.sp: pattern B). Each deck includes the cells, its fuse pattern (fuse k from fs<k>
-* to ground) and then this file.
-*
-* numbr_analog + the sequencer (rtl/numbr_seq.sv under d_cosim, benches/lib) from PD high:
-*   VDD 1 ohm source impedance; VREF 0.2 V through 1 kohm (the chip's reference);
-*   CLK 10 MHz through 50 ohm, 200 ps edges, low 48 ns (the shortest low time allowed);
-*   PD from the deck (source VPD into node pds), through 1 kohm.
-* The sequencer's outputs enter the blocks through each block's own transistor buffers.
-* Each deck sets its PD waveform and its .tran (1 ns step ceiling).
-* Written for the post script: read_summary.txt (vdd, Q of each site at the last point with
-* PD low, max and min of each V(FS[k]) over the whole run, wake-up included) and
-* read_wave.txt (PD, READY, DIS, the strobe, RBL and VREF at the clamp), both in the run
-* folder. Q is taken there because a deck that ends in a power-down has Q cleared by then.
+* SOURCES AND SEQUENCER
 .include lib/numbr_seq_cosim.spice
 VDD vdds 0 {vdd}
 RVDD vdds vdd 1
@@ -30,6 +17,7 @@ XSEQ clk pd sa_q hdr_n en
 + q32 q33 q34 q35 q36 q37 q38 q39 q40 q41 q42 q43 q44 q45 q46 q47
 + q48 q49 q50 q51 q52 q53 q54 q55 q56 q57 q58 q59 q60 q61 q62 q63
 + numbr_seq_dc
+* MACRO
 XDUT vdd 0 vref hdr_n en sa_clk sa_q
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + col0 col1 col2 col3
@@ -43,6 +31,7 @@ XDUT vdd 0 vref hdr_n en sa_clk sa_q
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63)
 .save v(fs0) v(fs1) v(fs2) v(fs3) v(fs4) v(fs5) v(fs6) v(fs7) v(fs8) v(fs9) v(fs10) v(fs11) v(fs12) v(fs13) v(fs14) v(fs15) v(fs16) v(fs17) v(fs18) v(fs19) v(fs20) v(fs21) v(fs22) v(fs23) v(fs24) v(fs25) v(fs26) v(fs27) v(fs28) v(fs29) v(fs30) v(fs31) v(fs32) v(fs33) v(fs34) v(fs35) v(fs36) v(fs37) v(fs38) v(fs39) v(fs40) v(fs41) v(fs42) v(fs43) v(fs44) v(fs45) v(fs46) v(fs47) v(fs48) v(fs49) v(fs50) v(fs51) v(fs52) v(fs53) v(fs54) v(fs55) v(fs56) v(fs57) v(fs58) v(fs59) v(fs60) v(fs61) v(fs62) v(fs63)
 .control
+* OUTPUT FILES FOR THE POST SCRIPT
 run
 set wr_singlescale
 set wr_vecnames
@@ -55,6 +44,7 @@ let vrefc = v(vref)
 wrdata read_wave.txt pd ready dis sa_clk rbl vrefc
 let last = length(time) - 1
 let vdv = v(vddd)[last]
+* Q at the last point with PD low, since a deck that ends in a power-down clears it
 let qat = vecmax(vector(length(time)) * (pd lt vdv / 2))
 echo "vdd $&vdv" > read_summary.txt
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63

@@ -1,34 +1,21 @@
 seq_cosim: the sequencer alone under d_cosim, a smoke test of its SPICE hook-up
-*
-* numbr_seq_dc (benches/lib/numbr_seq_cosim.spice; `make seq-build` first) with bench
-* sources only: CLK 10 MHz through 50 ohm with 200 ps edges (low 48 ns, high 52 ns),
-* PD high until 1 us (1 ns edge, through 1 kohm), and SA_Q through 1 kohm from a PWL
-* source that plays the comparator: bit k of the pattern 0xC3A50FF096691E2D (Q[k] = bit k)
-* from 1 ns after the strobe of read cycle k (the rising edge at 2.345 us + k x 100 ns) to
-* the same point of the next cycle, so it is captured on the falling edge 50 ns later.
-* The clock stops low after its falling edge at 8.8 us (88 pulses, READY came at 8.7 us);
-* PD rises again at 9 us, with no clock edge after it. Run to 9.5 us.
-* Figures:
-*   t_ready_us       PD release (falling through vddd/2) to READY rising through vddd/2
-*   q_errors         Q bits at 8.95 us (threshold vddd/2) unlike the driven pattern, of 64
-*   pd_clear_errors  at 9.05 us, outputs not at their power-down value (READY, EN, WL, COL,
-*                    SA_CLK and Q low, HDR_N high), plus 1 if CLK rose after it stopped
-*   t_clear_ns       PD rising to READY falling, both through vddd/2
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include lib/numbr_seq_cosim.spice
 .param vdd=1.2
 .param vddd=1.2
+* SOURCES
 * the logic supply as a node (the control section reads it)
 VPV vddd 0 {vddd}
 RPV vddd 0 1meg
+* 88 clock pulses, then the clock stops low before PD rises again at 9 us
 VCLK clks 0 PULSE(0 {vddd} 48n 200p 200p 51.8n 100n 88)
 RCLK clks clk 50
 VPD pds 0 PWL(0 {vddd} 1u {vddd} 1.001u 0 9u 0 9.001u {vddd})
 RPD pds pd 1k
-* SA_Q, pattern bits 0..63 (a step only where the bit changes), at the comparator's level:
-* the comparator runs on VDDA, which the header takes from VDD
+* SA_Q plays pattern 0xC3A50FF096691E2D, one bit per read cycle (a step only where the bit
+* changes), at the comparator's level, since the comparator runs on VDDA
 VSAQ saqs 0 PWL(0 0 2.346u 0 2.3462u {vdd} 2.446u {vdd} 2.4462u 0 2.546u 0 2.5462u {vdd}
 + 2.746u {vdd} 2.7462u 0 2.846u 0 2.8462u {vdd} 2.946u {vdd} 2.9462u 0 3.246u 0 3.2462u {vdd}
 + 3.646u {vdd} 3.6462u 0 3.946u 0 3.9462u {vdd} 4.046u {vdd} 4.0462u 0 4.246u 0 4.2462u {vdd}
@@ -38,6 +25,7 @@ VSAQ saqs 0 PWL(0 0 2.346u 0 2.3462u {vdd} 2.446u {vdd} 2.4462u 0 2.546u 0 2.546
 + 7.246u {vdd} 7.2462u 0 7.346u 0 7.3462u {vdd} 7.446u {vdd} 7.4462u 0 7.646u 0 7.6462u {vdd}
 + 7.746u {vdd} 7.7462u 0 7.846u 0 7.8462u {vdd} 8.146u {vdd} 8.1462u 0 8.546u 0 8.5462u {vdd})
 RSAQ saqs sa_q 1k
+* SEQUENCER
 XSEQ clk pd sa_q hdr_n en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
 + wl11 wl12 wl13 wl14 wl15 col0 col1 col2 col3 sa_clk ready q0 q1 q2 q3 q4
 + q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20

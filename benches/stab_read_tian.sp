@@ -1,14 +1,4 @@
-* stab_read_tian: phase margin of the read clamp loop by double injection (Tian's method),
-* as a cross-check of stab_read's single break.
-*
-* At the same point (RBL into the INN follower gate) a 0 V source VI (+ at INN, - at RBL) and
-* a current source II into INN are inserted; the loop stays closed. Run 1: VI = 1 (ac), II = 0;
-* run 2: VI = 0, II = 1. With Vx = V(INN) and Iv = I(VI) (the current from INN through VI into
-* RBL) of each run,
-*   T = -1 / (1 - 1 / (2 (Iv1 Vx2 - Vx1 Iv2) + Vx1 + Iv2))
-* which is exact for a bilateral loop. Middlebrook's (Tv Ti - 1)/(Tv + Ti + 2) with
-* Tv = -V(RBL)/V(INN) (run 1) and Ti = Iv2/(1 - Iv2) (run 2) is printed beside it.
-* Fuse path 2 kohm (threshold). Figures: pm_deg (Tian), pm_middlebrook_deg, ugf_mhz.
+* stab_read_tian: phase margin of the read clamp loop by double injection (Tian's method)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -19,9 +9,8 @@
 .include ../cells/comparator.spice
 .param vdd=1.2
 .param rfuse=2000
-* supply through 1 ohm; VREF 0.2 V through 1 kohm (the chip's reference, pin wire 30 fF);
-* controls from bench sources through 1 kohm: HDR_N low (header on), EN high (bias on),
-* DIS low (column on), SA_CLK low (comparator in reset, as between strobes)
+* SOURCES
+* header on, bias on, column on, comparator in reset as between strobes
 VDD vdds 0 {vdd}
 RVDD vdds vdd 1
 VREFS vrefs 0 0.2
@@ -35,6 +24,7 @@ VDS diss 0 0
 RDS diss dis 1k
 VSA sas 0 0
 RSA sas sa_clk 1k
+* READ PATH
 XHDR vdd vdda hdr_n en pg vbp vbn vgm vgr 0 header
 XMIR pg sn rtop vdda 0 mirror_core
 XCLMP rbl sn rtop pg vgm vgr vbn vbp dis en vdda 0 clamp
@@ -42,25 +32,28 @@ XCMP sn pg sa_clk sa_q vdda 0 comparator
 CSN sn 0 15f
 RF rbl 0 {rfuse}
 CBL rbl 0 0.5p
-* SN is held at V(PG) for the operating point only (as at the decision; a 1 MH inductor opens
-* the hold for the loop), so that every fuse path gets the same bias point of the CG
+* SN held at V(PG) for the operating point only, as at the decision (LSN opens the hold for ac)
 ESN snh 0 pg 0 1
 LSN snh sn 1e6
 XOTAR vref innr vgm vbn vbp vdda 0 ota5t
 XOTAP vref rtop vgr vbn vbp vdda 0 ota5t
+* DOUBLE INJECTION AT THE INN FOLLOWER GATE, LOOP CLOSED
 VI innr rbl dc 0 ac 1
 II 0 innr dc 0 ac 0
 .options method=gear reltol=1e-4
 .control
+* run 1: voltage injection
 ac dec 40 1k 10g
 let vx1 = v(innr)
 let iv1 = i(vi)
 let va1 = v(rbl)
+* run 2: current injection
 alter @vi[acmag] = 0
 alter @ii[acmag] = 1
 ac dec 40 1k 10g
 let vx2 = v(innr)
 let iv2 = i(vi)
+* Tian's loop gain, then Middlebrook's for comparison
 let tl = -1 / (1 - 1 / (2 * (ac1.iv1 * vx2 - ac1.vx1 * iv2) + ac1.vx1 + iv2))
 let tv = -ac1.va1 / ac1.vx1
 let ti = iv2 / (1 - iv2)

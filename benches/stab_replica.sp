@@ -1,11 +1,4 @@
 * stab_replica: loop gain and phase margin of the replica clamp loop
-*
-* The loop: replica OTA -> VGR -> replica CG -> RTOP (8 kohm R_REF, bleed) -> INN follower
-* gate -> replica OTA, broken where RTOP drives the follower gate: LB (1 MH) closes it at DC,
-* CB (1 F) carries the test signal. T = -V(RTOP)/V(INN). PG, the replica CG's drain, is the
-* mirror's diode node with its real load (mirror, comparator, SN resistor). The read clamp
-* runs at threshold (fuse path 2 kohm, SN held at PG for the operating point).
-* Figures: pm_deg, ugf_mhz, dc_gain_db.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -16,9 +9,8 @@
 .include ../cells/comparator.spice
 .param vdd=1.2
 .param rfuse=2000
-* supply through 1 ohm; VREF 0.2 V through 1 kohm (the chip's reference, pin wire 30 fF);
-* controls from bench sources through 1 kohm: HDR_N low (header on), EN high (bias on),
-* DIS low (column on), SA_CLK low (comparator in reset, as between strobes)
+* SOURCES
+* header on, bias on, column on, comparator in reset as between strobes
 VDD vdds 0 {vdd}
 RVDD vdds vdd 1
 VREFS vrefs 0 0.2
@@ -32,6 +24,7 @@ VDS diss 0 0
 RDS diss dis 1k
 VSA sas 0 0
 RSA sas sa_clk 1k
+* READ PATH
 XHDR vdd vdda hdr_n en pg vbp vbn vgm vgr 0 header
 XMIR pg sn rtop vdda 0 mirror_core
 XCLMP rbl sn rtop pg vgm vgr vbn vbp dis en vdda 0 clamp
@@ -39,17 +32,18 @@ XCMP sn pg sa_clk sa_q vdda 0 comparator
 CSN sn 0 15f
 RF rbl 0 {rfuse}
 CBL rbl 0 0.5p
-* SN is held at V(PG) for the operating point only (as at the decision; a 1 MH inductor opens
-* the hold for the loop), so that every fuse path gets the same bias point of the CG
+* SN held at V(PG) for the operating point only, as at the decision (LSN opens the hold for ac)
 ESN snh 0 pg 0 1
 LSN snh sn 1e6
 XOTAR vref rbl vgm vbn vbp vdda 0 ota5t
 XOTAP vref innp vgr vbn vbp vdda 0 ota5t
+* LOOP BROKEN AT THE INN FOLLOWER GATE
 LB rtop innp 1e6
 CB innp vac 1
 VAC vac 0 dc 0 ac 1
 .options method=gear reltol=1e-4
 .control
+* T = -V(RTOP)/V(INN)
 ac dec 40 1k 10g
 let tl = -v(rtop) / v(innp)
 let tdb = db(tl)

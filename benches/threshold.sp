@@ -1,21 +1,4 @@
 * threshold: read threshold of the read path, by bisection on one fuse
-*
-* numbr_analog with bench-driven controls (bench sources through 1 kohm, 200 ps edges), at
-* the sequencer's timing with the shortest clock low phase (48 ns): the bias is settled
-* (the operating point, EN high, HDR_N low, every column off), then
-*   t = 10 ns   falling edge: row 0 and column 0 on: the bit before (site 0, RPREV)
-*   t = 58 ns   rising edge: strobe (SA_CLK high for 52 ns)
-*   t = 110 ns  falling edge: column 0 off, column 1 on: the fuse under test (site 1, RFUT)
-*   t = 158 ns  strobe
-*   t = 210 ns  falling edge: the sequencer would capture SA_Q here (read at 209 ns).
-* The bit before is 500 ohm (intact) in one pass and 1 Gohm (open) in the other, since each
-* leaves the read bit line and the sense node in a different state at the gap.
-* A static pass (column 1 on in DC, no strobe) first finds where V(SN) = V(PG); each strobed
-* pass then bisects RFUT in +-15 % around that fuse value until the bracket is under 0.5 %.
-* Every iteration's fuse value, decision and V(RBL), V(FS1) at the strobe go to
-* thr_iter.txt, after the static line. The post script
-* (benches/post_threshold.py) turns them into figures: rth_ohm = fuse + select + mux at the
-* flip, once for each pass; rth_static_ohm; strobe_shift_pct = |strobed - static| / static.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -55,6 +38,7 @@ set rx_s = "$&rx"
 alter @vcl1[pulse] = [ 0 $vdd_s 110n 200p 200p 100n 1 ]
 alter @vwl0[pulse] = [ 0 $vdd_s 10n 200p 200p 200n 1 ]
 alter @vsa[pulse] = [ 0 $vdd_s 58n 200p 200p 52n 100n ]
+* one pass after an intact bit before (500 ohm), one after an open one
 foreach rpv 500 1e9
   alter rprev = $rpv
   set pass = open
@@ -66,24 +50,56 @@ foreach rpv 500 1e9
   let hi_v = $rx_s * 1.15
   set lo = "$&lo_v"
   set hi = "$&hi_v"
-  set n = 0
-  while (($hi - $lo) / $lo gt 0.005) & ($n lt 10)
-    let mid = sqrt($lo * $hi)
-    set mid_s = "$&mid"
-    alter rfut = $mid_s
-    tran 1n 210n
-    meas tran qd find v(sa_q) at=209n
-    meas tran vrbl find v(xdut.rbl) at=158n
-    meas tran vfs find v(fs1) at=158n
-    if qd gt ($vth / 2)
-      set hi = $mid_s
-      echo "$pass $mid_s 1 $&vrbl $&vfs" >> thr_iter.txt
-    else
-      set lo = $mid_s
-      echo "$pass $mid_s 0 $&vrbl $&vfs" >> thr_iter.txt
+  set shifts = 0
+  set again = 1
+  while ($again eq 1) & ($shifts lt 3)
+    set got0 = 0
+    set got1 = 0
+    set n = 0
+    while (($hi - $lo) / $lo gt 0.005) & ($n lt 10)
+      let mid = sqrt($lo * $hi)
+      set mid_s = "$&mid"
+      alter rfut = $mid_s
+      * strobe at 158 ns, SA_Q read just before the capturing fall at 210 ns
+      tran 1n 210n
+      * a step that stalls is run again at a finer ceiling
+      let tend = time[length(time) - 1]
+      if tend lt 2.09e-7
+        tran 0.5n 210n
+        let tend = time[length(time) - 1]
+      end
+      if tend lt 2.09e-7
+        tran 0.2n 210n
+      end
+      meas tran qd find v(sa_q) at=209n
+      meas tran vrbl find v(xdut.rbl) at=158n
+      meas tran vfs find v(fs1) at=158n
+      if qd gt ($vth / 2)
+        set hi = $mid_s
+        set got1 = 1
+        echo "$pass $mid_s 1 $&vrbl $&vfs" >> thr_iter.txt
+      else
+        set lo = $mid_s
+        set got0 = 1
+        echo "$pass $mid_s 0 $&vrbl $&vfs" >> thr_iter.txt
+      end
+      let nn = $n + 1
+      set n = "$&nn"
     end
-    let nn = $n + 1
-    set n = "$&nn"
+    * threshold outside the bracket: widen it on that side
+    set again = 0
+    if $got0 eq 0
+      let lo_v = $lo / 1.3225
+      set lo = "$&lo_v"
+      set again = 1
+    end
+    if $got1 eq 0
+      let hi_v = $hi * 1.3225
+      set hi = "$&hi_v"
+      set again = 1
+    end
+    let ns = $shifts + 1
+    set shifts = "$&ns"
   end
 end
 .endc

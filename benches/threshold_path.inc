@@ -1,16 +1,15 @@
-* threshold_path.inc: the read path under bench-driven controls, shared by threshold.sp and
-* threshold_static.sp. Site 0 is the bit before (RPREV), site 1 the fuse under test (RFUT).
+* SOURCES
 VDD vdds 0 {vdd}
 * the logic supply as a node, so that the control section can read it
 VPV pv 0 {vddd}
 RPV pv 0 1meg
 RVDD vdds vdd 1
-* pad, ESD and supply wire at the macro's VDD pin: 2 pF, an estimate. Without it the pin is
-* a node of no capacitance behind 1 ohm, and one ff_hot bisection step stalled at the strobe
-* (timestep too small at node vdd).
+* Pad, ESD and supply wire at the VDD pin, 2 pF (an estimate). Without it one ff_hot
+* bisection step stopped with "timestep too small" at node vdd.
 CVDD vdd 0 2p
 VREFS vrefs 0 0.2
 RVREF vrefs vref 1k
+* controls: header and bias on, row 0, columns 0 and 1, strobe
 VHN hns 0 0
 RHN hns hdr_n 1k
 VEN ens 0 {vddd}
@@ -25,9 +24,10 @@ VSA sas 0 PULSE(0 {vddd} 58n 200p 200p 52n 100n)
 RSA sas sa_clk 1k
 VLO lo 0 0
 RLO lo low 1k
-* site 0 (the bit before) and site 1 (under test); every other site intact (500 ohm)
+* site 0, the bit before, and site 1, the fuse under test
 RPREV fs0 0 500
 RFUT fs1 0 2000
+* MACRO
 XDUT vdd 0 vref hdr_n en sa_clk sa_q
 + wli0 low low low low low low low low low low low low low low low
 + coli0 coli1 low low
@@ -38,6 +38,7 @@ XDUT vdd 0 vref hdr_n en sa_clk sa_q
 + numbr_analog
 * the sequencer's input pin as SA_Q's load
 CSAQ sa_q 0 5f
+* every other site intact
 R2 fs2 0 500
 R3 fs3 0 500
 R4 fs4 0 500
@@ -101,6 +102,6 @@ R61 fs61 0 500
 R62 fs62 0 500
 R63 fs63 0 500
 .options method=gear reltol=1e-4 rshunt=1e12
-* rshunt: one ss_cold bisection step stopped with "timestep too small" at the VDD pin; 1 Tohm
-* on every node is far below any current of the read path (0.2 pA at VREF)
+* rshunt: one ss_cold bisection step stopped with "timestep too small" at the VDD pin. 1 Tohm
+* on every node is far below any current of the read path (0.2 pA at VREF).
 .save v(sa_q) v(xdut.rbl) v(fs1) v(xdut.sn) v(xdut.pg) v(sa_clk) v(pv)

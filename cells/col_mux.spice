@@ -1,28 +1,8 @@
-* col_mux: four transmission gates from the bit lines BL[c] to the read bit line RBL, their
-* break-before-make drivers, bit-line pull-downs, and DIS = NOR(COL).
-*
-* Per column c, on VDDA, from the sequencer's one-hot COLI[c]:
-*   COLI -> INV a -> R (rppd 33 k) -> C (cmim 300 fF) -> INV b -> DLY     (delayed copy)
-*   COLB = NAND(COLI, DLY); COL = INV(COLB)
-* so a column turns OFF within two gate delays of COLI falling, and ON only about
-* RC ln 2 = 7 ns after COLI rises: every address step opens a gap (5 to 13 ns over corners;
-* rppd +-10 % and cmim set it, not transistor speed). In the gap every BL is pulled to VSS
-* and DIS = NOR(COL) is high, holding the read clamp's gate VGM at VSS, so RBL approaches
-* VREF from below after each gap (design review R2, R3, R7).
-*   TG: NMOS 8/0.13 um ng = 2 carries the read: 170 ohm at ss_cold at 0.2 V (one DC run);
-*       the PMOS half (8/0.13) barely conducts at 0.2 V but matches the NMOS's charge
-*       injection at the gate edges.
-*   BL pull-down 1/0.13 um: 30 fF of bit line from 0.2 V to VSS in well under 1 ns.
-*   RC: rppd w = 0.5 um, l = 63.2 um = 33 kohm (260 ohm/sq, two 70 ohm heads); cmim
-*       14 x 14 um = 300 fF (1.5 fF/um^2). Chosen well above the inverter's on-resistance so
-*       the gap rests on R and C.
-*   INV a 1/2 um drives R; INV b 0.5/1 um senses the ramp at about VDDA/2.
-*   NAND 2/2 um each (series NMOS 2 um): drives the TG PMOS gate, the pull-down, INV c and
-*   the NOR; INV c 2/4 um drives the TG NMOS gate (about 20 fF) in about 100 ps.
-* DIS = INV(NAND4(COLB0..3)): the series stack is NMOS (4 x 2 um), the output inverter
-* 1/2 um drives the clamp's DIS switch gate.
+* col_mux: column transmission gates, their break-before-make drivers, and DIS
 .subckt col_mux BL0 BL1 BL2 BL3 COLI0 COLI1 COLI2 COLI3 RBL DIS VDDA VSS
-* ---- column 0
+* A column turns on about 7 ns (the rppd and cmim delay) after COLI rises but off at once,
+* so every address step opens a gap in which the bit lines are pulled low and DIS is high.
+* COLUMN 0
 XAN0 CA0 COLI0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ INV a: drives R
 XAP0 CA0 COLI0 VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 XR0 CA0 CD0 VSS rppd w=0.5u l=63.2u b=0 m=1 $ 33 kohm: with the cmim sets the gap
@@ -38,7 +18,7 @@ XIP0 COL0 COLB0 VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 XTN0 BL0 COL0 RBL VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ TG NMOS: carries the read
 XTP0 BL0 COLB0 RBL VDDA sg13_lv_pmos w=8u l=0.13u ng=2 $ TG PMOS
 XPD0 BL0 COLB0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ BL pull-down while off
-* ---- column 1
+* COLUMN 1
 XAN1 CA1 COLI1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ INV a: drives R
 XAP1 CA1 COLI1 VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 XR1 CA1 CD1 VSS rppd w=0.5u l=63.2u b=0 m=1 $ 33 kohm: with the cmim sets the gap
@@ -54,7 +34,7 @@ XIP1 COL1 COLB1 VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 XTN1 BL1 COL1 RBL VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ TG NMOS: carries the read
 XTP1 BL1 COLB1 RBL VDDA sg13_lv_pmos w=8u l=0.13u ng=2 $ TG PMOS
 XPD1 BL1 COLB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ BL pull-down while off
-* ---- column 2
+* COLUMN 2
 XAN2 CA2 COLI2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ INV a: drives R
 XAP2 CA2 COLI2 VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 XR2 CA2 CD2 VSS rppd w=0.5u l=63.2u b=0 m=1 $ 33 kohm: with the cmim sets the gap
@@ -70,7 +50,7 @@ XIP2 COL2 COLB2 VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 XTN2 BL2 COL2 RBL VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ TG NMOS: carries the read
 XTP2 BL2 COLB2 RBL VDDA sg13_lv_pmos w=8u l=0.13u ng=2 $ TG PMOS
 XPD2 BL2 COLB2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ BL pull-down while off
-* ---- column 3
+* COLUMN 3
 XAN3 CA3 COLI3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ INV a: drives R
 XAP3 CA3 COLI3 VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 XR3 CA3 CD3 VSS rppd w=0.5u l=63.2u b=0 m=1 $ 33 kohm: with the cmim sets the gap
@@ -86,7 +66,7 @@ XIP3 COL3 COLB3 VDDA VDDA sg13_lv_pmos w=4u l=0.13u ng=1
 XTN3 BL3 COL3 RBL VSS sg13_lv_nmos w=8u l=0.13u ng=2 $ TG NMOS: carries the read
 XTP3 BL3 COLB3 RBL VDDA sg13_lv_pmos w=8u l=0.13u ng=2 $ TG PMOS
 XPD3 BL3 COLB3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ BL pull-down while off
-* ---- DIS = NOR(COL) = AND(COLB0..3)
+* DIS = NOR(COL) = AND(COLB0..3)
 XDN0 DISB COLB0 ND0 VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ NAND4 series stack
 XDN1 ND0 COLB1 ND1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XDN2 ND1 COLB2 ND2 VSS sg13_lv_nmos w=2u l=0.13u ng=1
@@ -97,5 +77,6 @@ XDP2 DISB COLB2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XDP3 DISB COLB3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1
 XON DIS DISB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ output inverter to the clamp's DIS switch
 XOP DIS DISB VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
+* RBL WIRE LOAD
 XCRBL RBL VSS cparasitic c=20f $ RBL: 100 um of Metal2 from the mux to the read clamp
 .ends col_mux

@@ -1,22 +1,4 @@
-* fuse_array: 16 rows x 4 columns of fuse sites, their select NMOS, keepers and word-line drivers.
-*
-* Site k = 4 r + c (row r = k[5:2], column c = k[1:0]). The fuse (outside this cell, FS[k] to
-* VSS) sits below its select, so an unselected fuse is isolated from the bit line.
-*   select  XS<k>: drain BL[c], source FS[k], gate WL[r]. 6/0.13 um, ng = 2: 217 ohm at
-*           ss_cold (VDDA 1.08 V, 106 uA, one DC run), so select + mux TG stay under the
-*           500 ohm of the intact budget; the shortest L keeps the bit line's junction load low.
-*   keeper  XK<k>: FS[k] to VSS, gate KB[r] (on while the row is off). Holds an unselected
-*           site at VSS so a falling word line cannot kick a blown fuse's node (design review R6).
-*           0.5/0.13 um: a 2 kohm hold on about 10 fF, and an off-leak under 5 nA against the
-*           100 uA threshold current.
-* Word-line driver per row, on VDDA: WLI[r] (logic from the sequencer) -> inverter -> WLB[r]
-* -> inverter -> WL[r]. First inverter 0.5/1.0 um (n/p): drives the second. Second 1/2 um: four
-* select gates (about 40 fF with wire) in about 100 ps.
-* Keeper gate per row: KB[r] = NAND(WLI[r], WL[r]), all 0.5/0.13 um (four keeper gates, about
-* 2 fF). It falls only once WL[r] is high, so the keepers hold a newly selected row's fuse nodes
-* at VSS until the selects conduct: a rising WL cannot couple a blown (1 Gohm) node up while it
-* floats (it did with the keepers on WLB: 0.256 V at sf_cold, read). It rises as soon as WLI[r]
-* falls, before WL[r] falls, so R6's hold on a falling word line is kept.
+* fuse_array: 16 x 4 fuse sites with their selects, keepers and word-line drivers
 .subckt fuse_array
 + FS0 FS1 FS2 FS3 FS4 FS5 FS6 FS7
 + FS8 FS9 FS10 FS11 FS12 FS13 FS14 FS15
@@ -29,7 +11,9 @@
 + BL0 BL1 BL2 BL3 WLI0 WLI1 WLI2 WLI3
 + WLI4 WLI5 WLI6 WLI7 WLI8 WLI9 WLI10 WLI11
 + WLI12 WLI13 WLI14 WLI15 VDDA VSS
-* row 0
+* The keepers of a row take KB = NAND(WLI, WL), not WLB. They let go only once WL is
+* high, so a rising word line cannot couple onto a floating blown site.
+* ROW 0
 XWN1_0 WLB0 WLI0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_0 WLB0 WLI0 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_0 WL0 WLB0 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -47,7 +31,7 @@ XS2 BL2 WL0 FS2 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 2
 XK2 FS2 KB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 2
 XS3 BL3 WL0 FS3 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 3
 XK3 FS3 KB0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 3
-* row 1
+* ROW 1
 XWN1_1 WLB1 WLI1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_1 WLB1 WLI1 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_1 WL1 WLB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -65,7 +49,7 @@ XS6 BL2 WL1 FS6 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 6
 XK6 FS6 KB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 6
 XS7 BL3 WL1 FS7 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 7
 XK7 FS7 KB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 7
-* row 2
+* ROW 2
 XWN1_2 WLB2 WLI2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_2 WLB2 WLI2 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_2 WL2 WLB2 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -83,7 +67,7 @@ XS10 BL2 WL2 FS10 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 10
 XK10 FS10 KB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 10
 XS11 BL3 WL2 FS11 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 11
 XK11 FS11 KB2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 11
-* row 3
+* ROW 3
 XWN1_3 WLB3 WLI3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_3 WLB3 WLI3 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_3 WL3 WLB3 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -101,7 +85,7 @@ XS14 BL2 WL3 FS14 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 14
 XK14 FS14 KB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 14
 XS15 BL3 WL3 FS15 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 15
 XK15 FS15 KB3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 15
-* row 4
+* ROW 4
 XWN1_4 WLB4 WLI4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_4 WLB4 WLI4 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_4 WL4 WLB4 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -119,7 +103,7 @@ XS18 BL2 WL4 FS18 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 18
 XK18 FS18 KB4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 18
 XS19 BL3 WL4 FS19 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 19
 XK19 FS19 KB4 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 19
-* row 5
+* ROW 5
 XWN1_5 WLB5 WLI5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_5 WLB5 WLI5 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_5 WL5 WLB5 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -137,7 +121,7 @@ XS22 BL2 WL5 FS22 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 22
 XK22 FS22 KB5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 22
 XS23 BL3 WL5 FS23 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 23
 XK23 FS23 KB5 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 23
-* row 6
+* ROW 6
 XWN1_6 WLB6 WLI6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_6 WLB6 WLI6 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_6 WL6 WLB6 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -155,7 +139,7 @@ XS26 BL2 WL6 FS26 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 26
 XK26 FS26 KB6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 26
 XS27 BL3 WL6 FS27 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 27
 XK27 FS27 KB6 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 27
-* row 7
+* ROW 7
 XWN1_7 WLB7 WLI7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_7 WLB7 WLI7 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_7 WL7 WLB7 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -173,7 +157,7 @@ XS30 BL2 WL7 FS30 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 30
 XK30 FS30 KB7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 30
 XS31 BL3 WL7 FS31 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 31
 XK31 FS31 KB7 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 31
-* row 8
+* ROW 8
 XWN1_8 WLB8 WLI8 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_8 WLB8 WLI8 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_8 WL8 WLB8 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -191,7 +175,7 @@ XS34 BL2 WL8 FS34 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 34
 XK34 FS34 KB8 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 34
 XS35 BL3 WL8 FS35 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 35
 XK35 FS35 KB8 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 35
-* row 9
+* ROW 9
 XWN1_9 WLB9 WLI9 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_9 WLB9 WLI9 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_9 WL9 WLB9 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -209,7 +193,7 @@ XS38 BL2 WL9 FS38 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 38
 XK38 FS38 KB9 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 38
 XS39 BL3 WL9 FS39 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 39
 XK39 FS39 KB9 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 39
-* row 10
+* ROW 10
 XWN1_10 WLB10 WLI10 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_10 WLB10 WLI10 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_10 WL10 WLB10 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -227,7 +211,7 @@ XS42 BL2 WL10 FS42 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 42
 XK42 FS42 KB10 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 42
 XS43 BL3 WL10 FS43 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 43
 XK43 FS43 KB10 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 43
-* row 11
+* ROW 11
 XWN1_11 WLB11 WLI11 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_11 WLB11 WLI11 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_11 WL11 WLB11 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -245,7 +229,7 @@ XS46 BL2 WL11 FS46 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 46
 XK46 FS46 KB11 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 46
 XS47 BL3 WL11 FS47 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 47
 XK47 FS47 KB11 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 47
-* row 12
+* ROW 12
 XWN1_12 WLB12 WLI12 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_12 WLB12 WLI12 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_12 WL12 WLB12 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -263,7 +247,7 @@ XS50 BL2 WL12 FS50 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 50
 XK50 FS50 KB12 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 50
 XS51 BL3 WL12 FS51 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 51
 XK51 FS51 KB12 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 51
-* row 13
+* ROW 13
 XWN1_13 WLB13 WLI13 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_13 WLB13 WLI13 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_13 WL13 WLB13 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -281,7 +265,7 @@ XS54 BL2 WL13 FS54 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 54
 XK54 FS54 KB13 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 54
 XS55 BL3 WL13 FS55 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 55
 XK55 FS55 KB13 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 55
-* row 14
+* ROW 14
 XWN1_14 WLB14 WLI14 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_14 WLB14 WLI14 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_14 WL14 WLB14 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -299,7 +283,7 @@ XS58 BL2 WL14 FS58 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 58
 XK58 FS58 KB14 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 58
 XS59 BL3 WL14 FS59 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 59
 XK59 FS59 KB14 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 59
-* row 15
+* ROW 15
 XWN1_15 WLB15 WLI15 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ WL driver, stage 1
 XWP1_15 WLB15 WLI15 VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even trip point
 XWN2_15 WL15 WLB15 VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ WL driver, stage 2
@@ -317,6 +301,7 @@ XS62 BL2 WL15 FS62 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 62
 XK62 FS62 KB15 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 62
 XS63 BL3 WL15 FS63 VSS sg13_lv_nmos w=6u l=0.13u ng=2 $ select, site 63
 XK63 FS63 KB15 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ keeper, site 63
+* BIT-LINE WIRE LOADS
 XCBL0 BL0 VSS cparasitic c=15f $ BL0: 70 um of Metal2 along 16 rows
 XCBL1 BL1 VSS cparasitic c=15f $ BL1: 70 um of Metal2 along 16 rows
 XCBL2 BL2 VSS cparasitic c=15f $ BL2: 70 um of Metal2 along 16 rows

@@ -1,7 +1,4 @@
-* fuse_bank: the 64 rsil eFuse links of the product netlist, each from its site FS[k] to VSS.
-* Bit k sits at row k/4, column k%4 (see fuse_array). Drawn size w = 0.5 um, l = 2 um:
-* 7 ohm/sq x 4 sq + two silicided heads = about 45 ohm intact, far below the 500 ohm
-* that the read allows. Programming (not part of this macro) opens a link to 5 kohm .. 1 Gohm.
+* fuse_bank: the 64 rsil fuse links of the product netlist
 .subckt fuse_bank
 + FS0 FS1 FS2 FS3 FS4 FS5 FS6 FS7
 + FS8 FS9 FS10 FS11 FS12 FS13 FS14 FS15

@@ -1,23 +1,7 @@
-* mirror_core: the 1:4 common-centroid PMOS mirror of Numbr, and its 8 kohm reference.
-*
-* 7 x 7 array of equal PMOS units, each its own instance so that each gets its own
-* mismatch draw (m= would share one). Row/column of each unit in brackets.
-*   REF (5 units): the four corners and the centre of the inner 5 x 5, diode-connected
-*                  on PG. Its centroid is the array centre.
-*   OUT (20 units): the rest of the inner 5 x 5, drains on OUT. Centroid: array centre.
-*   dummies (24): the outer ring, gate, source and drain tied to VDDA (never floating).
-* Unit size 6/2 um: W x L = 12 um^2 (kit delvto sigma 2.2 mV um / sqrt(WL) = 0.64 mV,
-* about 0.9% in current at gm/Id near 14, so sigma(ratio) = 0.5 x unit = 0.45%);
-* W/L = 3 keeps Vsg at 5 uA under 0.65 V at ss_cold, so PG >= 0.40 V at VDDA 1.05 V.
-* L = 2 um also gives the output the resistance that holds the ratio over the
-* small PG-to-OUT difference at the decision.
-* R_REF = 8 kohm rppd, w = 1 um (wide enough that edge variation is a small share),
-* l = 30.5 um: 260 ohm/sq x 30.5 + 2 x 35 ohm heads = 8.0 kohm. It sets
-* I_REF = VREF / R_REF = 25 uA and so the threshold R_TH = R_REF / 4.
-*
-* Ports: PG (gate = REF drain), OUT (20-unit drain), RTOP (top of R_REF, held at VREF
-* by the replica clamp), VDDA, VSS.
+* mirror_core: the 1:4 common-centroid PMOS mirror and its 8 kohm reference
 .subckt mirror_core PG OUT RTOP VDDA VSS
+* 7 X 7 UNITS, ROW BY ROW
+* One instance per unit, so that each gets its own mismatch draw (m= would share one).
 XD01 VDDA VDDA VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 $ dummy (0,0)
 XD02 VDDA VDDA VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 $ dummy (0,1)
 XD03 VDDA VDDA VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 $ dummy (0,2)
@@ -67,6 +51,6 @@ XD21 VDDA VDDA VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 $ dummy (6,3)
 XD22 VDDA VDDA VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 $ dummy (6,4)
 XD23 VDDA VDDA VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 $ dummy (6,5)
 XD24 VDDA VDDA VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 $ dummy (6,6)
-* reference resistor, substrate terminal at VSS
+* REFERENCE RESISTOR
 XRREF RTOP VSS VSS rppd w=1u l=30.5u b=0 m=1   $ 8.0 kohm, sets 25 uA at VREF 0.2 V
 .ends mirror_core

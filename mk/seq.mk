@@ -1,34 +1,20 @@
-# seq.mk: the sequencer's simulation builds and logic benches (included by the Makefile).
-#
-#   make seq-build   build/seq/numbr_seq_cosim.vvp, rtl/numbr_seq.sv inside its d_cosim
-#                    wrapper, and build/seq/numbr_seq_cosim.spice, the d_cosim model card
-#                    that names that .vvp by its absolute path (benches/lib/numbr_seq_cosim.spice
-#                    includes it), so that a deck finds it from any run folder
-#   make seq-test    the two Icarus benches: tb/numbr_seq_tb.sv (self-checking, prints
-#                    "seq: failures = N") and tb/numbr_seq_reset_tb.sv (prints
-#                    "seq: unknown_outputs = N" and "seq_reset: failures = N"); fails unless
-#                    each ran to its end with every count at 0
-
 IVERILOG ?= iverilog
-VVP ?= vvp
 SEQ_DIR := build/seq
 SEQ_RTL := rtl/numbr_seq.sv
 SEQ_VVP := $(SEQ_DIR)/numbr_seq_cosim.vvp
 SEQ_CARD := $(SEQ_DIR)/numbr_seq_cosim.spice
-SEQ_TBS := numbr_seq_tb numbr_seq_reset_tb
 
 .PHONY: seq-build seq-test seq-card-check
 
+# D_COSIM MODEL
 seq-build: $(SEQ_VVP) $(SEQ_CARD)
 
 $(SEQ_VVP): rtl/numbr_seq_cosim.sv $(SEQ_RTL) mk/seq.mk
 	@mkdir -p $(SEQ_DIR)
 	$(IVERILOG) -g2012 -Wall -s numbr_seq_cosim -o $@ rtl/numbr_seq_cosim.sv $(SEQ_RTL)
 
-# The card holds the absolute path of the .vvp, so it is rewritten whenever that path
-# changes (a clone moved elsewhere), and left alone otherwise. ngspice lowers the case of
-# sim_args, so a path with capitals is only found where signoff links it into the run
-# folder: warn about it for runs by hand.
+# The card names the .vvp by its absolute path, so it is rewritten when a clone moves.
+# ngspice lowers the case of sim_args, hence the warning about capitals.
 $(SEQ_CARD): seq-card-check
 	@true
 
@@ -46,18 +32,10 @@ seq-card-check: $(SEQ_VVP)
 	  else mv $(SEQ_CARD).tmp $(SEQ_CARD); echo "wrote $(SEQ_CARD)"; fi
 	@case "$(CURDIR)" in *[A-Z]*) echo "warning: $(CURDIR) has capitals; ngspice lowers the case of sim_args, so only signoff's runs (which link the .vvp into the run folder) find it" >&2;; esac
 
-$(SEQ_DIR)/%.vvp: tb/%.sv $(SEQ_RTL) mk/seq.mk
+# BENCHES AROUND THE MODEL
+# The same compile and runs as the seq bench of signoff/numbr.toml.
+seq-test:
 	@mkdir -p $(SEQ_DIR)
-	$(IVERILOG) -g2012 -Wall -s $* -o $@ $< $(SEQ_RTL)
-
-# Each bench must exit 0 (both $fatal on a failure, an unknown output or a time-out) and
-# print its result lines with zero counts; a missing line fails too.
-seq-test: $(foreach t,$(SEQ_TBS),$(SEQ_DIR)/$(t).vvp)
-	@set -o pipefail; cd $(SEQ_DIR) && \
-	  $(VVP) -n numbr_seq_tb.vvp | tee numbr_seq_tb.log && \
-	  grep -qx 'seq: failures = 0' numbr_seq_tb.log
-	@set -o pipefail; cd $(SEQ_DIR) && \
-	  $(VVP) -n numbr_seq_reset_tb.vvp | tee numbr_seq_reset_tb.log && \
-	  grep -qx 'seq: unknown_outputs = 0' numbr_seq_reset_tb.log && \
-	  grep -qx 'seq_reset: failures = 0' numbr_seq_reset_tb.log
+	@set -o pipefail; SIGNOFF_DIR=$(SEQ_DIR) $(PYTHON) benches/seq.py | tee $(SEQ_DIR)/seq.log
+	@grep -qx 'failures = 0' $(SEQ_DIR)/seq.log && grep -qx 'unknown_outputs = 0' $(SEQ_DIR)/seq.log
 	@echo "seq-test: both benches passed"

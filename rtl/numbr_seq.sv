@@ -1,41 +1,4 @@
-// numbr_seq: boot-load sequencer of the Numbr eFuse read macro.
-//
-// At each release of PD it wakes the analog read path, reads the 64 fuses one per
-// clock cycle, fills the shadow register Q and raises READY, then turns the read
-// path off again. Q and READY hold until the next PD.
-//
-//   CLK    in   10 MHz clock (low phase >= 48 ns)
-//   PD     in   1 = power-down; asynchronous reset of every flop
-//   SA_Q   in   comparator latch output, 1 = blown bit
-//   HDR_N  out  0 = power header on
-//   EN     out  bias enable
-//   WL     out  word lines (row = bit[5:2]), one-hot while a bit is read
-//   COL    out  column selects (column = bit[1:0]), one-hot while a bit is read
-//   SA_CLK out  comparator strobe, the high phase of each read cycle
-//   Q      out  shadow register, Q[k] = fuse k (1 = blown)
-//   READY  out  1 = all 64 bits loaded
-//
-// Timing. All state changes on the falling edge of CLK; the only rising-edge event is
-// SA_CLK, which is CLK gated by a flop that changes on the falling edge (glitch-free,
-// as the enable is stable through every high phase). Counting falling edges from the
-// release of PD (E1 is the first):
-//   E1, E2   two-flop synchroniser (s1, s2)
-//   E3       HDR_N low, EN high; all columns off while the bias settles
-//   E13      F_0: address 0 applied                        (N_SETTLE = 10 cycles)
-//   E13+k    F_k: SA_Q -> Q[k-1], address k applied         (k = 1 .. 63)
-//   E77      F_64: SA_Q -> Q[63], all WL and COL off, READY high
-//   E78      EN low
-//   E79      HDR_N high: the macro draws no load current while idle
-// PD release to READY: 76 cycles plus the wait for E1 (0 to 1 cycle), inside the
-// 78-cycle budget (7.8 us at 10 MHz).
-//
-// Reset. PD clears every flop at once, with or without a clock: WL, COL, SA_CLK, EN
-// and READY go low, HDR_N high, Q to 0. Only s1 samples a 1 when PD is released; every
-// other flop holds its reset value until s2 is high, so a release close to a clock
-// edge can upset nothing but the synchroniser.
-//
-// Q capture enable. Bit i is written at the edge that ends its read cycle, when its
-// own row and column are the ones applied: Q[i] <= SA_Q while WL[i/4] & COL[i%4].
+// Boot-load sequencer of the Numbr eFuse read macro.
 
 `timescale 1ns / 1ps    // for simulation only (Icarus, d_cosim); no delays below
 
@@ -72,6 +35,8 @@ module numbr_seq #(
 
     assign bit_k = cnt - CW'(C_FIRST);
 
+    // PD clears every flop, clock or not. Only s1 sees the release, so a release near a
+    // clock edge can upset nothing but the synchroniser.
     always_ff @(negedge CLK or posedge PD) begin
         if (PD) begin
             s1     <= 1'b0;
@@ -123,6 +88,7 @@ module numbr_seq #(
 
     assign HDR_N  = ~hdr_on;
     assign EN     = en_r;
+    // strb changes on the falling edge only, so the gated strobe cannot glitch
     assign SA_CLK = CLK & strb;
 
 endmodule

@@ -1,20 +1,12 @@
-// numbr_seq_cosim: numbr_seq (N_SETTLE = 10) with its pins gathered into vectors, for
-// ngspice's d_cosim with Icarus (simulation="ivlng"). Simulation only, not synthesised.
-//
-// The d_cosim instance has one input vector and one output vector; their bits are
-// mapped to this module's ports in declaration order, and within each port from the
-// left-hand index. The ranges below are ascending, so SPICE bit i of each group is
-// vector index i:
-//   input  [CLK PD SA_Q]                                            = dc_in[0:2]
-//   output [HDR_N EN WL0..WL15 COL0..COL3 SA_CLK READY Q0..Q63]     = {dc_ctl, dc_q_lo, dc_q_hi}
-// The output vector is three ports because ngspice's Icarus shim (ivlng) keeps a
-// port's value in one 32-bit word: a wider port reads as all zeros in SPICE (seen
-// with a single 88-bit port, ngspice 45, Icarus 13).
+// numbr_seq with its pins gathered into vectors for ngspice's d_cosim (simulation only).
 
 `timescale 1ns / 1ps
 
 module numbr_seq_cosim (
+    // d_cosim maps its vectors onto these ports in order, and the ranges ascend so that
+    // SPICE bit i of each port is index i
     input  logic [0:2]  dc_in,      // CLK, PD, SA_Q
+    // three output ports, since ivlng holds a port in one 32-bit word
     output logic [0:23] dc_ctl,     // HDR_N, EN, WL0..WL15, COL0..COL3, SA_CLK, READY
     output logic [0:31] dc_q_lo,    // Q0..Q31
     output logic [0:31] dc_q_hi     // Q32..Q63
@@ -30,12 +22,9 @@ module numbr_seq_cosim (
         .HDR_N, .EN, .WL, .COL, .SA_CLK, .Q, .READY
     );
 
-    // Start-up: every output bit reads Z for the first 1 ps, then its value. d_cosim
-    // keeps the last value sent on each output in XSPICE event memory that is not
-    // initialised (ngspice 45): a bit whose stale entry happens to equal its first real
-    // change loses that change (seen: EN never rose, the first strobe and the first COL1
-    // missing, in runs with no .spiceinit). A change to Z on every bit resets that record
-    // to a known value; the dac_bridge reads Z as a logic 0, so no output moves in SPICE.
+    // Every output reads Z for the first 1 ps. d_cosim's record of the last value sent is
+    // not initialised and would swallow a first change equal to it. The dac_bridge reads Z
+    // as 0, so nothing moves in SPICE.
     logic init_z = 1'b1;
     initial #0.001 init_z = 1'b0;
 

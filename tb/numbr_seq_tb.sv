@@ -1,42 +1,37 @@
-// Self-checking Icarus bench of numbr_seq around a behavioural stand-in of the analog
-// macro. Prints "seq: failures = N" last and exits non-zero unless N is 0; a bench that
-// ends early (time-out, $fatal) prints no such line and also exits non-zero.
-//
-// Clock: 10 MHz, high 52 ns, low 48 ns (the project's minimum low time).
-// Stand-in: at each SA_CLK rise it reads the address on WL/COL; SA_Q goes unknown at
-// once and takes the pattern bit 3 ns later (the comparator decision), then holds until
-// the next strobe (the NOR latch). A strobe on no address, on two addresses, or with
-// the read path off makes SA_Q unknown, which the Q check then catches too.
-//
-// Checked: Q against the pattern at READY, and held afterwards; wake time in falling
-// edges and in ns; settle cycles between EN and the first address; the address order
-// 0..63 (column fastest) and one-hotness of WL and COL, which change on falling edges
-// only; 64 strobes per load, each in a read cycle and within the CLK high phase; EN
-// and HDR_N off after READY in that order; PD high mid-load and after READY with the
-// clock running, and with the clock stopped low and high (everything clears without a
-// clock edge); a second and later wakes after each power-down.
+// Self-checking testbench of the sequencer inside the real-number model of Numbr.
 
 `timescale 1ns / 1ps
 
 module numbr_seq_tb;
 
-    localparam real T_HIGH = 52.0;
-    localparam real T_LOW  = 48.0;
-    localparam real T_PER  = T_HIGH + T_LOW;
-    localparam real T_CMP  = 3.0;       // comparator decision after the strobe
-    localparam int  N_SETTLE = 10;
-    localparam int  WAKE_EDGES = 2 + 1 + N_SETTLE + 64;   // falling edge of READY: E77
-    localparam real WAKE_MAX_NS = 7800.0;                 // 78-cycle budget
+    localparam int  SEED        = 7919;
+    localparam int  T_PERIOD    = 100;
+    localparam int  T_LOW_MIN   = 48;                      // least low phase of CLK
+    localparam int  N_SETTLE    = 10;
+    localparam int  WAKE_EDGES  = 2 + 1 + N_SETTLE + 64;   // READY on this falling edge
+    localparam real WAKE_MAX_NS = 7800.0;                  // 78-cycle budget
+    localparam real R_OPEN      = 1.0e9;
+    localparam real MARGIN      = 0.1;                     // paths 10 % either side of R_TH
+    localparam real T_DECIDE    = 5.0;                     // strobe to a settled SA_Q
+    localparam int  MIN_CHECKS  = 65000;                   // every step ran
 
-    // ---------------------------------------------------------------- DUT
-    logic        CLK, PD, SA_Q;
-    logic        HDR_N, EN, SA_CLK, READY;
-    logic [15:0] WL;
-    logic [3:0]  COL;
+    // MACRO
+    logic        CLK = 1'b0, PD;
+    real         VREF = 0.2;
     logic [63:0] Q;
+    logic        READY;
 
-    numbr_seq dut (.CLK, .PD, .SA_Q, .HDR_N, .EN, .WL, .COL, .SA_CLK, .Q, .READY);
+    numbr_model dut (.CLK, .PD, .VREF, .Q, .READY);
 
+    // sequencer pins inside the model
+    wire        hdr_n  = dut.u_seq.HDR_N;
+    wire        en     = dut.u_seq.EN;
+    wire [15:0] wl     = dut.u_seq.WL;
+    wire [3:0]  col    = dut.u_seq.COL;
+    wire        sa_clk = dut.u_seq.SA_CLK;
+    wire        sa_q   = dut.u_seq.SA_Q;
+
+    // CHECKS
     int failures = 0;
     int checks   = 0;
 
@@ -50,32 +45,63 @@ module numbr_seq_tb;
         if (!ok) fail(what);
     endtask
 
-    // ---------------------------------------------------------------- clock
-    typedef enum int {RUN, STOP_LOW, STOP_HIGH} clk_mode_t;
-    clk_mode_t clk_mode = RUN;
+    int seed = SEED;
+
+    function automatic int draw(input int lo, input int hi);
+        return lo + int'($unsigned($random(seed)) % (hi - lo + 1));
+    endfunction
+
+    function automatic real draw_unit();
+        return real'($unsigned($random(seed))) / 4294967295.0;
+    endfunction
+
+    // CLOCK
+    // One tick per ns keeps every edge on a whole ns, so the model's 48 ns test sees
+    // exactly 48.0. A stop holds the level of the moment and never shortens a phase.
+    bit  running = 1'b1;
+    int  t_low   = T_LOW_MIN;
+    int  phase   = T_PERIOD - 1;       // ns since the rising edge
     int  n_fall = 0, n_rise = 0;
     real t_fall = 0.0;
 
-    initial begin
-        CLK = 1'b0;
-        forever begin
-            if (clk_mode == RUN) begin
-                CLK = 1'b1; #(T_HIGH);
-                CLK = 1'b0; #(T_LOW);
-            end else begin
-                CLK = (clk_mode == STOP_HIGH);
-                #1;
-            end
-        end
+    always #1 if (running) begin
+        phase = (phase + 1) % T_PERIOD;
+        CLK   = (phase < T_PERIOD - t_low);
     end
 
     always @(negedge CLK) begin n_fall++; t_fall = $realtime; end
     always @(posedge CLK) n_rise++;
 
-    // ---------------------------------------------------------------- macro stand-in
-    logic [63:0] pattern;
+    // Called on a falling edge: stop in this low phase or in the next high one.
+    task automatic stop_clock(input logic level);
+        if (level) @(posedge CLK);
+        #(draw(1, 40));
+        running = 1'b0;
+    endtask
 
-    function automatic int onehot_index(input logic [31:0] v, input int width);
+    // LOAD RECORD
+    logic [63:0] pattern;
+    bit  in_load = 1'b0;
+    bit  expect_unknown = 1'b0;     // a low phase the model cannot serve
+    int  fall0;                     // n_fall at the release
+    real t_start;                   // release, or the clock restart after it
+    int  e_en_on, e_hdr_on, e_first, e_ready, e_en_off, e_hdr_off;
+    real t_ready, t_hdr_on, t_addr;
+    int  next_k, n_strobe;
+
+    function automatic int rel_edge();
+        return n_fall - fall0;
+    endfunction
+
+    task automatic clear_record();
+        e_en_on = -1; e_hdr_on = -1; e_first = -1; e_ready = -1;
+        e_en_off = -1; e_hdr_off = -1;
+        next_k = 0; n_strobe = 0; t_ready = -1.0; t_hdr_on = -1.0;
+    endtask
+
+    initial clear_record();
+
+    function automatic int onehot_index(input logic [15:0] v, input int width);
         int idx = -1, n = 0;
         for (int i = 0; i < width; i++)
             if (v[i] === 1'b1) begin idx = i; n++; end
@@ -83,91 +109,79 @@ module numbr_seq_tb;
         return (n == 1) ? idx : -1;
     endfunction
 
-    int  m_r, m_c;
-    bit  m_ok;
-    always @(posedge SA_CLK) begin
-        m_r  = onehot_index(32'(WL), 16);
-        m_c  = onehot_index(32'(COL), 4);
-        m_ok = (m_r >= 0) && (m_c >= 0) && (EN === 1'b1) && (HDR_N === 1'b0);
-        SA_Q = 1'bx;
-        #(T_CMP);
-        SA_Q = m_ok ? pattern[m_r * 4 + m_c] : 1'bx;
-    end
-
-    // ---------------------------------------------------------------- monitors
-    // Per load (reset by each PD rise): the falling-edge index, counted from the PD
-    // release, of each event, and the address sequence.
-    bit  in_load = 0;          // PD low
-    int  fall0;                // n_fall at the PD release
-    real t_pd_fall;
-    int  e_en_on, e_hdr_on, e_first, e_ready, e_en_off, e_hdr_off;
-    real t_ready;
-    int  next_k;               // next address expected
-    int  n_strobe;
-    int  strobe_bad;
-
-    function automatic int rel_edge();
-        return n_fall - fall0;
+    function automatic int site();
+        int r = onehot_index(wl, 16);
+        int c = onehot_index(16'(col), 4);
+        return (r >= 0 && c >= 0) ? r * 4 + c : -1;
     endfunction
 
-    task automatic clear_load_record();
-        e_en_on = -1; e_hdr_on = -1; e_first = -1; e_ready = -1;
-        e_en_off = -1; e_hdr_off = -1;
-        next_k = 0; n_strobe = 0; strobe_bad = 0; t_ready = -1.0;
-    endtask
-
-    initial clear_load_record();
-
-    // Address outputs: change only on a falling edge (or at once on PD), both zero or
-    // both one-hot, in order 0..63.
-    always @(WL or COL) begin
-        int r, c;
-        #0;   // let every address flop of this edge settle first
-        r = onehot_index(32'(WL), 16);
-        c = onehot_index(32'(COL), 4);
+    // ADDRESS MONITOR
+    // Off or one-hot in WL and COL, in order 0 to 63, changing on falling edges only.
+    always @(wl or col) begin
+        #0;   // every address flop of this edge settled
+        t_addr = $realtime;
         if (PD !== 1'b1) begin
             check(CLK === 1'b0 && $realtime == t_fall,
                   $sformatf("WL/COL changed off a falling edge (CLK=%b)", CLK));
-            if (WL === 16'h0 && COL === 4'h0) begin
+            if (wl === 16'h0 && col === 4'h0) begin
                 // address off
-            end else if (r >= 0 && c >= 0) begin
-                check(r * 4 + c == next_k,
-                      $sformatf("address %0d applied, %0d expected", r * 4 + c, next_k));
+            end else if (site() >= 0) begin
+                check(site() == next_k, $sformatf("address %0d applied, %0d expected", site(), next_k));
                 if (next_k == 0) e_first = rel_edge();
-                next_k = r * 4 + c + 1;
+                next_k = site() + 1;
             end else begin
-                fail($sformatf("WL=%h COL=%b not one-hot", WL, COL));
+                fail($sformatf("WL=%h COL=%b not one-hot", wl, col));
             end
         end else begin
-            check(WL === 16'h0 && COL === 4'h0, "WL/COL not off under PD");
+            check(wl === 16'h0 && col === 4'h0, "WL/COL not off under PD");
         end
     end
 
-    // Strobe: only in a read cycle, rising with CLK, never while CLK is low.
-    always @(posedge SA_CLK) begin
+    // STROBE MONITOR
+    // In a read cycle with CLK high, at most 64 a load, clear of the address and the
+    // bias wake by the model's own times; then SA_Q holds the addressed fuse.
+    always @(posedge sa_clk) begin
+        int k;
         #0;
+        k = site();
         n_strobe++;
         check(CLK === 1'b1, "SA_CLK rose while CLK low");
-        check(COL !== 4'h0 && WL !== 16'h0, "SA_CLK strobe outside a read cycle");
+        check(k >= 0, "SA_CLK strobe outside a read cycle");
         check(n_strobe <= 64, "more than 64 strobes in one load");
-    end
-    always @(CLK or SA_CLK) begin
-        #0.01;
-        if (SA_CLK !== 1'b0 && !(SA_CLK === 1'b1 && CLK === 1'b1)) begin
-            fail($sformatf("SA_CLK=%b with CLK=%b", SA_CLK, CLK));
+        check(dut.idda == dut.I_LOAD, "analog supply not at its load current during a read");
+        if (!expect_unknown) begin
+            check($realtime - t_addr >= dut.T_ADDR_NS,
+                  $sformatf("strobe %.1f ns after the address", $realtime - t_addr));
+            check($realtime - t_hdr_on >= dut.T_WAKE_NS,
+                  $sformatf("strobe %.1f ns after the header", $realtime - t_hdr_on));
+        end
+        #(T_DECIDE);
+        if (in_load && PD === 1'b0 && k >= 0) begin
+            if (expect_unknown)
+                check(sa_q === 1'bx, $sformatf("bit %0d decided as %b on a short low phase", k, sa_q));
+            else
+                check(sa_q === pattern[k], $sformatf("bit %0d read %b, fuse %b", k, sa_q, pattern[k]));
         end
     end
 
-    always @(posedge EN)   if (in_load) e_en_on  = rel_edge();
-    always @(negedge HDR_N) if (in_load) e_hdr_on = rel_edge();
-    always @(negedge EN)   if (in_load && PD === 1'b0) e_en_off  = rel_edge();
-    always @(posedge HDR_N) if (in_load && PD === 1'b0) e_hdr_off = rel_edge();
+    // strobe only inside a CLK high phase
+    always @(CLK or sa_clk) begin
+        #0.01;
+        if (sa_clk !== 1'b0 && !(sa_clk === 1'b1 && CLK === 1'b1))
+            fail($sformatf("SA_CLK=%b with CLK=%b", sa_clk, CLK));
+    end
+
+    // EVENT MONITORS
+    always @(posedge en)    if (in_load) e_en_on = rel_edge();
+    always @(negedge hdr_n) if (in_load) begin e_hdr_on = rel_edge(); t_hdr_on = $realtime; end
+    always @(negedge en)    if (in_load && PD === 1'b0) e_en_off = rel_edge();
+    always @(posedge hdr_n) if (in_load && PD === 1'b0) e_hdr_off = rel_edge();
     always @(posedge READY) if (in_load) begin
         e_ready = rel_edge();
         t_ready = $realtime;
     end
 
-    // Q and READY hold once READY is high, until PD.
+    // Q and READY hold from READY until PD.
     always @(Q) begin
         #0;   // READY of the same edge recorded first
         if (READY === 1'b1 && PD === 1'b0 && $realtime != t_ready)
@@ -175,187 +189,274 @@ module numbr_seq_tb;
     end
     always @(negedge READY) if (PD !== 1'b1) fail("READY fell without PD");
 
-    // ---------------------------------------------------------------- steps
-    // Everything cleared, checked a few ps after PD rose (zero-delay RTL: "at once").
+    // PATHS
+    // Blown sites from 1.1 R_TH up to 1 Gohm (log), intact from 0.9 R_TH down to 0.
+    typedef enum int {NEAR, FAR, DRAWN} paths_t;
+
+    task automatic set_paths(input logic [63:0] bits, input paths_t how);
+        real r_blown = (1.0 + MARGIN) * dut.r_th;
+        real r_intact = (1.0 - MARGIN) * dut.r_th;
+        real u;
+        for (int i = 0; i < 64; i++) begin
+            case (how)
+                NEAR:    u = 0.0;
+                FAR:     u = 1.0;
+                default: case (draw(0, 3))
+                             0:       u = 0.0;
+                             1:       u = 1.0;
+                             default: u = draw_unit();
+                         endcase
+            endcase
+            dut.rpath[i] = bits[i] ? r_blown * (R_OPEN / r_blown) ** u : r_intact * (1.0 - u);
+        end
+        pattern = bits;
+    endtask
+
+    // STEPS
+    // Everything cleared a ps after PD rose (zero-delay RTL: at once).
     task automatic check_cleared(input string when);
-        check(READY === 1'b0, {when, ": READY not cleared"});
-        check(Q === 64'h0,    {when, ": Q not cleared"});
-        check(WL === 16'h0,   {when, ": WL not off"});
-        check(COL === 4'h0,   {when, ": COL not off"});
-        check(EN === 1'b0,    {when, ": EN not low"});
-        check(HDR_N === 1'b1, {when, ": HDR_N not high"});
-        check(SA_CLK === 1'b0, {when, ": SA_CLK not low"});
+        check(READY === 1'b0,  {when, ": READY not cleared"});
+        check(Q === 64'h0,     {when, ": Q not cleared"});
+        check(wl === 16'h0,    {when, ": WL not off"});
+        check(col === 4'h0,    {when, ": COL not off"});
+        check(en === 1'b0,     {when, ": EN not low"});
+        check(hdr_n === 1'b1,  {when, ": HDR_N not high"});
+        check(sa_clk === 1'b0, {when, ": SA_CLK not low"});
+        check(dut.idda == dut.I_PD, {when, ": analog supply not at its power-down current"});
     endtask
 
     task automatic pd_rise(input string when);
         int nf = n_fall, nr = n_rise;
         PD = 1'b1;
-        in_load = 0;
+        in_load = 1'b0;
         #0.001;
         check_cleared(when);
-        if (clk_mode != RUN)
+        if (!running)
             check(n_fall == nf && n_rise == nr, {when, ": clock moved"});
     endtask
 
-    // Release PD at a given delay after a falling edge of CLK (0 < delay < T_PER).
-    task automatic pd_release(input real after_fall, input logic [63:0] pat);
-        pattern = pat;
-        @(negedge CLK);
-        #(after_fall);
-        clear_load_record();
+    task automatic begin_load(input logic [63:0] bits, input paths_t how);
+        set_paths(bits, how);
+        clear_record();
         fall0 = n_fall;
-        t_pd_fall = $realtime;
-        in_load = 1;
+        t_start = $realtime;
+        in_load = 1'b1;
         PD = 1'b0;
     endtask
 
-    // Wait for READY and check the whole load, then a quiet idle.
+    // Release PD a given time after a falling edge of the running clock.
+    task automatic release_at(input real after_fall, input logic [63:0] bits, input paths_t how);
+        @(negedge CLK);
+        #(after_fall);
+        begin_load(bits, how);
+    endtask
+
+    task automatic restart_clock();
+        running = 1'b1;
+        if (in_load && rel_edge() == 0) t_start = $realtime;
+    endtask
+
+    // READY, then the whole load and a quiet idle.
     task automatic finish_load(input string name);
         real t_wake;
+        int  n_strobe_idle;
         fork : wait_ready
             @(posedge READY);
-            #(12000.0) ;
+            #12000;
         join_any
         disable wait_ready;
         if (READY !== 1'b1) begin
             fail({name, ": no READY within 12 us"});
             return;
         end
-        #1;   // every flop of the READY edge settled (gate-level netlists too)
-        t_wake = t_ready - t_pd_fall;
-        $display("seq: %s: wake %0d falling edges, %.1f ns; Q = %h", name, e_ready, t_wake, Q);
-        check(Q === pattern, $sformatf("%s: Q = %h, pattern %h", name, Q, pattern));
+        #1;
+        t_wake = t_ready - t_start;
+        $display("load %s: READY on edge %0d, %.3f ns, Q = %h", name, e_ready, t_wake, Q);
+        if (expect_unknown) begin
+            int n_x = 0;
+            for (int i = 0; i < 64; i++) n_x += (Q[i] !== 1'b0 && Q[i] !== 1'b1);
+            $display("seq: %s: %0d of 64 bits unknown", name, n_x);
+            check(n_x == 64, $sformatf("%s: %0d of 64 bits read on a low phase of %0d ns", name, 64 - n_x, t_low));
+        end else begin
+            check(Q === pattern, $sformatf("%s: Q = %h, fuses %h", name, Q, pattern));
+        end
         check(e_ready == WAKE_EDGES,
-                  $sformatf("%s: READY at falling edge %0d, %0d expected", name, e_ready, WAKE_EDGES));
+              $sformatf("%s: READY at falling edge %0d, %0d expected", name, e_ready, WAKE_EDGES));
         check(t_wake <= WAKE_MAX_NS, $sformatf("%s: wake %.1f ns over budget", name, t_wake));
-        check(e_en_on >= 2 && e_en_on == e_hdr_on,
+        check(e_en_on == 3 && e_hdr_on == 3,
               $sformatf("%s: EN on at edge %0d, HDR_N on at %0d", name, e_en_on, e_hdr_on));
-        check(e_first - e_en_on == N_SETTLE,
-              $sformatf("%s: %0d settle cycles", name, e_first - e_en_on));
+        check(e_first - e_en_on == N_SETTLE, $sformatf("%s: %0d settle cycles", name, e_first - e_en_on));
         check(next_k == 64, $sformatf("%s: last address %0d", name, next_k - 1));
         check(n_strobe == 64, $sformatf("%s: %0d strobes", name, n_strobe));
-        check(WL === 16'h0 && COL === 4'h0, {name, ": address not off at READY"});
-        // Read path off after READY: EN first, HDR_N on a later edge.
+        check(wl === 16'h0 && col === 4'h0, {name, ": address not off at READY"});
+
+        // read path off: EN first, HDR_N on a later edge
         repeat (4) @(negedge CLK);
         #1;
         check(e_en_off == e_ready + 1 && e_hdr_off > e_en_off,
               $sformatf("%s: READY %0d, EN off %0d, HDR_N off %0d", name, e_ready, e_en_off, e_hdr_off));
-        check(EN === 1'b0 && HDR_N === 1'b1, {name, ": read path not off when idle"});
-        // Idle: nothing moves for 2 us.
-        begin
-            int ns0 = n_strobe;
-            #2000;
-            check(n_strobe == ns0 && WL === 16'h0 && COL === 4'h0 && SA_CLK === 1'b0,
-                  {name, ": activity after READY"});
-            check(Q === pattern && READY === 1'b1, {name, ": Q or READY not held"});
+        check(en === 1'b0 && hdr_n === 1'b1, {name, ": read path not off when idle"});
+        check(dut.idda == dut.I_PD, {name, ": analog supply not off when idle"});
+
+        // idle
+        n_strobe_idle = n_strobe;
+        #500;
+        check(n_strobe == n_strobe_idle && wl === 16'h0 && col === 4'h0 && sa_clk === 1'b0,
+              {name, ": activity after READY"});
+        check(READY === 1'b1 && (expect_unknown || Q === pattern), {name, ": Q or READY not held"});
+    endtask
+
+    // One whole load from PD high, then PD again.
+    task automatic full_load(input string name, input logic [63:0] bits, input paths_t how);
+        release_at(real'(draw(1, 99)), bits, how);
+        finish_load(name);
+        pd_rise({name, ": PD after READY"});
+        #(draw(50, 300));
+    endtask
+
+    // POWER-DOWN CASES
+    // PD rises after falling edge `fall_edge` of a load: with the clock running (`stop` 0),
+    // or stopped low (1) or high (2). A stopped clock is restarted either before the next
+    // release or after it, and the load that follows is checked whole.
+    typedef enum int {SYNC, SETTLE, READ, IDLE} window_t;
+    string window_name [4] = '{"sync", "settle", "read", "idle"};
+    int n_interrupted = 0;
+
+    function automatic int window_edge(input window_t w, input int stop);
+        case (w)
+            SYNC:    return draw(stop == 0 ? 0 : 1, 2);
+            SETTLE:  return draw(3, 12);
+            READ:    return draw(13, 76);
+            default: return draw(WAKE_EDGES, WAKE_EDGES + 12);
+        endcase
+    endfunction
+
+    task automatic power_down(input string name, input int fall_edge, input int stop,
+                              input logic [63:0] after_bits);
+        logic [63:0] bits;
+        string how, what;
+        bits = {$random(seed), $random(seed)};
+        how  = stop == 0 ? "running" : stop == 1 ? "stopped low" : "stopped high";
+        what = $sformatf("%s: PD after edge %0d, clock %s", name, fall_edge, how);
+
+        release_at(real'(draw(1, 99)), bits, DRAWN);
+        wait (n_fall - fall0 >= fall_edge);
+        if (stop == 0) begin
+            #(draw(0, T_PERIOD - 1));
+        end else begin
+            stop_clock(stop == 2);
+            #(draw(1, 1000));
         end
+        if (READY === 1'b1)
+            check(Q === pattern, $sformatf("%s: Q = %h, fuses %h", what, Q, pattern));
+        pd_rise(what);
+        n_interrupted++;
+        #(draw(20, 600));
+
+        if (!running && draw(0, 1) == 1) begin
+            // released with the clock stopped: nothing moves until it restarts
+            begin_load(after_bits, DRAWN);
+            #(draw(100, 1000));
+            check(READY === 1'b0 && hdr_n === 1'b1 && wl === 16'h0 && rel_edge() == 0,
+                  {what, ": moved while the clock was stopped"});
+            restart_clock();
+            finish_load({what, ", released before the restart"});
+        end else begin
+            if (!running) begin
+                restart_clock();
+                #(draw(0, 300));
+            end
+            release_at(real'(draw(1, 99)), after_bits, DRAWN);
+            finish_load({what, ", next wake"});
+        end
+        pd_rise({name, ": PD after the next wake"});
+        #(draw(50, 300));
     endtask
 
-    // Stop the load once the address reaches bit k (applied on a falling edge).
-    task automatic wait_bit(input int k);
-        wait (next_k == k + 1);
-    endtask
-
-    localparam logic [63:0] PAT_A = 64'hF00F_5A5A_0000_FFFF ^ 64'h0123_4567_89AB_CDEF;
-    localparam logic [63:0] PAT_B = ~PAT_A;
-    localparam logic [63:0] PAT_C = 64'h8000_0001_8000_0001;
-    localparam logic [63:0] PAT_D = 64'hFFFF_FFFF_FFFF_FFFF;
-    localparam logic [63:0] PAT_E = 64'h0000_0000_0000_0000;
-    localparam logic [63:0] PAT_F = 64'hAAAA_5555_CCCC_3333;
+    // SEQUENCE
+    logic [63:0] word;
+    int stop_drawn;
+    int n_loads = 0;
 
     initial begin
         $timeformat(-9, 3, " ns", 12);
-        PD = 1'b1;
-        SA_Q = 1'b0;
-        pattern = '0;
+        #0.5 PD = 1'b1;   // an edge, so that every flop is cleared
         #1000;
+        if (!(dut.r_th > 100.0 && dut.r_th < 1.0e5))
+            $fatal(1, "numbr_seq_tb: model threshold %g ohm; test void", dut.r_th);
+        $display("seq: model R_TH = %.1f ohm", dut.r_th);
         check_cleared("power-up, PD high");
 
-        // 1. First wake, PD released 17 ns after a falling edge.
-        pd_release(17.0, PAT_A);
-        finish_load("wake 1");
-        pd_rise("PD after READY, clock running");
-        #500;
+        // fixed patterns, near the threshold and far from it
+        for (int how = 0; how < 2; how++) begin
+            full_load("all 0",       64'h0, paths_t'(how));
+            full_load("all 1",       ~64'h0, paths_t'(how));
+            full_load("alternate 5", {16{4'h5}}, paths_t'(how));
+            full_load("alternate A", {16{4'hA}}, paths_t'(how));
+            n_loads += 4;
+        end
 
-        // 2. PD released just before a falling edge; PD mid-load in the CLK high phase,
-        //    while SA_CLK is high.
-        pd_release(T_PER - 1.0, PAT_B);
-        wait_bit(30);
-        @(posedge CLK) #10;
-        check(SA_CLK === 1'b1, "SA_CLK not high in a read cycle");
-        pd_rise("PD mid-load, CLK high");
-        #700;
-        check_cleared("PD held mid-load");
+        // walking one, near and far in turn
+        for (int k = 0; k < 64; k++) begin
+            full_load($sformatf("walking one %0d", k), 64'(1) << k, paths_t'(k % 2));
+            n_loads++;
+        end
 
-        // 3. Second wake after that power-down.
-        pd_release(50.0, PAT_C);
-        finish_load("wake 3");
+        // release a ps before and after a falling edge
+        release_at(T_PERIOD - 0.001, 64'hF00F_5A5A_0000_FFFF, NEAR);
+        finish_load("release 1 ps before an edge");
         pd_rise("PD after READY");
-        #300;
-
-        // 4. Clock stopped low mid-load, then PD: clears without a clock edge.
-        pd_release(5.0, PAT_D);
-        wait_bit(20);
-        @(negedge CLK) clk_mode = STOP_LOW;
-        #1000;
-        check(COL !== 4'h0 && EN === 1'b1, "clock stopped: load should be frozen mid-read");
-        pd_rise("PD, clock stopped low");
-        #1000;
-        check_cleared("PD held, clock stopped low");
-        clk_mode = RUN;
-        #500;
-
-        // 5. Wake after the stopped-clock power-down; then clock stopped high, then PD.
-        pd_release(30.0, PAT_E);
-        finish_load("wake 5");
-        @(posedge CLK) clk_mode = STOP_HIGH;
-        #1000;
-        pd_rise("PD after READY, clock stopped high");
-        #1000;
-        check_cleared("PD held, clock stopped high");
-        clk_mode = RUN;
-        #500;
-
-        // 6. Clock stopped high mid-load (SA_CLK high), then PD.
-        pd_release(70.0, PAT_F);
-        wait_bit(41);
-        @(posedge CLK) clk_mode = STOP_HIGH;
-        #1000;
-        check(SA_CLK === 1'b1, "clock stopped high in a read cycle: SA_CLK should be high");
-        pd_rise("PD mid-load, clock stopped high");
-        clk_mode = RUN;
-        #500;
-
-        // 7. PD released 1 ps before a falling edge; then a short PD pulse during the
-        //    settle time, and a full wake.
-        pd_release(T_PER - 0.001, PAT_A);
-        finish_load("wake 7 (release 1 ps before an edge)");
-        pd_rise("PD after READY");
-        #300;
-        pd_release(20.0, PAT_B);
-        repeat (6) @(negedge CLK);
-        #20;
-        check(EN === 1'b1 && COL === 4'h0, "settle: EN high, columns off");
-        pd_rise("PD during settle");
-        #40;
-        PD = 1'b0;  // released without a recorded load, then again properly below
-        #300;
-        pd_rise("PD again");
         #200;
-        pd_release(80.0, PAT_F);
-        finish_load("wake 8");
+        release_at(0.001, 64'h0FF0_A5A5_FFFF_0000, NEAR);
+        finish_load("release 1 ps after an edge");
+        pd_rise("PD after READY");
+        #200;
+        n_loads += 2;
 
-        // Every step above ran: expect this many checks at least.
-        if (checks < 200) fail($sformatf("only %0d checks ran", checks));
+        // words from the seed
+        for (int n = 0; n < 8; n++) begin
+            word = {$random(seed), $random(seed)};
+            full_load($sformatf("word %h", word), word, DRAWN);
+            n_loads++;
+        end
+
+        // PD in every window, clock running and stopped, then more at random
+        for (int w = SYNC; w <= IDLE; w++)
+            for (int stop = 0; stop < 3; stop++) begin
+                word = {$random(seed), $random(seed)};
+                power_down($sformatf("case %s", window_name[w]), window_edge(window_t'(w), stop), stop, word);
+                n_loads++;
+            end
+        for (int n = 0; n < 12; n++) begin
+            stop_drawn = draw(0, 2);
+            word = {$random(seed), $random(seed)};
+            power_down($sformatf("drawn %0d", n), window_edge(window_t'(draw(0, 3)), stop_drawn),
+                       stop_drawn, word);
+            n_loads++;
+        end
+
+        // a low phase 1 ns short: every bit unknown
+        @(posedge CLK) t_low = T_LOW_MIN - 1;
+        expect_unknown = 1'b1;
+        release_at(20.0, 64'hDEAD_BEEF_0123_4567, NEAR);
+        finish_load("low phase 47 ns");
+        pd_rise("PD after the short-phase load");
+        expect_unknown = 1'b0;
+        @(posedge CLK) t_low = T_LOW_MIN;
+        #300;
+        full_load("after the short-phase load", 64'hDEAD_BEEF_0123_4567, NEAR);
+        n_loads += 2;
+
+        $display("seq: %0d loads checked whole, %0d power-downs at drawn edges", n_loads, n_interrupted);
+        if (checks < MIN_CHECKS) fail($sformatf("only %0d checks ran", checks));
         $display("seq: checks = %0d", checks);
         $display("seq: failures = %0d", failures);
-        if (failures != 0) $fatal(1, "numbr_seq_tb: %0d failures", failures);
         $finish;
     end
 
-    // Watchdog: a hang is a failure, and prints no result line.
+    // A hang prints no result line.
     initial begin
-        #200000;
+        #3_000_000;
         $fatal(1, "numbr_seq_tb: time-out");
     end
 

@@ -1,4 +1,4 @@
-"""Short tests of the threshold bench's measurements (benches/numbr_meas.py, post_threshold.py)."""
+"""Short tests of the threshold bench's measurements (benches/numbr_meas.py, threshold.py)."""
 import os
 import subprocess
 import sys
@@ -6,6 +6,7 @@ import sys
 import pytest
 
 import numbr_meas as m
+import threshold
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -53,29 +54,70 @@ def write_log(path, lines):
     path.write_text("\n".join(lines) + "\n")
 
 
-def test_post_threshold_figures(tmp_path):
+def test_transistor_figures(tmp_path):
     lines = ["vdd 1.2"]
     lines += [f"intact {r} {d} {a} {b}" for r, d, a, b in pts(1800)]
     lines += [f"open {r} {d} {a} {b}" for r, d, a, b in pts(1764)]   # 2 % lower: path 1960
     lines += ["static 1800 1 0.2 0.18"]
     write_log(tmp_path / "thr_iter.txt", lines)
-    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post_threshold.py"), str(tmp_path)],
-                       capture_output=True, text=True)
-    assert r.returncode == 0, r.stderr
-    got = [ln.split(" = ") for ln in r.stdout.splitlines()]
-    rth = [float(v) for k, v in got if k == "rth_ohm"]
-    assert rth == [pytest.approx(2000, rel=0.003), pytest.approx(1960, rel=0.003)]
-    figs = dict(got)
-    assert float(figs["rth_static_ohm"]) == pytest.approx(2000)
-    assert float(figs["strobe_shift_pct"]) == pytest.approx(2.0, abs=0.3)
+    f = threshold.transistor_figures(str(tmp_path / "thr_iter.txt"))
+    assert f["rth_intact_ohm"] == pytest.approx(2000, rel=0.003)
+    assert f["rth_open_ohm"] == pytest.approx(1960, rel=0.003)
+    assert f["rth_static_ohm"] == pytest.approx(2000)
+    assert f["strobe_shift_pct"] == pytest.approx(2.0, abs=0.3)
 
 
-def test_post_threshold_fails_on_missing_pass_and_garbled(tmp_path):
-    write_log(tmp_path / "thr_iter.txt", ["vdd 1.2"] + [f"intact {r} {d} {a} {b}" for r, d, a, b in pts(1800)])
-    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post_threshold.py"), str(tmp_path)],
-                       capture_output=True, text=True)
-    assert r.returncode != 0 and "rth_ohm" not in r.stdout
-    write_log(tmp_path / "thr_iter.txt", ["vdd 1.2", "intact 1800 1 0.2"])
-    r = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "post_threshold.py"), str(tmp_path)],
-                       capture_output=True, text=True)
-    assert r.returncode != 0
+def test_transistor_figures_fail_on_missing_pass_and_garbled(tmp_path):
+    log = tmp_path / "thr_iter.txt"
+    write_log(log, ["vdd 1.2"] + [f"intact {r} {d} {a} {b}" for r, d, a, b in pts(1800)])
+    with pytest.raises(m.MeasureError):
+        threshold.transistor_figures(str(log))
+    write_log(log, ["vdd 1.2", "intact 1800 1 0.2"])
+    with pytest.raises(m.MeasureError):
+        threshold.transistor_figures(str(log))
+    with pytest.raises(m.MeasureError):
+        threshold.transistor_figures(str(tmp_path / "none.txt"))
+
+
+# model agreement
+
+@pytest.mark.parametrize("passes", [[2000, 1900], [1900, 2000]])
+def test_model_error_worst_of_both_passes_either_order(passes):
+    # model 2100: +5 % on 2000, +10.5 % on 1900
+    assert m.model_error_pct(2100, passes) == pytest.approx(10.526, abs=1e-3)
+
+
+@pytest.mark.parametrize("model,err", [(1900, 5.0), (2100, 5.0), (1000, 50.0), (4000, 100.0)])
+def test_model_error_is_a_magnitude_either_sign(model, err):
+    assert m.model_error_pct(model, [2000]) == pytest.approx(err)
+
+
+def test_model_error_rejects_empty_and_non_positive():
+    for model, passes in [(2000, []), (0, [2000]), (2000, [2000, -1])]:
+        with pytest.raises(m.MeasureError):
+            m.model_error_pct(model, passes)
+
+
+def test_read_figures_known_answer_and_last_wins():
+    log = "rx = 12\nrth_model_ohm = 1963.5\nnoise\nrth_model_ohm = 1970.25\nk = 4.01\n"
+    f = m.read_figures(log, ["rth_model_ohm", "k"])
+    assert f == {"rth_model_ohm": 1970.25, "k": 4.01}
+
+
+@pytest.mark.parametrize("log", ["k = 4.01\n", "rth_model_ohm = $&rx\nk = 4\n",
+                                 "rth_model_ohm = nan\nk = 4\n", ""])
+def test_read_figures_fails_on_missing_or_garbled(log):
+    with pytest.raises(m.MeasureError):
+        m.read_figures(log, ["rth_model_ohm", "k"])
+
+
+def test_model_params_equations():
+    fig = {"ratio": 4.0, "rref_ohm": 8000.0, "ib_ua": 10.0, "ibr_ua": 2.5, "vos_read_mv": 2.0,
+           "vos_rep_mv": -1.0, "cmp_offset_mv": 0.5, "zsn_kohm": 6.0, "settle_ns": 700.0,
+           "idd_clamp_ua": 40.0, "idd_na": 150.0}
+    p = threshold.model_params(fig)
+    assert p["VOS_M"] == pytest.approx(2e-3) and p["VOS_R"] == pytest.approx(-1e-3)
+    assert p["Z_SN"] == pytest.approx(6000) and p["I_B"] == pytest.approx(10e-6)
+    assert p["I_PD"] == pytest.approx(150e-9)
+    # (1 + 4) x (25 + 2.5) uA + 40 uA
+    assert p["I_LOAD"] == pytest.approx(177.5e-6)

@@ -1,19 +1,5 @@
-* numbr_seq_cosim.spice: the sequencer rtl/numbr_seq.sv (N_SETTLE = 10) as subcircuit
-* numbr_seq_dc, run by ngspice's d_cosim under Icarus (wrapper rtl/numbr_seq_cosim.sv).
-*
-* Needs `make seq-build` first: it compiles build/seq/numbr_seq_cosim.vvp and writes
-* build/seq/numbr_seq_cosim.spice, the d_cosim model card numbr_seq_vvp that names the
-* .vvp by its absolute path, so that the deck finds it from any run folder (by hand from
-* benches/, or signoff's run folders, which inline this file and link the .vvp in).
-* The deck sets .param vddd (the sequencer's supply).
-*
-* Inputs: each pin carries 5 fF, the input of a kit standard cell with a short wire (an
-* estimate), and enters the logic through an adc_bridge with its threshold at vddd/2.
-* Outputs: a dac_bridge to 0 / vddd with 150 ps edges (a kit cell's output into a few
-* gates, an estimate), then 1 kohm, the estimated output resistance of a kit standard
-* cell, so that every output reaches the analog blocks through their own buffers.
-* Delays set here, since XSPICE defaults to 1 ns: the input bridge 10 ps, the logic
-* 100 ps clock to output (the model card), the output bridge its ramp only.
+* The model card comes from `make seq-build`, which compiles the .vvp and names it by its
+* absolute path.
 .include ../../build/seq/numbr_seq_cosim.spice
 
 .subckt numbr_seq_dc CLK PD SA_Q HDR_N EN WL0 WL1 WL2 WL3 WL4 WL5 WL6
@@ -24,11 +10,13 @@
 + Q33 Q34 Q35 Q36 Q37 Q38 Q39 Q40 Q41 Q42 Q43 Q44
 + Q45 Q46 Q47 Q48 Q49 Q50 Q51 Q52 Q53 Q54 Q55 Q56
 + Q57 Q58 Q59 Q60 Q61 Q62 Q63
-* input loads, 5 fF each (estimate: a cell input and about 10 um of wire)
+* INPUTS
+* 5 fF each, a cell input and about 10 um of wire (an estimate)
 XCCLK CLK 0 cparasitic c=5f
 XCPD PD 0 cparasitic c=5f
 XCSAQ SA_Q 0 cparasitic c=5f
 AIN [CLK PD SA_Q] [d_clk d_pd d_sa_q] numbr_seq_in
+* LOGIC
 ASEQ [ d_clk d_pd d_sa_q ] [ d_hdr_n d_en d_wl0 d_wl1 d_wl2 d_wl3
 + d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15
 + d_col0 d_col1 d_col2 d_col3 d_sa_clk d_ready d_q0 d_q1 d_q2 d_q3 d_q4 d_q5
@@ -37,6 +25,7 @@ ASEQ [ d_clk d_pd d_sa_q ] [ d_hdr_n d_en d_wl0 d_wl1 d_wl2 d_wl3
 + d_q30 d_q31 d_q32 d_q33 d_q34 d_q35 d_q36 d_q37 d_q38 d_q39 d_q40 d_q41
 + d_q42 d_q43 d_q44 d_q45 d_q46 d_q47 d_q48 d_q49 d_q50 d_q51 d_q52 d_q53
 + d_q54 d_q55 d_q56 d_q57 d_q58 d_q59 d_q60 d_q61 d_q62 d_q63 ] numbr_seq_vvp
+* OUTPUTS
 AOUT [ d_hdr_n d_en d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8
 + d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_col0 d_col1 d_col2 d_col3 d_sa_clk
 + d_ready d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10
@@ -142,6 +131,8 @@ RQ60 o_q60 Q60 1k
 RQ61 o_q61 Q61 1k
 RQ62 o_q62 Q62 1k
 RQ63 o_q63 Q63 1k
+* BRIDGES
+* delays set here, since XSPICE defaults to 1 ns
 .model numbr_seq_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 .model numbr_seq_out dac_bridge(out_low=0 out_high={vddd} out_undef={vddd/2} input_load=1e-15
 + t_rise=150p t_fall=150p)

@@ -1,10 +1,3 @@
-"""Write the fuse elements of a read pattern as an ngspice include.
-
-    python3 benches/patterns/gen_fuses.py benches/patterns/read_a.csv > benches/patterns/read_a.inc
-
-Each site k gets either the kit's rsil link at drawn size (w 0.5 um, l 2 um, as in
-fuse_bank) or a bench resistor, from node fs<k> to ground.
-"""
 import csv
 import sys
 

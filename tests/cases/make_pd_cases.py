@@ -1,17 +1,3 @@
-"""Writes the power-down test cases in tests/cases (run from the repository root):
-
-    python3 tests/cases/make_pd_cases.py
-
-read_b_ok/: a read_b run whose answers are known, for benches/post_read.py with
-read_pattern_alt.csv. PD falls at 200 ns, rises at 1.73 us in the middle of bit 2 (two
-strobes and one 3 ns gap before it), falls at 1.93 us and rises again at 9.63 us. The full
-read has gaps of 7 ns and 10 ns with strobes 41 ns and 38 ns after them and 64 strobes in
-all; RBL is 5 mV above VREF at the strobe of bit 1. READY rises at 9.6 us (t_ready 7.67 us
-from the last release) and falls 4 ns after the last PD rise. Site 40 peaks at -0.29 V.
-pd_ok/: a pd_load run: PD rises at 1.903 us, 3 ns into the gap that DIS opens at 1.9006 us;
-READY stays low (ready_fall 0); site 12 peaks at 0.285 V.
-pd_garbled/: pd_ok without the READY column.
-"""
 import os
 import sys
 
@@ -38,6 +24,7 @@ def write_case(name, columns, q, fs):
 
 
 def read_b_case():
+    """read_b_ok: PD falls at 200 ns, rises in bit 2, falls again and rises after READY."""
     end = 9.73e-6
     pd = wave([(200e-9, 0), (1.73e-6, 1), (1.93e-6, 0), (9.63e-6, 1)], end, start=1)
     ready = wave([(9.6e-6, 1), (9.634e-6, 0)], end)
@@ -58,6 +45,7 @@ def read_b_case():
 
 
 def pd_cases():
+    """pd_ok: PD rises 2.4 ns into a column gap. pd_garbled: the same without READY."""
     end = 2.903e-6
     pd = wave([(200e-9, 0), (1.903e-6, 1)], end, start=1)
     ready = ([0.0, end], [0.0, 0.0])

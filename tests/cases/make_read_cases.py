@@ -1,14 +1,3 @@
-"""Writes the read-bench test cases in tests/cases (run from the repository root):
-
-    python3 tests/cases/make_read_cases.py
-
-read_pattern_alt.csv: odd sites blown (1 Gohm), even sites intact (500 ohm).
-read_ok/: a run whose answers are known: PD falls at 1.000 us, READY rises at 8.800 us
-(t_ready 7.8 us); gaps of 7 ns and 10 ns with strobes 43 ns and 40 ns after them, then 61
-more strobes without gaps (64 in all, one a bit); RBL 4 mV above VREF at the second strobe
-(bit 1, blown); site 5 reads 0 (one bit error); site 9 peaks at -0.27 V.
-read_garbled/: the same with a summary line cut short.
-"""
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -38,6 +27,7 @@ def main():
         f.write("# test case: odd sites blown, even intact\nk,kind,ohm\n")
         for k in range(64):
             f.write(f"{k},r,{'1e9' if k % 2 else '500'}\n")
+    # read_ok, and read_garbled with a summary line cut short
     end = 10e-6
     pd = wave([(0.0, 1), (1e-6, 0)], end)
     ready = wave([(8.8e-6, 1)], end)

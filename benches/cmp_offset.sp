@@ -1,0 +1,78 @@
+cmp_offset: comparator input offset with the macro's input impedances, by bisection
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../cells/comparator.spice
+.param vdd=1.2
+.param vddd=1.2
+.param vcm={vdd-0.57} $ PG: header drop 20 mV, Vsg 0.55 V at 27.5 uA (tt)
+
+* supply, strobe and common mode
+VDDA vdda 0 {vdd-0.02} $ header drop at threshold
+VCK ck 0 pulse(0 {vddd} 19.9n 0.2n 0.2n 51.8n 100n)
+RCK ck clk 50
+VCM vcm 0 {vcm}
+
+* inputs: PG as 3 pF parallel to 1.5 kohm, SN as in zsn
+VP p vcm 0
+RP p inp 6.4k $ SN at low frequency (zsn at tt)
+CP inp 0 150f $ SN at 100 MHz (zsn at tt, 135 fF) and its 15 fF of wire
+RN vcm inn 1.5k
+CN inn 0 3p
+XDUT inp inn clk q vdda 0 comparator
+CQ q 0 5f
+
+.options method=gear reltol=1e-4
+.control
+save v(q) v(vdda)
+
+* both ends first, then ten halvings of 80 mV
+let lo = -0.04
+let hi = 0.04
+let ok = 1
+let k = 0
+while k < 12
+  let dv = (lo + hi) / 2
+  if k = 0
+    let dv = lo
+  end
+  if k = 1
+    let dv = hi
+  end
+  alter vp dc = $&dv
+  tran 0.1n 170n
+  let n = length(v(q))
+  let d = 0
+  if v(q)[n-1] > v(vdda)[0] / 2
+    let d = 1
+  end
+  if k = 0
+    if d = 1
+      let ok = 0
+    end
+  end
+  if k = 1
+    if d = 0
+      let ok = 0
+    end
+  end
+  if k > 1
+    if d = 1
+      let hi = dv
+    else
+      let lo = dv
+    end
+  end
+  destroy all
+  let k = k + 1
+end
+
+* no figure when the decision does not change sign over the range
+let off = 1000 * (lo + hi) / 2
+if ok = 1
+  echo "cmp_offset_mv = $&off"
+else
+  echo "cmp_offset: no change of decision within +-40 mV"
+end
+.endc
+.end

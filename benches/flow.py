@@ -1,0 +1,213 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WORK = os.path.join(ROOT, "build", "flow")
+CONFIG = os.path.join(ROOT, "flow", "config.mk")
+SDC = os.path.join(ROOT, "flow", "numbr_seq.sdc")
+STA_SCRIPT = os.path.join(ROOT, "flow", "sta.tcl")
+FLOW_INPUTS = ("rtl/numbr_seq.sv", "flow/config.mk", "flow/numbr_seq.sdc",
+               "flow/tracks.tcl", "flow/fastroute.tcl")
+LIBRARIES = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES", "typ": "TYP_LIB_FILES"}
+STA_FIGURES = ("setup_slack_ns", "hold_slack_ns", "gate_setup_ns", "gate_hold_ns",
+               "constraint_warnings", "electrical_violations", "cell_area_um2",
+               "core_area_um2", "die_area_um2", "load_power_w", "idle_power_w")
+VIOLATION_ENTRY = re.compile(r"\s+(srcs:|bbox = \(|comment)")
+VIOLATION_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
+NOM_VOLTAGE = re.compile(r"^\s*nom_voltage\s*:\s*([-+0-9.eE]+)\s*;", re.MULTILINE)
+
+
+class FlowError(Exception):
+    pass
+
+
+def read_text(path):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise FlowError(f"cannot read {path}: {error.strerror}")
+
+
+# ROUTING
+
+def drc_count(text):
+    """Violations in the detailed router's DRC report, each with its bbox."""
+    count, boxed = 0, True
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        if line.startswith("violation type:"):
+            if not boxed:
+                raise FlowError(f"DRC report: violation before line {number} has no bbox")
+            count, boxed = count + 1, False
+        elif count and VIOLATION_ENTRY.match(line):
+            boxed = boxed or "bbox" in line
+        else:
+            raise FlowError(f"DRC report line {number} is no violation: {line.strip()!r}")
+    if not boxed:
+        raise FlowError("DRC report: the last violation has no bbox")
+    return count
+
+
+def logged_violations(text):
+    counts = VIOLATION_COUNT.findall(text)
+    if not counts:
+        raise FlowError("the route log gives no violation count")
+    return int(counts[-1])
+
+
+def route_violations(report, log):
+    count, logged = drc_count(report), logged_violations(log)
+    if count != logged:
+        raise FlowError(f"DRC report lists {count} violations, the route log {logged}")
+    return count
+
+
+# TIMING
+
+def sta_figures(text):
+    """The 'sta NAME VALUE' lines of flow/sta.tcl, every one present and finite."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.startswith("sta "):
+            continue
+        words = line.split()
+        if len(words) != 3:
+            raise FlowError(f"garbled STA line {line!r}")
+        name, value = words[1], words[2]
+        try:
+            number = float(value)
+        except ValueError:
+            raise FlowError(f"garbled STA line {line!r}")
+        # OpenSTA gives an unconstrained worst slack as about 1e30
+        if not math.isfinite(number) or abs(number) > 1e6:
+            raise FlowError(f"{name} = {value}: no path was timed")
+        if name in figures:
+            raise FlowError(f"STA gives {name} twice")
+        figures[name] = number
+    missing = [name for name in STA_FIGURES if name not in figures]
+    if missing:
+        raise FlowError(f"STA output lacks {', '.join(missing)}")
+    return figures
+
+
+def setup_slack(figures):
+    return min(figures["setup_slack_ns"], figures["gate_setup_ns"])
+
+
+def hold_slack(figures):
+    return min(figures["hold_slack_ns"], figures["gate_hold_ns"])
+
+
+def worst_slack(figures):
+    return min(setup_slack(figures), hold_slack(figures))
+
+
+# FLOW SETTINGS
+
+def make_variables(text):
+    """'NAME: value' lines of ORFS's print- targets."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"([A-Z_]+): ?(.*)", line.rstrip())
+        if not match:
+            raise FlowError(f"garbled flow variable line {line!r}")
+        found[match.group(1)] = match.group(2).split()
+    return found
+
+
+def current_ua(power_w, volts):
+    return power_w / volts * 1e6
+
+
+def liberty_voltage(text):
+    match = NOM_VOLTAGE.search(text)
+    if not match:
+        raise FlowError("Liberty gives no nom_voltage")
+    return float(match.group(1))
+
+
+def flow_settings(work):
+    names = list(LIBRARIES.values()) + ["RESULTS_DIR", "REPORTS_DIR", "LOG_DIR"]
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME is not set: the kit's ORFS flow is needed")
+    command = ["make", "-s", "-f", os.path.join(os.environ["FLOW_HOME"], "Makefile"),
+               f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}"] + [f"print-{n}" for n in names]
+    run = subprocess.run(command, cwd=work, capture_output=True, text=True)
+    if run.returncode != 0:
+        raise FlowError(f"ORFS settings: {run.stderr.strip()[-500:]}")
+    found = make_variables(run.stdout)
+    for name in names:
+        if not found.get(name):
+            raise FlowError(f"ORFS gives no {name}")
+    return found
+
+
+def check_current(results):
+    final = os.path.join(results, "6_final.odb")
+    if not os.path.exists(final):
+        raise FlowError(f"{final} is missing: run make flow")
+    for name in FLOW_INPUTS:
+        if os.path.getmtime(os.path.join(ROOT, name)) > os.path.getmtime(final):
+            raise FlowError(f"{name} is newer than {final}: run make flow")
+
+
+def run_sta(libraries, results, out):
+    os.makedirs(out, exist_ok=True)
+    env = dict(os.environ, STA_LIB=" ".join(libraries), STA_RESULTS=results,
+               STA_SDC=SDC, STA_OUT=out)
+    run = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
+                          STA_SCRIPT], cwd=ROOT, env=env, capture_output=True, text=True)
+    with open(os.path.join(out, "sta.log"), "w") as handle:
+        handle.write(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise FlowError(f"OpenSTA stopped ({run.returncode}): {(run.stdout + run.stderr).strip()[-500:]}")
+    return sta_figures(run.stdout)
+
+
+def main(argv):
+    work = os.path.abspath(argv[1]) if len(argv) > 1 else WORK
+    out = os.environ.get("SIGNOFF_DIR") or os.path.join(work, "sta")
+    try:
+        if not os.path.isdir(work):
+            raise FlowError(f"{work} is missing: run make flow")
+        settings = flow_settings(work)
+        results = settings["RESULTS_DIR"][0]
+        check_current(results)
+        violations = route_violations(
+            read_text(os.path.join(settings["REPORTS_DIR"][0], "5_route_drc.rpt")),
+            read_text(os.path.join(settings["LOG_DIR"][0], "5_2_route.log")))
+        corners = {corner: run_sta(settings[name], results, os.path.join(out, corner))
+                   for corner, name in LIBRARIES.items()}
+        for corner, figures in corners.items():
+            if figures["constraint_warnings"]:
+                raise FlowError(f"check_setup lists {figures['constraint_warnings']:.0f} objects "
+                                f"at {corner} (see {out}/{corner}/check_setup.txt)")
+        volts = liberty_voltage(read_text(settings["TYP_LIB_FILES"][0]))
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        return 1
+
+    print(f"route_violations = {violations}")
+    for corner in ("slow", "fast"):
+        figures = corners[corner]
+        print(f"slack_{corner}_ns = {worst_slack(figures):.4f}")
+        print(f"setup_slack_{corner}_ns = {setup_slack(figures):.4f}")
+        print(f"hold_slack_{corner}_ns = {hold_slack(figures):.4f}")
+        print(f"gate_hold_{corner}_ns = {figures['gate_hold_ns']:.4f}")
+    print(f"electrical_violations = {max(corners[c]['electrical_violations'] for c in corners):.0f}")
+    typical = corners["typ"]
+    print(f"cell_area_um2 = {typical['cell_area_um2']:.1f}")
+    print(f"core_area_um2 = {typical['core_area_um2']:.1f}")
+    print(f"die_area_um2 = {typical['die_area_um2']:.1f}")
+    print(f"idd_load_ua = {current_ua(typical['load_power_w'], volts):.2f}")
+    print(f"idd_idle_ua = {current_ua(typical['idle_power_w'], volts):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,188 @@
+"""Threshold bench: the transistors' threshold, the block runs, and the model's threshold."""
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import numbr_meas as m  # noqa: E402
+
+ROOT = os.getcwd()
+BENCHES = os.path.join(ROOT, "benches")
+
+# block runs: deck, figures
+BLOCKS = [
+    ("mirror.sp", ["ratio"]),
+    ("rref.sp", ["rref_ohm"]),
+    ("bleed.sp", ["ib_ua", "ibr_ua"]),
+    ("clamp_offset.sp", ["vos_read_mv", "vos_rep_mv", "idd_clamp_ua"]),
+    ("cmp_offset.sp", ["cmp_offset_mv"]),
+    ("zsn.sp", ["zsn_kohm"]),
+    ("settle.sp", ["settle_ns"]),
+    ("pd.sp", ["idd_na"]),
+]
+
+# model sources
+MODEL = ["tb/model_threshold_tb.sv", "model/numbr_model.sv", "rtl/numbr_seq.sv"]
+
+
+class BenchError(Exception):
+    pass
+
+
+# DECKS
+
+def subckts(netlist):
+    with open(netlist) as f:
+        return {ln.split()[1].lower() for ln in f if ln.lower().startswith(".subckt")}
+
+
+def for_run(src, header, netlist, cells):
+    """The deck with signoff's corner and cells in place of its own models, cells and supply."""
+    with open(src) as f:
+        lines = f.read().splitlines()
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        low = line.strip().lower()
+        if low.startswith(".lib ") or re.match(r"\.param\s+vddd?\s*=", low):
+            continue
+        inc = re.match(r"\.include\s+(\S+)", line.strip(), re.I)
+        if inc:
+            path = inc.group(1)
+            if os.path.splitext(os.path.basename(path))[0].lower() in cells:
+                continue
+            line = f".include {os.path.normpath(os.path.join(os.path.dirname(src), path))}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def spiceinit(run):
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    for osdi in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {os.path.join(kit, 'osdi', osdi)}")
+    with open(os.path.join(run, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+def ngspice(run, name, deck):
+    with open(os.path.join(run, name + ".sp"), "w") as f:
+        f.write(deck)
+    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=run, capture_output=True, text=True)
+    log = p.stdout + p.stderr
+    with open(os.path.join(run, name + ".log"), "w") as f:
+        f.write(log)
+    bad = [ln for ln in log.splitlines() if re.match(r"\s*error", ln, re.I)]
+    if p.returncode != 0 or bad:
+        raise BenchError(f"{name}: ngspice exit {p.returncode}: {bad[:1]}")
+    return log
+
+
+def transistor_figures(log):
+    """Thresholds of thr_iter.txt: both strobed passes, the static one, the shift, select + mux."""
+    _, passes = m.read_threshold_log(log)
+    for name in ("intact", "open", "static"):
+        if name not in passes:
+            raise m.MeasureError(f"{log} has no {name} pass")
+    if len(passes["static"]) != 1:
+        raise m.MeasureError(f"{log} has {len(passes['static'])} static lines")
+    rth = {p: m.bisection_threshold(passes[p]) for p in ("intact", "open")}
+    (rx, _, vr, vf), = passes["static"]
+    static = m.path_resistance(rx, vr, vf)
+    hi = min((p for p in passes["intact"] if p[1] == 1), key=lambda p: p[0])
+    return {
+        "rth_intact_ohm": rth["intact"],
+        "rth_open_ohm": rth["open"],
+        "rth_static_ohm": static,
+        "strobe_shift_pct": max(m.shift_pct(r, static) for r in rth.values()),
+        "rsm_ohm": rth["intact"] - hi[0],
+    }
+
+
+# MODEL
+
+def model_params(fig):
+    """The model's parameters (SI units) from the block runs' figures."""
+    k = fig["ratio"]
+    i_rep = 0.2 / fig["rref_ohm"] + fig["ibr_ua"] * 1e-6
+    return {
+        "K": k,
+        "R_REF": fig["rref_ohm"],
+        "I_B": fig["ib_ua"] * 1e-6,
+        "I_BR": fig["ibr_ua"] * 1e-6,
+        "VOS_M": fig["vos_read_mv"] * 1e-3,
+        "VOS_R": fig["vos_rep_mv"] * 1e-3,
+        "VOS_C": fig["cmp_offset_mv"] * 1e-3,
+        "Z_SN": fig["zsn_kohm"] * 1e3,
+        "T_WAKE_NS": fig["settle_ns"],
+        "I_LOAD": (1 + k) * i_rep + fig["idd_clamp_ua"] * 1e-6,
+        "I_PD": fig["idd_na"] * 1e-9,
+    }
+
+
+def model_threshold(run, params):
+    with open(os.path.join(run, "model_params.svh"), "w") as f:
+        f.write(f"// Written by benches/threshold.py at {os.environ.get('SIGNOFF_CORNER', '?')}\n")
+        for name, value in params.items():
+            f.write(f"localparam real P_{name} = {value:.9g};\n")
+    vvp = os.path.abspath(os.path.join(run, "model_threshold.vvp"))
+    srcs = [os.path.join(ROOT, s) for s in MODEL]
+    p = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", run, "-s", "model_threshold_tb",
+                        "-o", vvp] + srcs, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise BenchError(f"iverilog: {p.stderr.strip()}")
+    p = subprocess.run(["vvp", "-n", vvp], cwd=run, capture_output=True, text=True)
+    with open(os.path.join(run, "model_threshold.log"), "w") as f:
+        f.write(p.stdout + p.stderr)
+    if p.returncode != 0:
+        raise BenchError(f"vvp exit {p.returncode}: {p.stdout.strip()[-200:]}")
+    return m.read_figures(p.stdout, ["rth_model_ohm", "rth_equation_ohm"])
+
+
+# MAIN
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not (run and header and netlist):
+        print("threshold: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST are needed", file=sys.stderr)
+        return 2
+    try:
+        cells = subckts(netlist)
+        spiceinit(run)
+
+        # transistors
+        ngspice(run, "threshold", for_run(os.path.join(BENCHES, "threshold.sp"), header, netlist, cells))
+        tr = transistor_figures(os.path.join(run, "thr_iter.txt"))
+
+        # blocks alone
+        fig = {}
+        for deck, names in BLOCKS:
+            stem = os.path.splitext(deck)[0]
+            log = ngspice(run, "block_" + stem, for_run(os.path.join(BENCHES, deck), header, netlist, cells))
+            fig.update(m.read_figures(log, names))
+
+        # model
+        params = model_params(fig)
+        model = model_threshold(run, params)
+        err = m.model_error_pct(model["rth_model_ohm"], [tr["rth_intact_ohm"], tr["rth_open_ohm"]])
+    except (m.MeasureError, BenchError, OSError, ValueError) as e:
+        print(f"threshold: {e}", file=sys.stderr)
+        return 1
+
+    print(f"rth_ohm = {tr['rth_intact_ohm']:.2f}")
+    print(f"rth_ohm = {tr['rth_open_ohm']:.2f}")
+    for name, value in tr.items():
+        print(f"{name} = {value:.3f}" if name.endswith("pct") else f"{name} = {value:.2f}")
+    print(f"rth_model_ohm = {model['rth_model_ohm']:.2f}")
+    print(f"rth_equation_ohm = {model['rth_equation_ohm']:.2f}")
+    print(f"model_error_pct = {err:.3f}")
+    for name, value in fig.items():
+        print(f"{name} = {value:.6g}")
+    print(f"i_load_ua = {params['I_LOAD'] * 1e6:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

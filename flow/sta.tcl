@@ -1,0 +1,97 @@
+# Routed sequencer at the one corner whose Liberty is given, 5% derate.
+foreach library $::env(STA_LIB) { read_liberty $library }
+read_db $::env(STA_RESULTS)/6_final.odb
+read_sdc $::env(STA_SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(STA_RESULTS)/6_final.spef
+
+# DERATE
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# CONSTRAINTS
+# -no_input_delay is left out because PD has none, and SA_CLK is a clock's own source
+# with no output delay. Every other object that check_setup lists counts.
+set lint [file join $::env(STA_OUT) check_setup.txt]
+check_setup -verbose -unconstrained_endpoints -multiple_clock -no_clock -loops -generated_clocks > $lint
+set handle [open $lint]
+set warnings 0
+foreach line [split [read $handle] \n] {
+  if {[regexp {^\s+(\S.*)$} $line -> object] && $object ne "SA_CLK"} { incr warnings }
+}
+close $handle
+
+# PATHS
+set paths [file join $::env(STA_OUT) paths.txt]
+report_checks -path_delay max -group_path_count 5 -digits 4 > $paths
+report_checks -path_delay min -group_path_count 5 -digits 4 >> $paths
+report_checks -from [get_ports PD] -path_delay max -digits 4 >> $paths
+report_check_types -max_slew -max_capacitance -max_fanout -violators >> $paths
+set setup [sta::worst_slack_cmd max]
+set hold [sta::worst_slack_cmd min]
+
+# STROBE GATE
+# OpenSTA infers no clock-gating check on the AND that makes SA_CLK, so its two
+# inputs are compared here: strb may change only after CLK has fallen at the gate,
+# and must be settled before CLK rises there again.
+proc strobe_gate {} {
+  set gates {}
+  foreach cell [get_fanin -to [get_ports SA_CLK] -flat -only_cells] {
+    if {[get_full_name $cell] eq ""} continue
+    set clock_out 0
+    set clocks {}
+    set enables {}
+    foreach pin [get_pins -of_objects $cell] {
+      if {[get_property $pin direction] eq "output"} {
+        if {[sta::is_clock $pin]} { set clock_out 1 }
+      } elseif {[sta::is_clock $pin]} {
+        lappend clocks $pin
+      } else {
+        lappend enables $pin
+      }
+    }
+    if {$clock_out && [llength $clocks] == 1 && [llength $enables] == 1} {
+      lappend gates [list [lindex $clocks 0] [lindex $enables 0]]
+    }
+  }
+  if {[llength $gates] != 1} {
+    error "expected one clock gate ahead of SA_CLK, found [llength $gates]"
+  }
+  return [lindex $gates 0]
+}
+
+lassign [strobe_gate] clock_pin enable_pin
+set period [get_property [get_clocks CLK] period]
+set enable_first [expr {min([get_property $enable_pin arrival_min_rise], [get_property $enable_pin arrival_min_fall])}]
+set enable_last [expr {max([get_property $enable_pin arrival_max_rise], [get_property $enable_pin arrival_max_fall])}]
+set gate_hold [expr {$enable_first - [get_property $clock_pin arrival_max_fall]}]
+set gate_setup [expr {$period + [get_property $clock_pin arrival_min_rise] - $enable_last}]
+
+# AREA
+set core [ord::get_db_core]
+set die [[ord::get_db_block] getDieArea]
+set micron [[ord::get_db_tech] getDbUnitsPerMicron]
+
+# POWER
+# During a load: CLK at its period, PD held, a new SA_Q bit every second cycle, every
+# other net as OpenSTA propagates it from the registers. Idle: the clock alone.
+set_power_activity -input_ports PD -activity 0
+set_power_activity -input_ports SA_Q -activity 0.5
+report_power -digits 4 >> $paths
+set load_power [lindex [sta::design_power [sta::cmd_scene]] 3]
+set_power_activity -global -activity 0
+set_power_activity -input_ports SA_Q -activity 0
+set idle_power [lindex [sta::design_power [sta::cmd_scene]] 3]
+
+# FIGURES
+puts "sta setup_slack_ns [format %.4f [sta::time_sta_ui $setup]]"
+puts "sta hold_slack_ns [format %.4f [sta::time_sta_ui $hold]]"
+puts "sta gate_setup_ns [format %.4f $gate_setup]"
+puts "sta gate_hold_ns [format %.4f $gate_hold]"
+puts "sta constraint_warnings $warnings"
+puts "sta electrical_violations [expr {[sta::max_slew_violation_count] + [sta::max_capacitance_violation_count] + [sta::max_fanout_violation_count]}]"
+puts "sta cell_area_um2 [format %.1f [expr {[rsz::design_area] * 1e12}]]"
+puts "sta core_area_um2 [format %.1f [expr {double([$core dx]) * [$core dy] / $micron / $micron}]]"
+puts "sta die_area_um2 [format %.1f [expr {double([$die dx]) * [$die dy] / $micron / $micron}]]"
+puts "sta load_power_w [format %.4e $load_power]"
+puts "sta idle_power_w [format %.4e $idle_power]"

@@ -1,0 +1,64 @@
+// Bit decisions of the model over a list of path resistances, at the parameters of model_params.svh.
+
+`timescale 1ns / 1ps
+
+module model_yield_tb;
+
+    `include "model_params.svh"
+
+    localparam int N_MAX = 1024;        // cases a run
+
+    logic        CLK = 1'b0, PD = 1'b1;
+    real         VREF = 0.2;
+    logic [63:0] Q;
+    logic        READY;
+
+    numbr_model #(
+        .K(P_K), .R_REF(P_R_REF), .I_B(P_I_B), .I_BR(P_I_BR),
+        .VOS_M(P_VOS_M), .VOS_R(P_VOS_R), .VOS_C(P_VOS_C), .Z_SN(P_Z_SN),
+        .T_WAKE_NS(P_T_WAKE_NS), .I_LOAD(P_I_LOAD), .I_PD(P_I_PD)
+    ) dut (.CLK, .PD, .VREF, .Q, .READY);
+
+    // 10 MHz, low 48 ns
+    always begin
+        #52 CLK = 1'b0;
+        #48 CLK = 1'b1;
+    end
+
+    real r [0:N_MAX-1];
+    int  blown [0:N_MAX-1];
+    int  n = 0, fd, got, first;
+
+    initial begin
+        fd = $fopen("yield_cases.txt", "r");
+        if (fd == 0) begin $display("model_yield: no yield_cases.txt"); $fatal(1); end
+        while (n < N_MAX && !$feof(fd)) begin
+            got = $fscanf(fd, "%f %d\n", r[n], blown[n]);
+            if (got == 2) n++;
+            else if (got != -1) begin $display("model_yield: line %0d unread", n + 1); $fatal(1); end
+        end
+        $fclose(fd);
+        if (n == 0) begin $display("model_yield: no cases"); $fatal(1); end
+
+        // 64 cases a load
+        for (first = 0; first < n; first += 64) begin
+            for (int i = 0; i < 64; i++)
+                dut.rpath[i] = (first + i < n) ? r[first + i] : 500.0;
+            PD = 1'b1;
+            #200 PD = 1'b0;
+            fork : wait_ready
+                wait (READY === 1'b1);
+                begin
+                    #10000 $display("model_yield: no READY");
+                    $fatal(1);
+                end
+            join_any
+            disable wait_ready;
+            for (int i = 0; i < 64 && first + i < n; i++)
+                $display("case %.6g %0d %b", r[first + i], blown[first + i], Q[i]);
+        end
+        $display("rth_equation_ohm = %.2f", dut.r_th);
+        $finish;
+    end
+
+endmodule

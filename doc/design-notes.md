@@ -1,5 +1,675 @@
 # Numbr design notes
 
+Numbr reads 64 rsil fuses into the shadow register Q[63:0] after each release of
+power-down, one fuse per 100 ns clock cycle. A bit reads blown when its path (fuse, select
+and column transmission gate) is above R_TH = R_REF / 4, nominally 2 kohm. The read clamp
+holds the read bit line RBL at VREF (0.2 V), and the mirror feeds the sense node SN with
+four times the replica current VREF / R_REF. A path that takes more than that current pulls
+SN below the mirror gate PG and reads intact, and a blown path leaves SN above PG.
+
+## Fuse array and fuse bank
+
+Site k = 4r + c sits in row r = k[5:2] and column c = k[1:0]. Each fuse runs from its site
+node FS[k] to VSS, below its select, so an unselected fuse is isolated from the bit line.
+The fuses are in fuse_bank (product netlist only), and the benches put bench resistors on
+the sites instead.
+
+| device | size | reason |
+|---|---|---|
+| fuse | rsil, w 0.5 um, l 2 um | 7 ohm/sq over four squares plus two silicided heads, about 45 ohm intact, far below the 500 ohm that the read allows |
+| select | 6/0.13 um, 2 fingers | 217 ohm at ss_cold (VDDA 1.08 V, 106 uA, one DC run), so select and mux stay under 500 ohm, and the shortest L keeps the bit line's junction load low |
+| keeper | 0.5/0.13 um | a 2 kohm hold on about 10 fF, and an off-leak under 5 nA against the 100 uA threshold current |
+| word-line driver, stage 1 | 0.5/1 um (NMOS/PMOS) | drives stage 2 only |
+| word-line driver, stage 2 | 1/2 um | four select gates (about 40 fF with wire) in about 100 ps |
+| keeper gate NAND | 0.5/0.13 um, all four | drives four keeper gates (about 2 fF) |
+
+Programming, which is not part of this macro, opens a link to 5 kohm to 1 Gohm. The word
+lines carry 10 fF each (40 um of Metal1) and the bit lines 15 fF each (70 um of Metal2).
+
+The keeper holds an unselected site at VSS so that a falling word line cannot kick a blown
+fuse's node (design review R6). The hazard is the rising word line. Each row's keepers take
+KB = NAND(WLI, WL), which falls only once WL is high, so a newly selected row's fuse nodes
+stay at VSS until the selects conduct and cannot float while WL couples onto them. KB rises
+as soon as WLI falls, before WL falls, so the hold on a falling word line is kept. With the
+keepers on WLB a blown node reached 0.256 V at sf_cold (see the failure note below).
+
+## Column mux
+
+Each column takes the sequencer's one-hot COLI[c] on VDDA and makes a delayed copy DLY
+through inverter a, an rppd of 33 kohm, a cmim of 300 fF and inverter b. COLB = NAND(COLI,
+DLY) and COL = INV(COLB) drive the transmission gate from BL[c] to RBL, and COLB drives the
+bit-line pull-down. A column therefore turns off within two gate delays of COLI falling but
+on only about RC ln 2 = 7 ns after COLI rises. Each address step opens a gap of 5 to 13 ns
+over the corners, set by the rppd (+-10 %) and the cmim rather than by transistor speed.
+
+In the gap the bit lines are pulled to VSS and DIS = NOR(COL) is high, which holds the read
+clamp's gate at a level where the clamp cannot conduct. RBL then approaches VREF from below
+after each gap (design review R2, R3, R7).
+
+| device | size | reason |
+|---|---|---|
+| TG NMOS | 8/0.13 um, 2 fingers | carries the read, 170 ohm at ss_cold at 0.2 V (one DC run) |
+| TG PMOS | 8/0.13 um, 2 fingers | barely conducts at 0.2 V, but matches the NMOS's charge injection at the gate edges |
+| bit-line pull-down | 1/0.13 um | 30 fF of bit line from 0.2 V to VSS in well under 1 ns |
+| R | rppd 0.5 x 63.2 um | 33 kohm (260 ohm/sq and two 70 ohm heads), well above the inverter's on-resistance so that the gap rests on R and C |
+| C | cmim 14 x 14 um | 300 fF at 1.5 fF/um^2 |
+| inverter a | 1/2 um | drives R |
+| inverter b | 0.5/1 um | senses the ramp at about VDDA/2 |
+| NAND | 2/2 um, series NMOS 2 um | drives the TG PMOS gate, the pull-down, inverter c and the NOR |
+| inverter c | 2/4 um | drives the TG NMOS gate (about 20 fF) in about 100 ps |
+| DIS | NAND4 of COLB (NMOS stack 4 x 2 um) and a 1/2 um inverter | drives the clamp's DIS switch |
+
+RBL carries 20 fF of wire (100 um of Metal2 to the read clamp).
+
+## Clamps
+
+Two clamps hold RBL and RTOP at VREF. In the read clamp an ota5t drives VGM, the gate of
+the common-gate XCGM (drain SN, source RBL). In the replica clamp a second ota5t drives VGR,
+the gate of XCGR (drain PG, source RTOP) across R_REF. XCGR is a quarter of XCGM (2
+of its 8 fingers), so at threshold both run at the same current density and VGM = VGR.
+
+### The OTA (ota5t)
+
+Both inputs sit at 0.2 V, too low for an NMOS pair, and a PMOS-input OTA cannot lift the
+clamp gate at sf_cold. Each input therefore drives a PMOS source follower that lifts it by one
+Vsg (about 0.32 V at ff_hot to 0.48 V at ss_cold) onto the gate of an NMOS pair. The
+followers have their bulk on their source, so they see no body effect and match whatever
+their n-well potential. The pair works into a PMOS mirror, and OUT is the drain on the INN
+side, so OUT rises while V(INN) < V(INP).
+
+| port | use |
+|---|---|
+| INP, INN | inputs at 0.2 V (read clamp VREF and RBL, replica clamp VREF and RTOP) |
+| OUT | clamp gate, VGM or VGR |
+| VBN | NMOS bias gate, 2.5 uA per 8/2 um unit |
+| VBP | PMOS bias gate, 2.5 uA per 2/1 um unit |
+| VDDA, VSS | supply |
+
+- Currents at tt are 2 x 10 uA in the followers (four PMOS bias units each) and 15 uA in the
+  tail (six NMOS units), 35 uA in all. The follower current is above the 30 uA share of an
+  OTA and is spent on slew. After each column gap RBL rises at up to 0.1 V/ns, and a PMOS
+  follower follows a rising gate only at I/C of its source node. With 10 uA into about 30 fF
+  the INN follower keeps up, so the OTA sees RBL reach VREF in time.
+- The followers are 16/0.3 um. The short L keeps the source node small, and the width keeps
+  Vsg low enough for the tail's headroom at ff_hot.
+- The pair is 2/1 um. W/L = 2 puts it in moderate inversion, with a wide linear range (fewer
+  overshoots in slew recovery) and enough Vgs to keep the tail node low. The output side
+  keeps vds >= 0.13 V at all corners at threshold.
+- The mirror load is 2/0.5 um, small so that the mirror pole is fast and the output turns
+  round within a fraction of a nanosecond.
+- The tail, six 8/2 um units at 15 uA, sets the slew of VGM at about 60 mV/ns into its
+  0.25 pF.
+- At threshold current the tail node sits 0.15 to 0.2 V above VSS at all corners, and the
+  output reaches from about 0.35 V up to VDDA less 0.15 V. An open fuse at ff_hot needs
+  0.32 V, where RBL rests 25 to 30 mV above VREF.
+- The DC gain is about 25, because the kit's lv NMOS has gds/I of 0.5 to 1 /V at these drain
+  voltages. The systematic offset (V(OUT) - V(DP)) / 25 is -9 to +14 mV over the corners,
+  the same in both clamps since VGM = VGR at equal CG current density, so it cancels in R_TH.
+  The failure note on the read clamp OTA below lists what we tried against it.
+
+### The clamp cell
+
+| port | use |
+|---|---|
+| RBL | read bit line |
+| SN | sense node |
+| RTOP | top of R_REF |
+| PG | mirror gate |
+| VGM, VGR | clamp gates, the OTA outputs |
+| VBN, VBP | bias to both OTAs |
+| DIS | column gap, high in each gap |
+| EN | bias enable |
+| VDDA, VSS | supply |
+
+- The read CG is 40/0.5 um in 8 fingers of 5 um, wide for vds headroom at 110 uA (vdsat
+  0.11 V at ss_cold). The replica CG is 2 of the same fingers.
+- The bleeds are 8/2 um NMOS units at VBN, 2.5 uA each, four on RBL (10 uA) and one on RTOP
+  (2.5 uA). They keep both loops regulating on an open fuse and cancel in R_TH, being 4:1
+  like the mirror. W/L = 4 keeps their vdsat at 0.1 to 0.14 V, under the 0.2 V on their
+  drains.
+- Gap hold. While DIS is high, XDIS ties VGM to the diode XDD, and the read OTA sources its
+  whole tail current into XDD, which holds VGM one Vgs above VSS. XCGM (W/L 80) sees the same
+  Vgs as XDD (W/L 320), so with RBL at VSS it carries a quarter of the tail current (about
+  4 uA, 1.5 bias units) against the 10 uA bleed (4 units). The CG stays off and RBL and the
+  bit lines stay low. The ratio holds at all corners since tail and bleed are both VBN units.
+  The hold level spares VGM the dead climb from VSS to the CG threshold after each gap (3 to
+  6 ns at 60 mV/ns), so RBL starts rising at once, from below. XDIS (8/0.13 um) drops under
+  10 mV at the 15 uA tail current, so XDD sets the level.
+- Compensation. XCC, 180 fF of MIM, adds to the CG gate's 0.25 pF on VGM. It sets the read
+  loop's crossover (about 40 MHz on an open fuse, 23 MHz at 2 kohm) below the RBL pole of an
+  open fuse (gm of 10 uA into 0.5 pF of bit lines), for a phase margin near 60 deg. XCCR
+  (150 fF) does the same on VGR and keeps the two clamps alike. Without it the replica loop
+  crosses over at 340 MHz with 58 deg.
+- Sense-node resistor. XRSN (30 kohm of rppd, 114 squares and heads) runs from SN to PG. At
+  the decision SN = PG, so it carries no current and moves no threshold. Off balance it
+  lowers the impedance of SN, because each uA it takes from PG adds 4 uA to the mirror's
+  output (and the reverse). SN then sees about R/5 = 6 kohm instead of the mirror's several
+  hundred kohm and settles with a time constant of a few ns instead of about 100 ns (mirror
+  ro x 0.3 pF). A path 2 % off R_TH still puts SN 10 to 15 mV off PG at the strobe. A blown
+  bit (SN near VDDA) takes up to 20 uA from PG, and the mirror then gives 35 uA instead of
+  110 uA, still far above the 10 uA bleed.
+- Bias, on only while EN is high. An EN inverter drives the PMOS enable XSW (a few mV at
+  5 uA), which feeds an rppd of 182 kohm into the NMOS diode XDN (two units). That is about
+  5 uA at tt, (1.18 - 0.27) V / 182 kohm, and 3.6 to 6.5 uA over the corners since it
+  follows VDDA. One NMOS unit sinks 2.5 uA from the PMOS diode XDP, which sets VBP for the
+  followers' 2/1 um units. The bias takes 7.5 uA in all. While EN is low the header holds VBN
+  at VSS and VBP at VDDA and XSW is off, so the bias draws nothing.
+- Each bleed unit is a separate instance, so that it gets a mismatch draw of its own.
+
+## Mirror core
+
+The core is a 7 x 7 array of equal 6/2 um PMOS units and the reference resistor R_REF.
+
+| group | units | placement | drain |
+|---|---|---|---|
+| REF | 5 | four corners and centre of the inner 5 x 5, diode-connected | PG |
+| OUT | 20 | the rest of the inner 5 x 5 | OUT |
+| dummies | 24 | the outer ring | gate, source and drain on VDDA, none floating |
+
+Both centroids lie on the array centre. Each unit is a separate instance so that it gets a
+mismatch draw of its own (m= would share one).
+
+- Unit area W x L = 12 um^2. The kit's delvto sigma of 2.2 mV um / sqrt(WL) gives 0.64 mV,
+  about 0.9 % in current at gm/Id near 14, so sigma(ratio) = 0.5 x unit = 0.45 %.
+- W/L = 3 keeps Vsg at 5 uA under 0.65 V at ss_cold, so PG stays at 0.40 V or more at VDDA
+  1.05 V.
+- L = 2 um also gives the output the resistance that holds the ratio over the small
+  PG-to-OUT difference at the decision.
+- R_REF is rppd, w = 1 um (wide enough that edge variation is a small share) and l = 30.5 um,
+  so 260 ohm/sq x 30.5 plus two 35 ohm heads gives 8.0 kohm. It sets I_REF = VREF / R_REF =
+  25 uA and so R_TH = R_REF / 4.
+
+| port | use |
+|---|---|
+| PG | gate, the REF drain |
+| OUT | drain of the 20 output units |
+| RTOP | top of R_REF, held at VREF by the replica clamp |
+| VDDA, VSS | supply |
+
+The layout script layout/mirror_core.py draws the core (`make layout` writes
+build/layout/mirror_core.gds), and layout/plot_mirror.py draws its picture from that GDS.
+
+## Comparator
+
+The comparator is a PMOS-input StrongARM latch with a NOR SR latch and a strobe buffer.
+SA_Q = 1 when V(INP) > V(INN), decided at each rising edge of SA_CLK and held by the SR latch until the
+next rising edge.
+
+| port | connection |
+|---|---|
+| INP | SN, high impedance with 50 to 100 fF, so its load and kick must stay small |
+| INN | PG, about 3 pF, a diode node of about 1.5 kohm |
+| SA_CLK | strobe from the sequencer (0 to VDDD), high evaluates and low resets |
+| SA_Q | decision to the sequencer |
+| VDDA, VSS | supply |
+
+The StrongARM is upside down. The PMOS tail MT comes from VDDA and the PMOS pair MP1/MP2
+feeds D1/D2. Cross-coupled PMOS MP3/MP4 pass D1/D2 to the outputs ON/OP, and cross-coupled
+NMOS MN3/MN4 complete the latch to VSS. While SA_CLK is low, CKN is high, the tail is off and
+MR1 to MR4 hold ON, OP, D1 and D2 at VSS, so the outputs reset low. When SA_CLK rises the
+side of the more negative gate charges faster, so INP > INN makes MP2 stronger and OP rises.
+Both outputs low is the hold state of a NOR SR latch, so OP sets it and ON resets it.
+
+- The input common mode is 0.40 to 0.56 V (PG). At ss_cold the pair has at most 0.6 V of
+  source-gate room (VDDA 1.05 V, tail drop at most 50 mV), hence a wide, short pair
+  (4/0.2 um) and a wide tail switch (16/0.13 um in deep triode).
+- The strobe buffer is three inverters on VDDA with a fan-out of about 2.5 per stage. The
+  first puts about 2 fF on the sequencer's buffer, and the last drives the tail gate and four
+  resets (about 25 fF) with an edge under 100 ps.
+- XMK1 and XMK2 cancel the kick-back. Each is inverted while CKN is high and releases its
+  channel charge onto its gate as CKN falls. They have the pair's L and finger count, so they
+  track its Vth. The width of 1.75 um came from a bisection of the offset (see the failure
+  note on kick-back below).
+- The latch is Q = NOR(ON, QB) and QB = NOR(OP, Q), so each output loads OP or ON with one
+  NOR input alike. SA_Q is an inverter on QB, and a dummy inverter on Q keeps the latch
+  symmetric.
+
+## Header
+
+- The header XHP is 64/0.3 um in 8 fingers. It drops 19 mV while an intact bit is read at
+  ss_cold and 1.08 V (load in a scratch copy, first 9 bits), which leaves room under the
+  30 mV budget for the steps' charge (29.25 mV over the whole load at ss_cold, peaks
+  included). Its off-leakage is about 123 nA at ff_hot and 1.32 V, scaled by width from
+  92 nA at 48 um, against a budget of 150 nA, and pd reads 172 nA in all against the 200 nA
+  row (design review R8). L = 0.3 um rather than 0.13 um is what brings the leakage under
+  budget. With 48 um the drop was 25 mV, with peaks of 54 mV.
+- The gate buffer runs on VDD, since HDR_N is a VDDD-level signal. Its second inverter,
+  2/4 um, drives the header gate (about 0.2 pF) in under 1 ns. L = 0.2 um cuts the buffer's
+  own leakage from VDD in power-down.
+- The VDDA decoupling is one NMOS gate capacitor of twenty 10/5 um fingers, about 15 pF on
+  1000 um^2. Each step draws about 0.2 pC in under a nanosecond (word-line and column
+  drivers, DIS, the comparator's reset and its decision), which the header (about 80 ohm)
+  cannot supply in time. With 3 pF the drop peaked at 54 mV at ss_cold. VDDA is off in
+  power-down, so the gate leakage does not count there.
+- The EN buffer is two inverters on VDDA giving ENB and ENI. While EN is low, PMOS switches
+  hold PG and VBP at VDDA (mirror and followers off) and NMOS switches hold VGM, VGR and VBN
+  at VSS. Each switch is 1/0.3 um, strong enough to hold a node with the bias off and long
+  enough that its off-leakage (a few nA at ff_hot) is no error on the 27.5 uA reference.
+
+## Parent cells
+
+numbr_analog wires all the leaf blocks and holds no devices but the estimated loads of the
+nets between blocks. numbr, the product netlist, joins it to the fuse bank. The
+benches include numbr_analog and put bench resistors on the fuse sites.
+
+| port | direction | use |
+|---|---|---|
+| VDD | supply | analog supply, through the header |
+| VSS | ground | |
+| VREF | in | 0.2 V from the chip |
+| HDR_N, EN, WLI[15:0], COLI[3:0], SA_CLK | in | sequencer outputs, each entering its block through a transistor buffer in that block |
+| SA_Q | out | comparator decision, to the sequencer |
+| FS[63:0] | inout | fuse sites (numbr_analog only) |
+
+| inner net | use |
+|---|---|
+| VDDA | header output |
+| BL[3:0] | bit lines |
+| RBL | read bit line, held at VREF by the read clamp |
+| SN | sense node, mirror OUT against the read CG drain |
+| PG | mirror gate (REF drain), the comparator's reference |
+| RTOP | top of R_REF, held at VREF by the replica clamp |
+| VGM, VGR | clamp gates |
+| VBN, VBP | bias |
+| DIS | NOR of the columns, holds VGM low in each gap |
+
+## Sequencer
+
+At each release of PD, rtl/numbr_seq.sv wakes the analog read path, reads the 64 fuses one
+per clock cycle, fills the shadow register Q, raises READY, and turns the read path off
+again. Q and READY hold until the next PD.
+
+| port | direction | use |
+|---|---|---|
+| CLK | in | 10 MHz clock, low phase at least 48 ns |
+| PD | in | 1 = power-down, asynchronous reset of every flop |
+| SA_Q | in | comparator decision, 1 = blown |
+| HDR_N | out | 0 = power header on |
+| EN | out | bias enable |
+| WL[15:0] | out | word lines (row = bit[5:2]), one-hot while a bit is read |
+| COL[3:0] | out | column selects (column = bit[1:0]), one-hot while a bit is read |
+| SA_CLK | out | comparator strobe, the high phase of each read cycle |
+| Q[63:0] | out | shadow register, Q[k] = fuse k (1 = blown) |
+| READY | out | 1 = all 64 bits loaded |
+
+All state changes happen on the falling edge of CLK. The only rising-edge event is SA_CLK,
+which is CLK gated by a flop that changes on the falling edge, so it cannot glitch. Counting
+falling edges from the release of PD, with E1 the first:
+
+| edge | event |
+|---|---|
+| E1, E2 | two-flop synchroniser (s1, s2) |
+| E3 | HDR_N low, EN high, all columns off while the bias settles |
+| E13 | address 0 applied (N_SETTLE = 10 cycles) |
+| E13 + k | SA_Q into Q[k-1], address k applied (k = 1 to 63) |
+| E77 | SA_Q into Q[63], all WL and COL off, READY high |
+| E78 | EN low |
+| E79 | HDR_N high, so the macro draws no load current while idle |
+
+PD release to READY takes 76 cycles plus the wait for E1 (0 to 1 cycle), inside the
+78-cycle budget (7.8 us at 10 MHz).
+
+PD clears every flop at once, with or without a clock. WL, COL, SA_CLK, EN and READY go low,
+HDR_N goes high and Q goes to 0. Only s1 samples a 1 when PD is released, and the other
+flops hold their reset values until s2 is high, so a release close to a clock edge can upset
+nothing but the synchroniser. Bit i is written at the edge that ends its read cycle, while
+its own row and column are applied (WL[i/4] and COL[i%4]).
+
+### Under d_cosim
+
+The whole-circuit benches run the sequencer inside ngspice through d_cosim and Icarus.
+
+- rtl/numbr_seq_cosim.sv (N_SETTLE = 10) gathers the pins into one input vector
+  [CLK PD SA_Q] and one output vector [HDR_N EN WL0..WL15 COL0..COL3 SA_CLK READY Q0..Q63].
+  d_cosim maps the vector bits onto the module's ports in declaration order and within each
+  port from the left-hand index. The ranges ascend, so SPICE bit i of each group is index i.
+- The output vector is split over three ports (dc_ctl, dc_q_lo, dc_q_hi) because ivlng holds
+  a port's value in one 32-bit word. A wider port reads as all zeros in SPICE (seen with a
+  single 88-bit port, ngspice 45, Icarus 13).
+- All outputs read Z for the first 1 ps, for the reason in the failure note on d_cosim
+  below.
+- benches/lib/numbr_seq_cosim.spice wraps the model as the subcircuit numbr_seq_dc. It needs
+  `make seq-build` first, which compiles build/seq/numbr_seq_cosim.vvp and writes
+  build/seq/numbr_seq_cosim.spice, the model card numbr_seq_vvp that names the .vvp by its
+  absolute path. A deck then finds it from any run folder, by hand from benches/ or in
+  signoff's run folders, which inline the file and link the .vvp in. The deck sets .param
+  vddd, the sequencer's supply.
+- Each input pin carries 5 fF (a kit standard cell's input and about 10 um of wire, an
+  estimate) and enters the logic through an adc_bridge with its threshold at vddd/2.
+- Each output leaves through a dac_bridge to 0 or vddd with 150 ps edges (a kit cell's output
+  into a few gates, an estimate) and then 1 kohm, the estimated output resistance of a kit
+  standard cell, so the outputs reach the analog blocks through the blocks' buffers.
+- The delays are set in the file because XSPICE defaults to 1 ns. The input bridge takes
+  10 ps, the logic 100 ps from clock to output (in the model card), and the output bridge
+  only its ramp.
+
+## Real-number model
+
+model/numbr_model.sv has the pins of `numbr` (CLK, PD, VREF as a real, Q[63:0], READY) and
+runs the same rtl/numbr_seq.sv. A bench sets the 64 path resistances (fuse, select and mux)
+in the real array rpath. At each rising edge of SA_CLK the model decodes the one-hot WL and
+COL, and 3 ns later SA_Q takes (rpath[k] > R_TH), with R_TH from three equations:
+
+    I_REP = (VREF + VOS_R) / R_REF + I_BR
+    I_SN  = K * I_REP
+    R_TH  = (VREF + VOS_M) / (I_SN - I_B - VOS_C / Z_SN)
+
+SA_Q is unknown when the strobe comes less than T_WAKE_NS after the header turned on, less
+than T_ADDR_NS (48 ns, the column gap's 13 ns and the 35 ns of settling) after the last
+address change, on no single site, or with the header off. A clock low phase under 48 ns
+therefore reads unknown bits, which the bench around the model checks. Both time tests
+allow 1 ps, because a 48 ns difference of real times can come out as 47.999999999999886 ns.
+The supply current idda is I_LOAD with the header on and I_PD with it off.
+
+| parameter | block run | forced point |
+|---|---|---|
+| K | mirror.sp | OUT held at V(PG), RTOP at 0.2 V, core extracted |
+| R_REF | rref.sp | the rppd of the extracted core alone, RTOP at 0.2 V |
+| I_B, I_BR | bleed.sp | clamp alone, both CGs off, RBL and RTOP held at 0.2 V |
+| VOS_M, VOS_R | clamp_offset.sp | clamp and both OTAs, 100 uA drawn from RBL, 25 uA from RTOP |
+| VOS_C | cmp_offset.sp | comparator alone, SN as 6.4 kohm and 150 fF, PG as 1.5 kohm and 3 pF |
+| Z_SN | zsn.sp | extracted core at 27.5 uA and the clamp's 30 kohm resistor, +-1 uA at SN |
+| T_WAKE_NS | settle.sp | header, clamps, core and comparator from EN, 2 kohm path |
+| I_LOAD | clamp_offset.sp and the mirror | (1 + K) I_REP plus the OTAs and bias |
+| I_PD | pd.sp | the whole analog path in power-down |
+
+SN and PG are held at VDD - 0.57 V in the clamp benches, the mirror gate at 27.5 uA below
+the header's 20 mV drop. No parameter comes from the read path at its threshold, because
+clamp offsets taken where V(SN) = V(PG) with the path swept give the transistors' static
+threshold back and the agreement row could not fail. None comes from the load bench either
+(23 minutes a corner).
+
+benches/threshold.py runs these decks at each corner with signoff's header and netlist in
+place of their own models and cells, writes model_params.svh, and bisects site 1 of the
+model under Icarus (tb/model_threshold_tb.sv) to 0.01 %. Each load there must read every
+other site intact. model_error_pct is the worst |100 (R_TH model / R_TH transistors - 1)|
+over the two strobed passes.
+
+I_LOAD (231 uA at tt) is below the load bench's 273 uA because the block runs hold static
+points. The comparator's strobe current, the word-line and column drivers and the header's
+decoupling charge are not in it. The datasheet's load current comes from the load bench.
+
+We checked that the model follows a real change. With the replica bleed doubled (a second
+XBR unit in a scratch copy), the transistors' threshold at tt moved from 1963.5 and 1970.9
+ohm to 1785.8 and 1792.5 ohm (-9.05 %) and the model's from 1977.9 to 1801.3 ohm (-8.93 %),
+model error 0.867 % (`signoff sim signoff/numbr.toml threshold --corner tt`, schematic with
+the core extracted, scratch copy of the tree on 2026-12-25).
+
+### Yield sweep
+
+`make yield` runs the threshold bench at the five corners and the mirror, clamp_offset and
+cmp_offset decks with 30 fixed-seed samples at tt, then benches/model_yield.py. Each draw
+moves the corner's nominal parameters by that sample's departure from tt (K as a ratio, the
+offsets in volts), so a draw pairs independent samples of the three blocks. The model then
+reads blown paths from 1 kohm to 1 Gohm (24 a decade) and intact paths from 0 to 3 kohm
+(tb/model_yield_tb.sv, 64 paths a load), and the script counts errors inside the
+specification's fuses (blown 5 kohm and up, intact 500 ohm and down) and the margins of the
+worst draw. It writes doc/yield.md and doc/plots/yield.png.
+
+## Benches
+
+The benches feed the macro as the chip will. VDD comes through 1 ohm and VREF (0.2 V)
+through 1 kohm. CLK is 10 MHz through 50 ohm with 200 ps edges and the shortest allowed low
+phase of 48 ns, so SA_CLK is high for 52 ns. PD and the bench-driven controls come through
+1 kohm. clamp_op and the three stability benches put 30 fF of pin wire on VREF and hold
+HDR_N low, EN high, DIS low and SA_CLK low, so the column is on and the comparator is in
+reset as between strobes. Figures are printed as "name = number".
+
+| bench | what runs | figures |
+|---|---|---|
+| read, read_b | numbr_analog with the sequencer under d_cosim, fuse pattern A (read) or B (read_b) | post_read.py, below |
+| load | the product netlist numbr, all fuses intact, with the sequencer | idd_ua, ones, t_load_us, vdda_min_v, vdda_drop_mv |
+| pd | numbr_analog with the sequencer's power-down outputs | idd_na, vdda_pd_v |
+| pd_load | read_body with all fuses at 1 Gohm, PD raised in a column gap or at a strobe | post_pd_load.py, vfuse_peak_v and ready_fall_ns |
+| threshold, threshold_static | the read path under bench controls, one fuse under test | threshold.py from thr_iter.txt, and rth_static_ohm, rfuse_static_ohm, rsm_static_ohm, rbl_static_mv |
+| mirror | mirror_core alone | ratio, ratio_error_pct, ratio_error_signed_pct, vsg_v, pg_v |
+| stab_read, stab_replica, stab_read_tian | header, mirror, clamp, both OTAs, comparator | pm_deg, ugf_mhz, dc_gain_db (and pm_middlebrook_deg) |
+| clamp_op | the same read path at threshold current | rth_static_ohm, rbl_err_mv, rtop_err_mv, min_vds_margin_mv, cg_vds_margin_mv, v_pg, v_vgm, v_vgr, v_vdda, idd_ua, ota_ua, bias_ua |
+| clamp_step | the same with col_mux and two bit lines | rth_static_ohm, rbl_overshoot_mv, sn_pg_098_mv, sn_pg_102_mv, the same at the strobe, vfuse_peak_v, gap_min_ns, gap_max_ns, strobe_errors |
+| col_mux | col_mux alone, one address step | gap_ns, t_off_ns, dis_ns, bl_mv |
+| comparator | two comparators, 16 strobes | errors, errors_sn, t_cq_ns, kick_mv, kick_sn_mv, idd_ua, tail_drop_mv, pair_vsg_v |
+| comparator_offset | two comparators, bisection of dv | offset_mv, offset_1k_mv |
+| seq_cosim | numbr_seq_dc alone with bench sources | t_ready_us, q_errors, pd_clear_errors, t_clear_ns |
+
+### Whole-circuit reads
+
+- read_body.inc holds what read.sp and read_b.sp share. Each deck includes the cells, its
+  fuse pattern (fuse k from fs<k> to ground) and then read_body.inc, and sets its PD
+  waveform and .tran (1 ns step ceiling).
+- The patterns are benches/patterns/read_a.csv and read_b.csv. `make build` writes each as
+  an .inc with `python3 benches/patterns/gen_fuses.py PATTERN.csv > PATTERN.inc`, which
+  gives each site either the kit's rsil link at drawn size or a bench resistor.
+- The deck writes read_summary.txt (vdd, Q of each site, and the highest and lowest V(FS[k])
+  over the whole run, wake included) and read_wave.txt (PD, READY, DIS, SA_CLK, RBL and VREF
+  at the clamp) in its run folder. Q is taken at the last point with PD low, because a deck
+  that ends in a power-down has Q cleared by then.
+- read releases PD at 200 ns, so bit k is applied at the clock fall of 1.5 us + k x 100 ns
+  and strobed 48 ns later.
+- read_b raises PD 30 ns into bit 2, after the longest column gap (13 ns) and before the
+  strobe, and releases it 200 ns later, 30 ns clear of a clock fall. READY follows at
+  9.6 us, and PD rises again 30 ns after it while EN is still high.
+- pd_load has all sites blown at 1 Gohm, so no intact fuse holds a site node and each kick
+  of a word line or bit line stays on the site until its keeper returns. PD rises at t_pd,
+  1.903 us (3 ns into the gap where word line 0 falls and word line 1 rises) or 1.848 us (on
+  the strobe of bit 3, the last site of row 0).
+
+`python3 benches/post_read.py PATTERN.csv [RUN_FOLDER] [--ready-fall]` reads both files
+(RUN_FOLDER defaults to $SIGNOFF_DIR) and exits non-zero if an input is missing or garbled.
+Gaps, settle times and strobes are taken after PD's last fall, so a deck that powers down in
+the middle of a load is judged on its full read.
+
+| figure | meaning |
+|---|---|
+| bit_errors | sites whose Q differs from the pattern |
+| t_ready_us | PD's last fall to READY |
+| vfuse_peak_v | largest \|V(FS[k])\| over the run and all 64 sites |
+| ready_fall_ns | with --ready-fall, the worst time from a rise of PD to READY low for good |
+| gap_min_ns, gap_max_ns | column gaps (DIS high between two bits) |
+| settle_min_ns | least time from the end of a gap to the strobe (design review R3) |
+| rbl_err_mv | largest \|V(RBL) - V(VREF)\| at the strobes of the blown bits (design review R2) |
+| rbl_intact_mv | lowest V(RBL) - V(VREF) at the strobes of the intact bits, printed and not judged |
+
+`python3 benches/post_pd_load.py [RUN_FOLDER]` prints vfuse_peak_v and ready_fall_ns, and
+where PD landed (DIS, the last strobe, the site of the peak) for the log.
+
+### Load and power-down
+
+- load runs the product netlist numbr with the sequencer and the read sources, PD released
+  at 200 ns. idd_ua is the mean current from VDD from the release to READY, without the
+  sequencer's supply. ones counts the Q bits read 1 (0 expected), t_load_us is release
+  to READY, vdda_min_v the lowest VDDA over the same span (the header's turn-on included),
+  and vdda_drop_mv the largest VDD - VDDA from one cycle before the first strobe to READY,
+  which is the header's drop while the bits are read.
+- pd drives numbr_analog with the sequencer's power-down outputs from bench sources through
+  1 kohm (HDR_N at VDD, EN, word lines, columns and strobe low) and keeps VREF driven, since
+  it is the chip's reference. The fuse sites carry pattern A. The current is the mean of the
+  last 5 us of a 20 us transient, because a failed operating point would silently become a
+  transient one.
+
+### Threshold
+
+threshold.sp and threshold_static.sp share threshold_path.inc, the read path with
+bench-driven controls. Site 0 holds the bit before (RPREV) and site 1 the fuse under test
+(RFUT), the other sites are 500 ohm, and the VDD pin carries 2 pF of pad, ESD and wire (an
+estimate). After the operating point (EN high, HDR_N low, all columns off) the strobed run
+follows the sequencer's timing.
+
+| time | event |
+|---|---|
+| 10 ns | falling edge, row 0 and column 0 on, the bit before |
+| 58 ns | strobe, SA_CLK high for 52 ns |
+| 110 ns | falling edge, column 0 off and column 1 on, the fuse under test |
+| 158 ns | strobe |
+| 210 ns | falling edge where the sequencer would capture SA_Q (read at 209 ns) |
+
+- A static pass first (column 1 on in DC, no strobe) finds the fuse value where
+  V(SN) = V(PG).
+- Two strobed passes then bisect RFUT within +-15 % of it until the bracket is under 0.5 %,
+  one with the bit before at 500 ohm and one at 1 Gohm, since each leaves RBL and SN in a
+  different state at the gap.
+- Each iteration's fuse value, decision, V(RBL) and V(FS1) at the strobe go to
+  thr_iter.txt after the static line, and benches/threshold.py turns them into the figures.
+  The threshold is the path resistance at the flip, the fuse carrying V(FS)/R, so the path
+  is R V(RBL) / V(FS).
+- A bisection step whose transient stalls is run again at a 0.5 ns and then a 0.2 ns step
+  ceiling. A pass that reads only one way widens its bracket by 1.15 squared on that side,
+  at most three times.
+- benches/threshold.py runs this deck, then the block runs and the model (see the model
+  section), and prints the transistors' and the model's figures.
+- threshold_static sweeps RFUT in DC to V(SN) = V(PG) and prints rth_static_ohm (fuse,
+  select and mux), rfuse_static_ohm, rsm_static_ohm (select and mux) and rbl_static_mv.
+
+### Mirror
+
+mirror feeds REF the replica's threshold current, 27.5 uA (25 uA through R_REF plus the
+2.5 uA bleed), from a bench sink, and holds OUT at V(PG) with a unity controlled source. A
+0 V source in each drain reads the current, and RTOP is held at 0.2 V as the replica clamp
+holds it. ratio = I(OUT) / I(REF), and ratio_error_pct = |100 (ratio / 4 - 1)| is a
+magnitude, since a low ratio is as much an error as a high one.
+
+### Loop stability
+
+- stab_read breaks the read loop (read OTA, VGM, CG, RBL, INN follower gate) where the low
+  impedance RBL drives the high impedance follower gate. LB (1 MH) closes the loop at DC and
+  CB (1 F) brings the test signal to INN, and T = -V(RBL)/V(INN). The error of the break is
+  the ratio of the follower's gate load (a few fF) to what RBL carries (0.5 pF, the CG and
+  the fuse path), about 1 %. signoff sets the fuse path to 2 kohm (threshold), 5 kohm (a
+  weak blown fuse) and 1 Gohm (open). pm_deg is 180 deg plus the phase of T at the last
+  crossing of |T| = 1.
+- stab_replica breaks the replica loop (replica OTA, VGR, replica CG, RTOP with R_REF and its
+  bleed) at the same kind of point, T = -V(RTOP)/V(INN). PG, the replica CG's drain, keeps
+  its real load (mirror, comparator, SN resistor), and the read clamp runs at threshold
+  (2 kohm).
+- stab_read_tian checks stab_read by double injection with the loop closed. A 0 V source VI
+  (+ at INN, - at RBL) and a current source II into INN sit at the same point. Run 1 has
+  VI = 1 (ac) and II = 0, run 2 VI = 0 and II = 1. With Vx = V(INN) and Iv = I(VI) of each
+  run, T = -1 / (1 - 1 / (2 (Iv1 Vx2 - Vx1 Iv2) + Vx1 + Iv2)), which is exact for a
+  bilateral loop. Middlebrook's (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -V(RBL)/V(INN) from
+  run 1 and Ti = Iv2 / (1 - Iv2) from run 2, is printed beside it as pm_middlebrook_deg.
+  The fuse path is 2 kohm.
+- In all three, SN is held at V(PG) for the operating point only, as at the decision, so
+  that each fuse path gets the same bias point of the CG. A 1 MH inductor opens the hold
+  for the loop.
+
+### Clamp benches
+
+- clamp_op wires the header, mirror_core, clamp, both OTAs and the comparator (as the load of
+  SN and PG) as numbr_analog does. The fuse path is a resistor RF with 0.5 pF of bit lines,
+  and SN has 15 fF of wire. RF is swept until V(SN) = V(PG) (the static threshold) and the
+  operating point is taken there. rbl_err_mv and rtop_err_mv are V(RBL) - VREF and
+  V(RTOP) - VREF at the OTA inputs. min_vds_margin_mv is the smallest |vds| - |vdsat| over
+  the nine devices of both OTAs (the device is echoed on the next line), and
+  cg_vds_margin_mv the same for the read CG at SN = PG. ota_ua is one OTA's tail and follower
+  bias, and bias_ua the rppd and VBP branches. idd_ua, the current from VDD, is the mean of
+  the last 200 ns of a 1 us transient at the same point, because an operating point leaves
+  the comparator's NOR latch at its metastable midpoint with a crowbar current that never
+  flows in a read.
+- clamp_step adds col_mux with two bit lines, BL0 for the bit before (RPREV) and BL1 for the
+  fuse under test (RFUT). Each bit line has 60 fF (16 select junctions and wire) and RBL
+  0.5 pF (TG junctions, clamp and wire, an estimate), and the fuse path is the bench
+  resistor plus the TG (about 100 ohm). Column 0 turns on at 100 ns and is strobed at
+  148 ns. At 200 ns column 0 turns off and column 1 on, col_mux opens its gap (DIS high, VGM
+  held, bit lines low) and closes it 5 to 13 ns later, when DIS falls through VDDA/2. The
+  strobe follows at 248 ns and SA_Q is read at 299 ns. A static threshold comes first, then
+  six transients.
+
+| case | bit before | fuse under test |
+|---|---|---|
+| 1, 2 | 500 ohm (intact, SN low, VGM at the top) | 0.98 and 1.02 x R_TH |
+| 3, 4 | 1 Gohm (open, SN at VDDA) | 0.98 and 1.02 x R_TH |
+| 5 | 500 ohm | 1 Gohm (the largest RBL overshoot) |
+| 6 | 1 Gohm | 500 ohm |
+
+sn_pg_098_mv and sn_pg_102_mv are V(SN) - V(PG) 30 ns after the gap end, the worst of the
+two bits before. The largest for 0.98 x R_TH must be below 0 and the smallest for
+1.02 x R_TH above 0, and both signs right mean that the threshold decided at 30 ns is within
+2 % of the static one. sn_pg_098_strobe_mv and sn_pg_102_strobe_mv are the same at the
+strobe (248 ns).
+strobe_errors counts the decisions that differ from the static answer, rbl_overshoot_mv is
+the largest V(RBL) - VREF after the gap end, vfuse_peak_v the largest V(BL1) after the gap
+end, and gap_min_ns and gap_max_ns the width of DIS at VDDA/2, all over the six cases.
+
+### Column mux and comparator
+
+- col_mux lets COLI0 fall and COLI1 rise together, one address step as the sequencer makes
+  it at a falling clock edge. The bit lines carry 60 fF each and RBL 0.5 pF. gap_ns runs from
+  COL0 below VDDA/2 to COL1 above it, t_off_ns from the COLI0 edge to COL0 off, dis_ns is the
+  width of DIS above VDDA/2, and bl_mv is BL1 just before its TG turns on.
+- comparator runs two copies on separate supplies, VDDA being vdd less the 30 mV budget of
+  the header's drop. Copy A is the review case, both inputs through 1 kohm, INN at VCM and
+  INP at VCM + dv, with dv = +3, -3, +300 and -300 mV twice and then in the reverse order
+  twice (16 strobes). dv changes near the falling edge of SA_CLK, where the sequencer applies
+  the next address. Copy B has the macro's input impedances, INN (PG) 3 pF parallel to
+  1.5 kohm to VCM and INP (SN) 50 fF fed through 100 kohm. That is the low end of SN's 50 to
+  100 fF, a node that holds the kick through the decision but settles between strobes. SA_Q
+  carries 5 fF, the sequencer's input.
+
+| figure | meaning |
+|---|---|
+| errors | cycles of A where SA_Q is not the decision (threshold vddd/2) anywhere from 5 ns after the strobe to the next strobe, on a 20 ps grid |
+| errors_sn | the same for B |
+| t_cq_ns | A, strobe at the pin (50 %) to SA_Q within 10 % of its new rail, worst over the cycles whose decision changes |
+| kick_mv | B, peak \|V(INN) - VCM\| from the first strobe to the end |
+| kick_sn_mv | B, peak \|V(INP) - its source\| from 1 ns before to 5 ns after each strobe |
+| idd_ua | A, mean VDDA current over the 16 cycles, strobe buffer included |
+| tail_drop_mv, pair_vsg_v | A, VDDA - V(T) and V(T) - V(INN) when CKN reaches 10 % of VDDA, worst over the strobes |
+
+- comparator_offset makes each trial a fresh transient of two strobes with INP held at
+  VCM + dv, and takes SA_Q after the second strobe. Sixteen halvings of the dv range give the
+  dv at which SA_Q changes. offset_mv uses the macro's impedances, so it includes the net
+  kick-back on SN and is the figure for the model. offset_1k_mv has both inputs through
+  1 kohm, where the kick-back hardly counts. SA_Q = 1 when V(INP) - V(INN) > offset. Both
+  ends of each range are tried first and must decide 0 and 1, or the figure is printed as
+  1000. Without mismatch models these are systematic offsets only.
+
+### Sequencer alone
+
+seq_cosim runs numbr_seq_dc with bench sources only (`make seq-build` first). CLK is
+10 MHz through 50 ohm, PD is high until 1 us (1 ns edge, through 1 kohm), and SA_Q comes
+through 1 kohm from a PWL source that plays the comparator with the pattern
+0xC3A50FF096691E2D (Q[k] = bit k), one bit per read cycle, captured on the falling edge that
+ends the cycle. The clock stops low after its falling edge at 8.8 us (88 pulses, READY came
+at 8.7 us), and PD rises again at 9 us with no clock edge after it.
+
+| figure | meaning |
+|---|---|
+| t_ready_us | PD release to READY, both through vddd/2 |
+| q_errors | Q bits at 8.95 us unlike the pattern, of 64 |
+| pd_clear_errors | outputs not at their power-down value at 9.05 us (READY, EN, WL, COL, SA_CLK and Q low, HDR_N high), plus 1 if CLK rose after it stopped |
+| t_clear_ns | PD rising to READY falling |
+
+## Measurement code, test cases and plots
+
+benches/numbr_meas.py holds the measurements. Each function takes plain lists and raises
+MeasureError when its input cannot give the figure (a missing column, no edge, a garbled
+line), so a figure is never guessed. The tests in tests/ run them on cases with known
+answers, which tests/cases/make_read_cases.py and tests/cases/make_pd_cases.py write (run
+from the repository root, read cases first).
+
+- read_pattern_alt.csv has the odd sites blown (1 Gohm) and the even sites intact (500 ohm).
+- read_ok is a read whose answers are known. PD falls at 1.000 us and READY rises at
+  8.800 us (t_ready 7.8 us). Gaps of 7 ns and 10 ns come with strobes 43 ns and 40 ns after
+  them, then 61 more strobes without gaps, 64 in all. RBL is 4 mV above VREF at the second
+  strobe (bit 1, blown), site 5 reads 0 (one bit error) and site 9 peaks at -0.27 V.
+  read_garbled is the same with a summary line cut short.
+- read_b_ok is a read_b run for post_read.py with read_pattern_alt.csv. PD falls at 200 ns,
+  rises at 1.73 us in the middle of bit 2 (two strobes and one 3 ns gap before it), falls at
+  1.93 us and rises again at 9.63 us. The full read has gaps of 7 ns and 10 ns with strobes
+  41 ns and 38 ns after them and 64 strobes in all, and RBL is 5 mV above VREF at the strobe
+  of bit 1. READY rises at 9.6 us (t_ready 7.67 us from the last release) and falls 4 ns
+  after the last PD rise. Site 40 peaks at -0.29 V.
+- pd_ok is a pd_load run. PD rises at 1.903 us, 2.4 ns into the gap that DIS opens at
+  1.9006 us, READY stays low (ready_fall 0) and site 12 peaks at 0.285 V. pd_garbled is
+  pd_ok without the READY column.
+
+`python3 doc/plots/make_plots.py RUN_TT RUN_FF_HOT` draws the datasheet's plots from the
+read bench's folders at tt and ff_hot (`make plots` passes those of `make check`). It writes
+read_tt.png (the wake and the first bits at tt, with PD, READY, SA_CLK, DIS, RBL and VREF)
+and fs_ff_hot.png (the highest and lowest V(FS[k]) of each site over the read at ff_hot)
+next to itself. The PNG files are committed and their run folders are not.
+
+# Design failures
+
 Each design failure met while building the macro: symptom, cause, fix, and the run that
 showed it. Runs are `signoff sim CONFIG BENCH --corner C` unless said otherwise; their
 folders are under build/signoff/ and are not committed.
@@ -201,3 +871,32 @@ folders are under build/signoff/ and are not committed.
 - Run: threshold at ss_cold in the first clean-clone CI run of this stage (failed) and in a
   copy of that run folder with each variant; then threshold at tt and ss_cold with the fix
   (`signoff sim signoff/numbr.toml threshold --corner tt,ss_cold`), and the full run.
+
+## Threshold bench: the model fault stopped it at fs_hot
+
+- Symptom: with the SN-to-PG resistor's far end on VSS (the model fault), the threshold bench
+  printed no figure at fs_hot. One bisection step stopped at 11 ns ("timestep too small" at
+  node vdd), and the pass after an open bit read blown down to 2023 ohm, the bottom of its
+  bracket.
+- Cause: the faulted sense node has 27 kohm of impedance instead of 6.4 kohm, so the strobed
+  threshold fell 14 % below the static one and outside the +-15 % bracket of its pass. The
+  stalled step is a convergence failure of that one point: the same step ran to its end at a
+  0.5 ns ceiling (12 s, by hand in a scratch folder).
+- Fix: a stalled step is run again at 0.5 ns and then 0.2 ns, and a pass that reads only one
+  way widens its bracket on that side (benches/threshold.sp). Without the fault no step
+  stalls and every bracket holds, so the figures of the clean tree are unchanged (1963.45
+  and 1970.90 ohm at tt, as before).
+- Run: `signoff sim signoff/numbr.toml threshold --corner tt,fs_hot` in a scratch copy with
+  tests/faults/clamp_rsn_on_vss.patch applied: model_error_pct 17.2 % at tt and 12.1 % at
+  fs_hot (row threshold still met, 2515.6 ohm at worst); the clean tree at tt gives 0.734 %.
+
+## Model: a legal 48 ns low phase read as too short
+
+- Symptom: in the bench around the model, a 52/48 ns clock whose first edge sat 3 ps off a
+  whole nanosecond read one nibble of Q unknown.
+- Cause: the model compared `$realtime - t_addr >= T_ADDR_NS` with no tolerance, and the
+  difference of two real times came out as 47.999999999999886 ns.
+- Fix: both time tests of the model allow 1 ps.
+- Run: tb/numbr_seq_tb.sv with the clock moved by 3 ps, in a scratch copy; the
+  committed bench keeps every edge on a whole nanosecond.
+
