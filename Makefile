@@ -1,7 +1,3 @@
-# Numbr: 64-bit eFuse read macro on IHP SG13G2.
-#   make read    read the default pattern at typical, on transistors, and print Q and the figures
-#   make check   build everything, run the measurement tests and `signoff run` on each configuration
-#   make sim BENCH=threshold CORNER=ss_cold     one bench at one corner while designing
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(sort $(wildcard signoff/*.toml))

@@ -1,4 +1,3 @@
-"""Yield sweep of the model: bit errors over path resistance against the fixed-seed mismatch draws."""
 import math
 import os
 import re
@@ -192,6 +191,11 @@ def main(argv):
     return 0
 
 
+def tree():
+    p = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    return f"commit {p.stdout.strip()}" if p.returncode == 0 else "a tree outside git"
+
+
 def report(rows, n_draws, runs):
     lines = [
         "# Yield sweep of the model",
@@ -200,7 +204,7 @@ def report(rows, n_draws, runs):
         "(model/numbr_model.sv under Icarus) at each corner's parameters from the threshold bench's",
         f"block runs, with {n_draws} draws (the nominal and {n_draws - 1} fixed-seed mismatch samples at tt",
         "of the mirror ratio, both clamp offsets and the comparator offset, each applied as its",
-        "departure from the nominal tt run). Runs read from " + runs + ".",
+        "departure from the nominal tt run). Runs read from " + runs + f", made by `make yield` on {tree()}.",
         "",
         "Bits inside the specification's fuses: blown paths 5 kohm to 1 Gohm (24 a decade), intact",
         "0 to 500 ohm (100 ohm steps). Margins of the worst draw: 5 kohm over the highest R_TH",
@@ -213,7 +217,10 @@ def report(rows, n_draws, runs):
         lines.append(f"| {r['corner']} | {r['bits']} | {r['errors']} | {r['errors'] / r['bits']:.2e} | "
                      f"{r['rth_min']:.0f} | {r['rth_max']:.0f} | {r['blown_margin']:.2f} | "
                      f"{r['intact_margin']:.2f} |")
-    lines += ["", "The plot (doc/plots/yield.png) extends the blown paths down to 1 kohm, where the",
+    lines += ["", "The draws pair independent samples of the three blocks, so the model's spread of R_TH",
+              "is not that of the threshold_static samples, which draw every device of the read path",
+              "at once.", "",
+              "The plot (doc/plots/yield.png) extends the blown paths down to 1 kohm, where the",
               "reads fail by design, to show where each corner's errors begin.", ""]
     return "\n".join(lines)
 

@@ -1,4 +1,3 @@
-"""Threshold bench: the transistors' threshold, the block runs, and the model's threshold."""
 import os
 import re
 import subprocess

@@ -1,4 +1,3 @@
-"""Short tests of the yield sweep's measurements (benches/model_yield.py)."""
 import pytest
 
 import model_yield as y

@@ -1,4 +1,3 @@
-"""Short tests of the read bench's measurements (benches/numbr_meas.py, benches/post_read.py)."""
 import os
 import subprocess
 import sys

@@ -1,4 +1,3 @@
-"""Short tests of the threshold bench's measurements (benches/numbr_meas.py, threshold.py)."""
 import os
 import subprocess
 import sys
