@@ -21,6 +21,9 @@ BLOCKS = [
     ("pd.sp", ["idd_na"]),
 ]
 
+# strobed passes: bit before intact, open
+PASSES = [("intact", "500"), ("open", "1e9")]
+
 # model sources
 MODEL = ["tb/model_threshold_tb.sv", "model/numbr_model.sv", "rtl/numbr_seq.sv"]
 
@@ -64,17 +67,54 @@ def spiceinit(run):
         f.write("\n".join(lines) + "\n")
 
 
-def ngspice(run, name, deck):
+def start(run, name, deck):
     with open(os.path.join(run, name + ".sp"), "w") as f:
         f.write(deck)
-    p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=run, capture_output=True, text=True)
-    log = p.stdout + p.stderr
-    with open(os.path.join(run, name + ".log"), "w") as f:
-        f.write(log)
-    bad = [ln for ln in log.splitlines() if re.match(r"\s*error", ln, re.I)]
-    if p.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice exit {p.returncode}: {bad[:1]}")
-    return log
+    log = open(os.path.join(run, name + ".log"), "w")
+    return subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=run, stdout=log,
+                            stderr=subprocess.STDOUT), log
+
+
+def finish(run, name, job):
+    proc, log = job
+    code = proc.wait()
+    log.close()
+    with open(os.path.join(run, name + ".log")) as f:
+        text = f.read()
+    bad = [ln for ln in text.splitlines() if re.match(r"\s*error", ln, re.I)]
+    if code != 0 or bad:
+        raise BenchError(f"{name}: ngspice exit {code}: {bad[:1]}")
+    return text
+
+
+def ngspice(run, name, deck):
+    return finish(run, name, start(run, name, deck))
+
+
+def one_pass(deck, bit_before):
+    """The deck with its strobed loop cut to one bit before."""
+    lines = deck.splitlines()
+    loops = [i for i, ln in enumerate(lines) if re.match(r"\s*foreach rpv ", ln)]
+    if len(loops) != 1:
+        raise BenchError(f"threshold.sp has {len(loops)} strobed loops")
+    lines[loops[0]] = f"foreach rpv {bit_before}"
+    return "\n".join(lines) + "\n"
+
+
+def merge(logs, out):
+    """One thr_iter.txt: the first log's vdd and static lines, and every pass."""
+    head, passes = [], []
+    for i, path in enumerate(logs):
+        with open(path) as f:
+            for line in f:
+                first = line.split()[:1]
+                if first in (["vdd"], ["static"]):
+                    if i == 0:
+                        head.append(line)
+                elif first:
+                    passes.append(line)
+    with open(out, "w") as f:
+        f.writelines(head + passes)
 
 
 def transistor_figures(log):
@@ -147,20 +187,30 @@ def main():
     if not (run and header and netlist):
         print("threshold: SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST are needed", file=sys.stderr)
         return 2
+    jobs = {}
     try:
         cells = subckts(netlist)
         spiceinit(run)
 
-        # transistors
-        ngspice(run, "threshold", for_run(os.path.join(BENCHES, "threshold.sp"), header, netlist, cells))
-        tr = transistor_figures(os.path.join(run, "thr_iter.txt"))
+        # transistors, one pass a run, beside the blocks alone
+        deck = for_run(os.path.join(BENCHES, "threshold.sp"), header, netlist, cells)
+        for name, bit_before in PASSES:
+            folder = os.path.join(run, name)
+            os.makedirs(folder, exist_ok=True)
+            spiceinit(folder)
+            jobs[name] = start(folder, "threshold", one_pass(deck, bit_before))
 
-        # blocks alone
         fig = {}
-        for deck, names in BLOCKS:
-            stem = os.path.splitext(deck)[0]
-            log = ngspice(run, "block_" + stem, for_run(os.path.join(BENCHES, deck), header, netlist, cells))
+        for block, names in BLOCKS:
+            stem = os.path.splitext(block)[0]
+            log = ngspice(run, "block_" + stem, for_run(os.path.join(BENCHES, block), header, netlist, cells))
             fig.update(m.read_figures(log, names))
+
+        for name, _ in PASSES:
+            finish(os.path.join(run, name), "threshold", jobs.pop(name))
+        merge([os.path.join(run, name, "thr_iter.txt") for name, _ in PASSES],
+              os.path.join(run, "thr_iter.txt"))
+        tr = transistor_figures(os.path.join(run, "thr_iter.txt"))
 
         # model
         params = model_params(fig)
@@ -169,6 +219,11 @@ def main():
     except (m.MeasureError, BenchError, OSError, ValueError) as e:
         print(f"threshold: {e}", file=sys.stderr)
         return 1
+    finally:
+        for proc, log in jobs.values():
+            proc.kill()
+            proc.wait()
+            log.close()
 
     print(f"rth_ohm = {tr['rth_intact_ohm']:.2f}")
     print(f"rth_ohm = {tr['rth_open_ohm']:.2f}")

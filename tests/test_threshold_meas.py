@@ -120,3 +120,23 @@ def test_model_params_equations():
     assert p["I_PD"] == pytest.approx(150e-9)
     # (1 + 4) x (25 + 2.5) uA + 40 uA
     assert p["I_LOAD"] == pytest.approx(177.5e-6)
+
+
+def test_one_pass_cuts_the_loop_to_one_bit_before():
+    deck = "* t\nop\nforeach rpv 500 1e9\n  tran 1n 210n\nend\n"
+    assert "foreach rpv 1e9\n" in threshold.one_pass(deck, "1e9")
+    assert "500" not in threshold.one_pass(deck, "1e9")
+    with pytest.raises(threshold.BenchError):
+        threshold.one_pass("* t\nop\n", "500")
+    with pytest.raises(threshold.BenchError):
+        threshold.one_pass(deck + deck, "500")
+
+
+def test_merge_keeps_one_static_line_and_both_passes(tmp_path):
+    a, b = tmp_path / "a.txt", tmp_path / "b.txt"
+    write_log(a, ["vdd 1.2", "static 1800 1 0.2 0.18"] + [f"intact {r} {d} {x} {y}" for r, d, x, y in pts(1800)])
+    write_log(b, ["vdd 1.2", "static 1801 1 0.2 0.18"] + [f"open {r} {d} {x} {y}" for r, d, x, y in pts(1764)])
+    threshold.merge([str(a), str(b)], str(tmp_path / "thr_iter.txt"))
+    f = threshold.transistor_figures(str(tmp_path / "thr_iter.txt"))
+    assert f["rth_static_ohm"] == pytest.approx(2000)
+    assert f["rth_open_ohm"] == pytest.approx(1960, rel=0.003)

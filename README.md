@@ -10,8 +10,10 @@ Every block is a hand-written SPICE subcircuit and the sequencer is synthesisabl
 SystemVerilog, run under ngspice's d_cosim (Icarus) in the whole-circuit benches. The core,
 the 1:4 mirror with its reference resistor, is drawn by layout/mirror_core.py, passes DRC and
 LVS, and every bench of the macro simulates its extraction; the other blocks are schematics
-with estimated wire loads. The real-number model and the sequencer's flow are not built yet
-(see `signoff/pending`).
+with estimated wire loads. A SystemVerilog real-number model (model/numbr_model.sv) runs the
+same sequencer around the read path's threshold equations, with its parameters taken from
+short block runs at each corner, and the sequencer goes through the kit's stock OpenROAD flow
+(flow/).
 
 ## Block diagram
 
@@ -51,7 +53,7 @@ with estimated wire loads. The real-number model and the sequencer's flow are no
   off at once and the new one on 5 to 13 ns later (the drivers' own delay). In that gap DIS
   pulls every bit line to VSS and holds the read clamp's gate at a diode level where the clamp
   cannot conduct, so RBL reaches VREF from below on every bit and an open fuse never sees more
-  than VREF plus the loop's small overshoot (peak |V(FS)| 0.249 V at ff_hot in the read of run F
+  than VREF plus the loop's small overshoot (peak |V(FS)| 0.249 V at ff_hot in the read of run G
   below, against 0.3 V).
 
 ## Results

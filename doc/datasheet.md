@@ -1,83 +1,136 @@
 # Numbr datasheet
 
-64-bit eFuse read macro, IHP SG13G2, sg13_lv devices, 1.08 to 1.32 V, -40 to 125 C. At each
-release of power-down it reads 64 rsil fuses one per clock cycle into the shadow register
-Q[63:0] and raises READY. A bit reads 1 (blown) when its read path (fuse + select + column
-mux) is above the read threshold, nominally R_REF / 4 = 2 kohm.
+Numbr is a 64-bit eFuse read macro in IHP SG13G2 on sg13_lv devices, for 1.08 to 1.32 V and
+-40 to 125 C. At each release of power-down it reads 64 rsil fuses, one per clock cycle, into
+the shadow register Q[63:0] and raises READY. A bit reads 1 (blown) when its read path (fuse,
+select and column mux) is above the read threshold, nominally R_REF / 4 = 2 kohm. Intact fuses
+are 500 ohm or less and blown fuses 5 kohm to 1 Gohm.
 
-Every figure names its source (model, schematic or extracted layout) and the run that made it.
-The mirror core is drawn: figures of runs made since then simulate its extraction with the
-other blocks as schematics ("schematic, core extracted"). No figure comes from the model yet.
+Each figure gives its source and run. The source is the schematic (every block as
+transistors, the mirror core as its extracted layout, estimated wire loads elsewhere), the
+extracted layout, the model (model/numbr_model.sv under Icarus) or the flow (the sequencer
+through the kit's ORFS flow and OpenSTA).
+
+| run | what was run |
+|---|---|
+| G | clean-clone `.ci/run` of commit 164de07: `make check`, with `signoff run` of signoff/numbr.toml and signoff/mirror.toml |
+| F | clean-clone `.ci/run` of commit 4c2b7f2, kept for figures that G does not print |
+| Y | `make yield` on commit 311479b (the uncommitted changes were comments, tests and the report's wording) |
+| S | `signoff sim signoff/numbr.toml BENCH --corner C` in this tree, S0 before the core was drawn |
+| R | `signoff sim benches/review.toml BENCH --corner C` (design-review benches) |
+
+Corners are tt, ss_cold, ff_hot, sf_cold and fs_hot, as the locked limits define them. CLK is
+48 ns low and 52 ns high with 200 ps edges in every bench.
 
 ## Pins
 
-| pin | dir | level | function |
+| pin | direction | level | function |
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | analog supply, through the macro's own PMOS header to VDDA |
 | VDDD | supply | equal to VDD | the sequencer's supply |
 | VSS | supply | 0 | ground of both |
-| CLK | in | VDDD | 10 MHz clock. Low phase at least 48 ns (each bit's column gap, at most 13 ns, and its 35 ns of settling fit inside it; the strobe is the rising edge). High phase at least 50 ns (the comparator decides and its latch is captured 50 ns from either strobe edge). |
-| PD | in | VDDD | 1 = power-down, asynchronous: clears READY, Q and every sequencer flop at once, with or without a clock, and turns the read path off. **PD must be held high until VDD and VDDD are both valid**; the load starts on its release. |
-| VREF | in | 0.2 V | read reference from the chip (the benches drive it through 1 kohm); it cancels out of the threshold to first order |
-| Q[63:0] | out | VDDD | shadow register, Q[k] = fuse k (1 = blown); valid while READY is high |
-| READY | out | VDDD | 1 = all 64 bits loaded; low from PD high until the end of the next load |
+| CLK | in | VDDD | 10 MHz clock, low phase at least 48 ns, high phase at least 50 ns |
+| PD | in | VDDD | 1 = power-down, asynchronous; the load starts on its release |
+| VREF | in | 0.2 V | read reference from the chip (the benches drive it through 1 kohm) |
+| Q[63:0] | out | VDDD | shadow register, Q[k] = fuse k (1 = blown), valid while READY is high |
+| READY | out | VDDD | 1 = all 64 bits loaded, low from PD high until the end of the next load |
 
-Fuse k sits in row k/4 and column k%4 of the array. The product netlist `numbr` holds its own
-bank of 64 rsil fuses at drawn size; `numbr_analog` brings the fuse sites out as FS[63:0] for
-the benches.
+PD must be held high until VDD and VDDD are both valid. It clears READY, Q and every
+sequencer flop at once, with or without a clock, and turns the read path off. Fuse k sits in
+row k/4 and column k%4 of the array. The product netlist `numbr` holds its own bank of 64
+rsil fuses; `numbr_analog` brings the fuse sites out as FS[63:0] for the benches.
 
 ## Timing
 
-One bit per 100 ns clock cycle, the column the fastest address bit. On each falling edge the
-sequencer captures the last decision and applies the next address; the old column turns off at
-once and the new one turns on after a gap of 5 to 13 ns made by the column drivers (an rppd and
-cmim delay), in which the clamp gate and every bit line are pulled to VSS. The comparator
-strobes on the rising edge. Wake: two synchroniser cycles, header and bias on, 10 cycles of
-bias settling with every column off, 64 bits, READY: 77 falling edges after PD falls (the
-sequencer's Icarus bench tb/numbr_seq_tb.sv in `make test`, PD released at several phases of
-CLK), 7.70 us on transistors (read, F, schematic with the core extracted).
+One bit is read per 100 ns cycle, the column the fastest address bit. On each falling edge
+the sequencer captures the last decision and applies the next address. The old column turns
+off at once and the new one turns on after a gap made by the column drivers, in which the
+clamp gate and every bit line are pulled to VSS. The comparator strobes on the rising edge,
+so the 48 ns low phase must hold the gap and the settling of the sense node. After PD falls
+the sequencer takes two synchroniser cycles, turns the header and bias on, waits 10 cycles
+with every column off, reads 64 bits and raises READY on the 77th falling edge.
 
-F is the clean-clone CI run of commit 4c2b7f2 (`signoff run` of signoff/numbr.toml and
-signoff/mirror.toml), schematic with the mirror core extracted; F0 is the previous full run,
-schematic only, kept where no later run repeats the figure; S is `signoff sim
-signoff/numbr.toml BENCH --corner C` (S0 before the core was drawn); R is `signoff sim
-benches/review.toml BENCH --corner C` (schematic). Corners tt, ss_cold, ff_hot, sf_cold,
-fs_hot; CLK 48 ns low, 52 ns high, 200 ps edges.
-
-| parameter | min | typ (tt) | max | unit | run |
+| parameter | min | typ (tt) | max | unit | source, run |
 |---|---|---|---|---|---|
-| PD falling to READY rising (64 bits) | 7.6998 | 7.6998 | 7.6999 | us | F, read (limit 10, stretch 8) |
-| column gap (break before make) | 5.675 (ff_hot) | 7.241 | 10.51 (ss_cold) | ns | F, read |
-| settling from the end of the gap to the strobe | 37.09 (ss_cold) | 40.285 | 41.929 | ns | F, read (budget 35) |
-| comparator strobe to SA_Q | 0.50 (ff_hot) | 0.82 | 2.32 (ss_cold) | ns | R, comparator |
-| PD rising to READY falling, during or after a load | 0.263 (ss_cold) | 0.642 | 0.642 (tt) | ns | F, read_b (project row 20 ns) |
-| PD rising to READY falling, CLK stopped | 0.209 | 0.262 | 0.263 | ns | R, seq_cosim (sequencer alone) |
-| read threshold R_TH (strobed) | 1755.9 (sf_cold) | 1963.5 to 1970.9 | 2244.4 (fs_hot) | ohm | F, threshold (limit 1400 to 2800) |
-| static read threshold (V(SN) = V(PG)) | 1764.8 (sf_cold) | 1976.5 | 2215.6 (fs_hot) | ohm | F, threshold |
-| static threshold in mismatch, 30 samples | 1839.5 | sigma 3.33 % | 2092.3 | ohm | F, threshold_static (tt) |
-| strobed against static threshold | 0.028 (ff_hot) | 0.662 | 1.299 (fs_hot) | % | F, threshold |
-| peak \|V(FS)\| of any fuse during a read | 0.2183 (ss_cold) | 0.2283 | 0.2491 (ff_hot) | V | F, read (limit 0.3) |
-| same, with PD raised mid-bit and after the load | 0.2182 (ss_cold) | 0.2283 | 0.2491 (ff_hot) | V | F, read_b |
-| read loop phase margin, 2 k to 1 Gohm | 62.20 (tt, 1 G) | 62.20 to 85.86 | 89.36 | deg | F, stab_read |
-| replica loop phase margin | 89.00 (sf_cold) | 89.20 | 91.71 | deg | F, stab_replica |
+| PD falling to READY rising (64 bits) | 7.6998 | 7.6998 | 7.6999 | us | schematic, G read (limit 10, stretch 8) |
+| column gap | 5.675 (ff_hot) | 7.241 | 10.51 (ss_cold) | ns | schematic, G read (project rows 5 to 13 ns) |
+| end of the gap to the strobe | 37.09 (ss_cold) | 40.285 | 41.929 | ns | schematic, G read (project row 35 ns) |
+| bias settling after EN, to 1 mV on RBL | 51.3 (ff_hot) | 74.5 | 129.1 (ss_cold) | ns | schematic, G threshold (settle.sp) |
+| comparator strobe to SA_Q | 0.50 (ff_hot) | 0.82 | 2.32 (ss_cold) | ns | schematic, R comparator |
+| PD rising to READY falling, during or after a load | 0.263 (ss_cold) | 0.642 | 0.642 (tt) | ns | schematic, G read_b (project row 20 ns) |
+| CLK falling to WL, COL, EN, HDR_N | 0.44 (fast) | | 1.32 (slow) | ns | flow, G flow (OpenSTA, no derate) |
+
+## Read threshold
+
+| corner | strobed, intact bit before | strobed, open bit before | static | model | model error |
+|---|---|---|---|---|---|
+| tt | 1963.5 | 1970.9 | 1976.5 | 1977.9 | 0.734 % |
+| ss_cold | 2157.6 | 2150.2 | 2152.8 | 2153.8 | 0.179 % |
+| ff_hot | 1816.0 | 1816.0 | 1816.5 | 1811.1 | 0.270 % |
+| sf_cold | 1756.0 | 1755.9 | 1764.8 | 1765.6 | 0.550 % |
+| fs_hot | 2244.4 | 2236.9 | 2215.6 | 2210.1 | 1.530 % |
+
+Thresholds are in ohm, as path resistance (fuse, select and mux), from G threshold. The
+strobed and static figures are the schematic with the core extracted (limits 1400 to 2800
+ohm), and the model column is the model at each corner's block parameters (limit 5 %).
+
+| parameter | min | typ | max | unit | source, run |
+|---|---|---|---|---|---|
+| static threshold in mismatch, 30 samples at tt | 1839.5 | sigma 3.33 % | 2092.3 | ohm | schematic, G threshold_static |
+| strobed against static threshold | 0.028 (ff_hot) | 0.662 | 1.299 (fs_hot) | % | schematic, G threshold (project row 2 %) |
+| mirror ratio OUT / REF at tt | | 3.99993 | | | extracted, G mirror (limit 4.00 within 0.5 %) |
+| mirror ratio sigma / mean, 30 samples at tt | | 0.265 | | % | extracted, G mirror (limit 1.5, stretch 0.75) |
+| read clamp offset at 100 uA, sigma of 30 samples | | 6.22 (mean 1.82) | | mV | schematic, G clamp_offset |
+| replica clamp offset at 25 uA, sigma of 30 samples | | 4.64 (mean 1.08) | | mV | schematic, G clamp_offset |
+| comparator offset, sigma of 30 samples | | 4.29 (mean 1.37) | | mV | schematic, G cmp_offset |
+| R_TH of the worst mismatch draw, all corners | 1570 (sf_cold) | 1767 to 2184 | 2442 (fs_hot) | ohm | model, Y |
+| bit errors, 31 draws x 134 paths x 5 corners | | 0 | | | model, Y |
+
+The yield sweep (doc/yield.md) finds no bit error for any specified fuse at any corner. Its
+worst draw leaves a factor of 2.05 between the highest R_TH and 5 kohm (fs_hot), and 3.14
+between 500 ohm and the lowest R_TH (sf_cold).
 
 ## Currents
 
-| parameter | value | unit | condition | run |
+| parameter | value | unit | condition | source, run |
 |---|---|---|---|---|
-| supply current while loading, mean from PD falling to READY | 273.22 | uA | tt, 1.2 V, 27 C, all fuses intact, product netlist | F, load (limit 320) |
-| same | 200.72 | uA | ss_cold, 1.08 V, -40 C | S0, load |
-| supply current in power-down | 171.98 | nA | ff_hot, 1.32 V, 125 C, settled transient | F, pd (limit 200) |
-| VDDA drop while loading, peaks included | 29.25 | mV | ss_cold | S0, load (design budget 30) |
-| same | 36.65 | mV | tt | F, load |
-| mirror ratio (OUT / REF) | 3.99993 | - | tt, OUT held at V(PG), core extracted | F, mirror |
-| mirror ratio sigma / mean | 0.265 | % | tt, 30 fixed-seed mismatch samples, core extracted | F, mirror (limit 1.5, stretch 0.75) |
+| analog supply current while loading | 273.22 | uA | tt, mean from PD falling to READY, fuses intact | schematic, G load (limit 320) |
+| same | 200.72 | uA | ss_cold | schematic, S0 load |
+| analog supply current in power-down | 171.98 | nA | ff_hot, header gate at VDD | schematic, G pd (limit 200) |
+| VDDA drop while loading | 36.65 | mV | tt, peaks included | schematic, G load |
+| VDDD current while loading | 116.2 | uA | typical Liberty, 1.2 V, 25 C, 10 MHz | flow, G flow (OpenSTA power report) |
+| VDDD current idle, clock running | 70.5 | uA | same | flow, G flow |
+| model's I_LOAD | 230.9 | uA | tt, static block currents | model parameter, G threshold |
+
+The VDDD figures assume CLK at 10 MHz, SA_Q toggling every second cycle and the other nets
+as OpenSTA propagates them from the registers. They are about 2.5 times what a transistor
+simulation of the kit's flip-flops gives per flop, so they are an upper estimate. The model's
+I_LOAD leaves out the comparator's strobe current and the drivers' switching, so the load
+bench's figure is the one to use.
 
 ## Area
 
 | part | area | source |
 |---|---|---|
-| mirror core (7 x 7 units, R_REF, rings) | 2804.6 um^2 | extracted layout: mirror_core.area_um2 of `signoff run signoff/mirror.toml` (F) |
-| rest of the macro | not given | the other blocks are not drawn and the sequencer's flow is not built |
+| mirror core (7 x 7 units, R_REF, rings) | 2804.6 um^2 | extracted layout, G mirror (mirror_core.area_um2) |
+| sequencer, cells | 9899.4 um^2 | flow, G flow |
+| sequencer, core | 16166.3 um^2 (die 170 x 170 um with its power ring) | flow, G flow |
+| other analog blocks | about 11500 um^2 | estimate: device footprints from the netlists (5750 um^2) doubled for wiring, not drawn |
 
-![mirror core](plots/mirror_core.png)
+## Plots
+
+![read threshold over corners](plots/threshold.png)
+
+![wake and first bits at tt](plots/read_tt.png)
+
+![fuse node extremes at ff_hot](plots/fs_ff_hot.png)
+
+![mirror ratio in mismatch](plots/mirror_ratio.png)
+
+![model yield against blown-fuse resistance](plots/yield.png)
+
+![mirror core layout](plots/mirror_core.png)
+
+The threshold, read and mirror plots are drawn by doc/plots/make_plots.py from G's run
+folders (schematic, core extracted), the yield plot by benches/model_yield.py from Y
+(model), and the layout by layout/plot_mirror.py from the built GDS.

@@ -380,7 +380,7 @@ threshold back and the agreement row could not fail. None comes from the load be
 (23 minutes a corner).
 
 benches/threshold.py runs these decks at each corner with signoff's header and netlist in
-place of their own models and cells, writes model_params.svh, and bisects site 1 of the
+place of their own models and cells, one after another while the strobed passes run, writes model_params.svh, and bisects site 1 of the
 model under Icarus (tb/model_threshold_tb.sv) to 0.01 %. Each load there must read every
 other site intact. model_error_pct is the worst |100 (R_TH model / R_TH transistors - 1)|
 over the two strobed passes.
@@ -514,8 +514,10 @@ follows the sequencer's timing.
 - A bisection step whose transient stalls is run again at a 0.5 ns and then a 0.2 ns step
   ceiling. A pass that reads only one way widens its bracket by 1.15 squared on that side,
   at most three times.
-- benches/threshold.py runs this deck, then the block runs and the model (see the model
-  section), and prints the transistors' and the model's figures.
+- benches/threshold.py runs the deck's two strobed passes as two ngspice runs (each with its
+  own static sweep) beside the block runs, then the model (see the model section), and
+  prints the transistors' and the model's figures. A corner takes about 65 s of wall time
+  instead of 165 s, so the model fault's five reruns fit CI's 30 minutes.
 - threshold_static sweeps RFUT in DC to V(SN) = V(PG) and prints rth_static_ohm (fuse,
   select and mux), rfuse_static_ohm, rsm_static_ohm (select and mux) and rbl_static_mv.
 
