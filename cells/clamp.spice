@@ -26,7 +26,7 @@ XEP  ENB EN  VDDA VDDA sg13_lv_pmos w=1u   l=0.13u ng=1 $ 2 x the NMOS, drives o
 XSW  RB  ENB VDDA VDDA sg13_lv_pmos w=2u   l=0.3u  ng=1 $ bias enable: a few mV at 5 uA
 XRB  RB  VBN VSS rppd w=0.5u l=350u b=0 m=1            $ 182 kohm: 5 uA at tt
 XDN  VBN VBN VSS VSS  sg13_lv_nmos w=16u l=2u ng=2      $ NMOS diode, two 8/2 um units
-XNP  VBP VBN VSS VSS  sg13_lv_nmos w=8u  l=2u ng=1      $ one unit, 2.5 uA, into the PMOS diode
+XNP  VBP VBN VSS VSS  sg13_lv_nmos w=8u  l=2u ng=1      $ one unit into the PMOS diode, 3.4 uA at its drain voltage
 XDP  VBP VBP VDDA VDDA sg13_lv_pmos w=2u l=1u ng=1      $ PMOS diode: one 2/1 um unit sets VBP
 * ESTIMATED WIRE LOADS
 XCVBN VBN VSS cparasitic c=20f $ VBN: about 150 um of Metal2 to both OTA tails and the bleeds

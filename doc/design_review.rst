@@ -11,9 +11,10 @@ Severity: **high** means a row of the specification or the sign-off itself would
 block would not work; **medium** means a budget or a margin of the plan would not hold;
 **low** means a minor case with a simple fix.
 
-Runs: F is the full ``signoff run`` of each configuration in signoff/ made by the clean-clone
-``.ci/run`` of commit 4c2b7f2 (folders build/signoff/numbr/ and build/signoff/mirror/ of that
-clone; CI's time is at the end of this note). F0 is the previous full run of the schematic before the
+Runs: G is the full ``signoff run`` of each configuration in signoff/ made by the clean-clone
+``.ci/run`` of commit ef574da (folders build/signoff/numbr/ and build/signoff/mirror/ of that
+clone; CI's time is at the end of this note), and F the same of commit 4c2b7f2, whose figures
+G repeats for every bench that both ran. Y is ``make yield``. F0 is the previous full run of the schematic before the
 core was drawn, whose figures are kept where no later run repeats them. S is
 ``signoff sim signoff/numbr.toml BENCH --corner C``, R is ``signoff sim benches/review.toml
 BENCH --corner C`` (``make review``), X is ``signoff sim benches/crossings.toml BENCH
@@ -158,8 +159,8 @@ Findings
        load.
      - Before and after at tt and the worst corner (table below); the timed clean-clone
        ``.ci/run``.
-     - Met: 24.3 min wall and 139.1 CPU-minutes for the whole clean-clone ``.ci/run`` on
-       8 cores (F); see "CI time" below.
+     - Met: 26.1 min wall and 140.6 CPU-minutes for the whole clean-clone ``.ci/run`` on
+       8 cores with the model, the flow and the model fault (G); see "CI time" below.
    * - R12
      - The layout key disarms the mirror schematic fault.
      - high
@@ -172,7 +173,9 @@ Findings
      - Every parameter from its block alone at a forced point; the model fault puts the far
        end of the SN-to-PG resistor on VSS.
      - That fault, caught by model_agreement at every corner.
-     - **Open**: the model comes in the next stage (signoff/pending).
+     - Caught (G): the model's error rises to 8.8 to 24.1 % at the five corners (0.18 to
+       1.53 % without it) while row 1 holds. The threshold bench's passes run apart and widen
+       their bracket when a faulted threshold leaves it (design notes).
    * - R14
      - A layout fault caught only by the list it edits.
      - medium
@@ -214,8 +217,10 @@ Findings
        recorded at sf_cold and fs_hot.
      - threshold_static, 30 samples.
      - Met: every sample within 1.4 to 2.8 kohm, 1839.5 to 2092.3 ohm at tt (F). The spread
-       is larger than the plan's budget: see "Threshold in mismatch" below. The separate offset sigmas of both clamps
-       and the comparator come with the model (open).
+       is larger than the plan's budget: see "Threshold in mismatch" below. The offset
+       sigmas at tt (G, 30 samples each, stretch rows against the budget): read clamp 6.22 mV
+       and replica clamp 4.64 mV against 2 mV, comparator 4.29 mV against 3 mV. The model's
+       yield sweep with these draws finds no bit error at any corner (Y, doc/yield.md).
 
 Threshold in mismatch
 ---------------------
@@ -281,7 +286,19 @@ this stage, F (4c2b7f2), 6 jobs  24.3 min  139.1 min       SIGNOFF PASS mirror, 
                                                            OPEN numbr, exit 0
 again on ce71f67, 6 jobs         20.8 min  117.3 min       the same, every figure of
                                                            numbr the same as in F
+model and flow, 164de07, 6 jobs  30.3 min  139.6 min       SIGNOFF PASS mirror, SIGNOFF
+                                                           OPEN numbr, exit 0; over the
+                                                           30 minutes
+G (ef574da), 6 jobs              26.1 min  140.6 min       the same verdicts and figures
 ================================ ========= =============== ===============================
+
+The model's stage added the sequencer's flow (2.3 min of wall time before the sign-off, 3.6
+CPU-minutes), the block runs and the model in the threshold bench, the offset draws (30
+samples each of clamp_offset and cmp_offset) and the model fault, which reruns the threshold
+bench at five corners. In the run of 164de07 signoff ran that fault's five corners two at a
+time, 127 to 193 s each, and the faults took 423 s. The threshold bench now runs its two
+strobed passes as two ngspice runs beside its block runs, 113 to 115 s a corner in G with
+six jobs beside it, and the faults took 210 s. numbr's spec check took 1197 s in G.
 
 Eight ngspice runs on eight cores cost more CPU time each than one alone: eight copies of one
 threshold_static sample took 12.3 s of CPU each against 7.9 s alone, six took 10.5 s and four

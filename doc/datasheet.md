@@ -13,10 +13,9 @@ through the kit's ORFS flow and OpenSTA).
 
 | run | what was run |
 |---|---|
-| G | clean-clone `.ci/run` of commit 164de07: `make check`, with `signoff run` of signoff/numbr.toml and signoff/mirror.toml |
-| F | clean-clone `.ci/run` of commit 4c2b7f2, kept for figures that G does not print |
+| G | clean-clone `.ci/run` of commit ef574da: `make check`, with `signoff run` of signoff/numbr.toml and signoff/mirror.toml |
 | Y | `make yield` on commit 311479b (the uncommitted changes were comments, tests and the report's wording) |
-| S | `signoff sim signoff/numbr.toml BENCH --corner C` in this tree, S0 before the core was drawn |
+| S0 | `signoff sim signoff/numbr.toml BENCH --corner C` before the core was drawn |
 | R | `signoff sim benches/review.toml BENCH --corner C` (design-review benches) |
 
 Corners are tt, ss_cold, ff_hot, sf_cold and fs_hot, as the locked limits define them. CLK is

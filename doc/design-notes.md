@@ -151,8 +151,10 @@ side, so OUT rises while V(INN) < V(INP).
 - Bias, on only while EN is high. An EN inverter drives the PMOS enable XSW (a few mV at
   5 uA), which feeds an rppd of 182 kohm into the NMOS diode XDN (two units). That is about
   5 uA at tt, (1.18 - 0.27) V / 182 kohm, and 3.6 to 6.5 uA over the corners since it
-  follows VDDA. One NMOS unit sinks 2.5 uA from the PMOS diode XDP, which sets VBP for the
-  followers' 2/1 um units. The bias takes 7.5 uA in all. While EN is low the header holds VBN
+  follows VDDA. One NMOS unit sinks 2.5 uA by design from the PMOS diode XDP, which sets VBP
+  for the followers' 2/1 um units. XNP's drain sits at VBP, well above the diode's own drain
+  voltage, so it carries 3.37 uA at tt and the bias takes 8.5 uA in all, not the 7.5 uA of
+  the plan (bleed.sp, S at tt). The followers' current scales with it and no row moves. While EN is low the header holds VBN
   at VSS and VBP at VDDA and XSW is off, so the bias draws nothing.
 - Each bleed unit is a separate instance, so that it gets a mismatch draw of its own.
 
@@ -342,6 +344,39 @@ The whole-circuit benches run the sequencer inside ngspice through d_cosim and I
 - The delays are set in the file because XSPICE defaults to 1 ns. The input bridge takes
   10 ps, the logic 100 ps from clock to output (in the model card), and the output bridge
   only its ramp.
+- The routed sequencer is slower than that estimate. OpenSTA on the flow's result gives
+  1.05 to 1.32 ns from the falling edge of CLK to WL, COL, EN and HDR_N at the slow corner
+  and 0.44 to 0.56 ns at the fast one, with at most 0.28 ns between row and column (G,
+  flow, no derate). Each read cycle then starts about 1.2 ns later than in the whole-circuit
+  benches, which takes about 1.2 ns off the settling before the strobe. The least settling
+  measured, 37.09 ns at ss_cold (G, read), keeps about 0.9 ns above the 35 ns row after that
+  shift. This is an estimate from the two runs, not a simulation with the routed delays.
+
+## Sequencer flow
+
+flow/config.mk runs the kit's stock ORFS flow on rtl/numbr_seq.sv (`make flow`, work folders
+under build/flow). The flow repairs setup and hold at both the slow and the fast Liberty
+corner (CORNERS = slow fast) with a hold margin of 0.1 ns. The die is 170 um square with the
+power ring in the 20 um around a 130 um core. flow/tracks.tcl and flow/fastroute.tcl put the
+routing tracks on the cells' grid (0.48 um by 0.42 um) and adjust every layer by 0.3, which
+took the flow from 9.8 to 3.7 CPU-minutes. Decap cells are left out of the fill because
+they break rule M1.b after routing.
+
+- flow/numbr_seq.sdc gives CLK 100 ns with 0.2 ns of setup and 0.05 ns of hold
+  uncertainty. SA_CLK is a combinational generated clock on its port, and SA_Q arrives 0.5
+  to 5 ns after it and is captured at the falling edge. PD is asynchronous and only bounded
+  to 5 ns. WL, COL, EN and HDR_N must settle within 2 ns of the falling edge, and Q and READY
+  leave 20 ns to the chip.
+- flow/sta.tcl times the routed block (6_final.odb with its SPEF) at one corner a session
+  with a 5 % derate (0.95 early, 1.05 late). OpenSTA infers no clock-gating check on the AND
+  that makes SA_CLK, so the script finds that gate and checks strb against both edges of CLK
+  there, and folds the margin into the setup and hold figures.
+- benches/flow.py reads the router's DRC report and log, runs sta.tcl at slow, fast and
+  typical, and prints route_violations, slack_slow_ns and slack_fast_ns (each the worst of
+  setup and hold), the areas and the VDDD current from the typical power report.
+- With the same core count two runs gave the same result from synthesis on. With
+  NUM_CORES = 2 the router took another path (4.5 CPU-minutes); its result was not
+  timed, so a machine with another core count must pass the rows on its own run.
 
 ## Real-number model
 
@@ -664,11 +699,13 @@ from the repository root, read cases first).
   1.9006 us, READY stays low (ready_fall 0) and site 12 peaks at 0.285 V. pd_garbled is
   pd_ok without the READY column.
 
-`python3 doc/plots/make_plots.py RUN_TT RUN_FF_HOT` draws the datasheet's plots from the
-read bench's folders at tt and ff_hot (`make plots` passes those of `make check`). It writes
-read_tt.png (the wake and the first bits at tt, with PD, READY, SA_CLK, DIS, RBL and VREF)
-and fs_ff_hot.png (the highest and lowest V(FS[k]) of each site over the read at ff_hot)
-next to itself. The PNG files are committed and their run folders are not.
+`python3 doc/plots/make_plots.py RUN` draws the datasheet's plots from the out folder of a
+`signoff run signoff/numbr.toml` (`make plots` passes build/signoff/numbr). It writes
+read_tt.png (the wake and the first bits at tt, with PD, READY, SA_CLK, DIS, RBL and VREF),
+fs_ff_hot.png (the highest and lowest V(FS[k]) of each site over the read at ff_hot),
+threshold.png (both strobed thresholds, the static one and the model's at each corner) and
+mirror_ratio.png (the 30 mismatch samples of the mirror ratio) next to itself. The PNG files
+are committed and their run folders are not.
 
 # Design failures
 
