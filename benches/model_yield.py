@@ -91,7 +91,8 @@ def run_model(folder, params, case_list):
         for r, b in case_list:
             f.write(f"{r:.9g} {b}\n")
     vvp = os.path.abspath(os.path.join(folder, "model_yield.vvp"))
-    p = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", folder, "-s", "model_yield_tb", "-o", vvp]
+    p = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", folder, "-I", os.path.join(ROOT, "tb"),
+                        "-s", "model_yield_tb", "-o", vvp]
                        + [os.path.join(ROOT, s) for s in MODEL], capture_output=True, text=True)
     if p.returncode != 0:
         raise YieldError(f"iverilog: {p.stderr.strip()}")

@@ -8,13 +8,18 @@ class MeasureError(Exception):
 
 # READING
 
-def read_table(path):
-    """{name: [floats]} of an ngspice wrdata file (wr_singlescale, wr_vecnames), time first."""
+def read_rows(path):
+    """The fields of each non-blank line of a text file."""
     try:
         with open(path) as f:
-            lines = [ln.split() for ln in f if ln.strip()]
+            return [ln.split() for ln in f if ln.strip()]
     except OSError as e:
         raise MeasureError(f"cannot read {path}: {e}")
+
+
+def read_table(path):
+    """{name: [floats]} of an ngspice wrdata file (wr_singlescale, wr_vecnames), time first."""
+    lines = read_rows(path)
     if len(lines) < 3:
         raise MeasureError(f"{path}: no data")
     names = lines[0]
@@ -42,11 +47,7 @@ def read_summary(path):
     """(vdd, {k: q}, {k: (vmax, vmin)}) from 'vdd V', 'q K V' and 'fs K VMAX VMIN' lines."""
     vdd = None
     q, fs = {}, {}
-    try:
-        with open(path) as f:
-            rows = [ln.split() for ln in f if ln.strip()]
-    except OSError as e:
-        raise MeasureError(f"cannot read {path}: {e}")
+    rows = read_rows(path)
     for i, row in enumerate(rows, start=1):
         try:
             if row[0] == "vdd" and len(row) == 2:
@@ -212,11 +213,7 @@ def read_threshold_log(path):
     """(vdd, {pass: [(r, decision, vrbl, vfs)]}) from thr_iter.txt."""
     vdd = None
     passes = {}
-    try:
-        with open(path) as f:
-            rows = [ln.split() for ln in f if ln.strip()]
-    except OSError as e:
-        raise MeasureError(f"cannot read {path}: {e}")
+    rows = read_rows(path)
     for i, row in enumerate(rows, start=1):
         try:
             if row[0] == "vdd" and len(row) == 2:

@@ -166,8 +166,8 @@ def model_threshold(run, params):
             f.write(f"localparam real P_{name} = {value:.9g};\n")
     vvp = os.path.abspath(os.path.join(run, "model_threshold.vvp"))
     srcs = [os.path.join(ROOT, s) for s in MODEL]
-    p = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", run, "-s", "model_threshold_tb",
-                        "-o", vvp] + srcs, capture_output=True, text=True)
+    p = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", run, "-I", os.path.join(ROOT, "tb"),
+                        "-s", "model_threshold_tb", "-o", vvp] + srcs, capture_output=True, text=True)
     if p.returncode != 0:
         raise BenchError(f"iverilog: {p.stderr.strip()}")
     p = subprocess.run(["vvp", "-n", vvp], cwd=run, capture_output=True, text=True)

@@ -8,22 +8,7 @@ module model_yield_tb;
 
     localparam int N_MAX = 1024;        // cases a run
 
-    logic        CLK = 1'b0, PD = 1'b1;
-    real         VREF = 0.2;
-    logic [63:0] Q;
-    logic        READY;
-
-    numbr_model #(
-        .K(P_K), .R_REF(P_R_REF), .I_B(P_I_B), .I_BR(P_I_BR),
-        .VOS_M(P_VOS_M), .VOS_R(P_VOS_R), .VOS_C(P_VOS_C), .Z_SN(P_Z_SN),
-        .T_WAKE_NS(P_T_WAKE_NS), .I_LOAD(P_I_LOAD), .I_PD(P_I_PD)
-    ) dut (.CLK, .PD, .VREF, .Q, .READY);
-
-    // 10 MHz, low 48 ns
-    always begin
-        #52 CLK = 1'b0;
-        #48 CLK = 1'b1;
-    end
+    `include "model_harness.svh"
 
     real r [0:N_MAX-1];
     int  blown [0:N_MAX-1];
@@ -44,16 +29,7 @@ module model_yield_tb;
         for (first = 0; first < n; first += 64) begin
             for (int i = 0; i < 64; i++)
                 dut.rpath[i] = (first + i < n) ? r[first + i] : 500.0;
-            PD = 1'b1;
-            #200 PD = 1'b0;
-            fork : wait_ready
-                wait (READY === 1'b1);
-                begin
-                    #10000 $display("model_yield: no READY");
-                    $fatal(1);
-                end
-            join_any
-            disable wait_ready;
+            wake("model_yield");
             for (int i = 0; i < 64 && first + i < n; i++)
                 $display("case %.6g %0d %b", r[first + i], blown[first + i], Q[i]);
         end
