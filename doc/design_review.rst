@@ -12,7 +12,7 @@ block would not work; **medium** means a budget or a margin of the plan would no
 **low** means a minor case with a simple fix.
 
 Runs: G is the full ``signoff run`` of each configuration in signoff/ made by the clean-clone
-``.ci/run`` of commit ef574da (folders build/signoff/numbr/ and build/signoff/mirror/ of that
+``.ci/run`` of commit 16f51f1 (folders build/signoff/numbr/ and build/signoff/mirror/ of that
 clone; CI's time is at the end of this note), and F the same of commit 4c2b7f2, whose figures
 G repeats for every bench that both ran. Y is ``make yield``. F0 is the previous full run of the schematic before the
 core was drawn, whose figures are kept where no later run repeats them. S is
@@ -159,7 +159,7 @@ Findings
        load.
      - Before and after at tt and the worst corner (table below); the timed clean-clone
        ``.ci/run``.
-     - Met: 26.1 min wall and 140.6 CPU-minutes for the whole clean-clone ``.ci/run`` on
+     - Met: 26.7 min wall and 144.6 CPU-minutes for the whole clean-clone ``.ci/run`` on
        8 cores with the model, the flow and the model fault (G); see "CI time" below.
    * - R12
      - The layout key disarms the mirror schematic fault.
@@ -289,7 +289,9 @@ again on ce71f67, 6 jobs         20.8 min  117.3 min       the same, every figur
 model and flow, 164de07, 6 jobs  30.3 min  139.6 min       SIGNOFF PASS mirror, SIGNOFF
                                                            OPEN numbr, exit 0; over the
                                                            30 minutes
-G (ef574da), 6 jobs              26.1 min  140.6 min       the same verdicts and figures
+threshold passes apart, ef574da  26.1 min  140.6 min       the same verdicts and figures
+G (16f51f1), 6 jobs              26.7 min  144.6 min       the same verdicts; every figure
+                                                           as in the run of ef574da
 ================================ ========= =============== ===============================
 
 The model's stage added the sequencer's flow (2.3 min of wall time before the sign-off, 3.6
@@ -297,8 +299,8 @@ CPU-minutes), the block runs and the model in the threshold bench, the offset dr
 samples each of clamp_offset and cmp_offset) and the model fault, which reruns the threshold
 bench at five corners. In the run of 164de07 signoff ran that fault's five corners two at a
 time, 127 to 193 s each, and the faults took 423 s. The threshold bench now runs its two
-strobed passes as two ngspice runs beside its block runs, 113 to 115 s a corner in G with
-six jobs beside it, and the faults took 210 s. numbr's spec check took 1197 s in G.
+strobed passes as two ngspice runs beside its block runs, 120 to 128 s a corner in G with
+six jobs beside it, and the faults took 216 s. numbr's spec check took 1227 s in G.
 
 Eight ngspice runs on eight cores cost more CPU time each than one alone: eight copies of one
 threshold_static sample took 12.3 s of CPU each against 7.9 s alone, six took 10.5 s and four

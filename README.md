@@ -58,7 +58,7 @@ short block runs at each corner, and the sequencer goes through the kit's stock 
 
 ## Results
 
-Run G is the clean-clone `.ci/run` of commit ef574da (`make check`, whose `signoff run` wrote
+Run G is the clean-clone `.ci/run` of commit 16f51f1 (`make check`, whose `signoff run` wrote
 build/signoff/numbr/ and build/signoff/mirror/ in that clone): SIGNOFF PASS for mirror, and
 SIGNOFF OPEN for numbr with its one miss, rbl_at_strobe, on signoff/pending. Y is `make
 yield`. The source of each figure is the schematic with the mirror core extracted (every

@@ -13,7 +13,7 @@ through the kit's ORFS flow and OpenSTA).
 
 | run | what was run |
 |---|---|
-| G | clean-clone `.ci/run` of commit ef574da: `make check`, with `signoff run` of signoff/numbr.toml and signoff/mirror.toml |
+| G | clean-clone `.ci/run` of commit 16f51f1: `make check`, with `signoff run` of signoff/numbr.toml and signoff/mirror.toml |
 | Y | `make yield` on commit 311479b (the uncommitted changes were comments, tests and the report's wording) |
 | S0 | `signoff sim signoff/numbr.toml BENCH --corner C` before the core was drawn |
 | R | `signoff sim benches/review.toml BENCH --corner C` (design-review benches) |

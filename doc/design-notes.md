@@ -551,7 +551,7 @@ follows the sequencer's timing.
   at most three times.
 - benches/threshold.py runs the deck's two strobed passes as two ngspice runs (each with its
   own static sweep) beside the block runs, then the model (see the model section), and
-  prints the transistors' and the model's figures. A corner takes about 65 s of wall time
+  prints the transistors' and the model's figures. A corner alone takes about 65 s of wall time
   instead of 165 s, so the model fault's five reruns fit CI's 30 minutes.
 - threshold_static sweeps RFUT in DC to V(SN) = V(PG) and prints rth_static_ohm (fuse,
   select and mux), rfuse_static_ohm, rsm_static_ohm (select and mux) and rbl_static_mv.
