@@ -10,17 +10,17 @@ cmp_offset: comparator input offset with the macro's input impedances, by bisect
 * supply, strobe and common mode
 VDDA vdda 0 {vdd-0.02} $ header drop at threshold
 VCK ck 0 pulse(0 {vddd} 19.9n 0.2n 0.2n 51.8n 100n)
-RCK ck clk 50
+RCK ck clk 50 $ clock source, as in the read benches
 VCM vcm 0 {vcm}
 
 * inputs: PG as 3 pF parallel to 1.5 kohm, SN as in zsn
 VP p vcm 0
 RP p inp 6.4k $ SN at low frequency (zsn at tt)
 CP inp 0 150f $ SN at 100 MHz (zsn at tt, 135 fF) and its 15 fF of wire
-RN vcm inn 1.5k
-CN inn 0 3p
+RN vcm inn 1.5k $ PG's impedance, as in comparator_offset
+CN inn 0 3p $ PG's capacitance, as in comparator_offset
 XDUT inp inn clk q vdda 0 comparator
-CQ q 0 5f
+CQ q 0 5f $ the sequencer's input pin
 
 .options method=gear reltol=1e-4
 .control

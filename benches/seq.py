@@ -61,7 +61,8 @@ def figures(bench, resets):
 
 def compile_bench(folder, top, source, rtl, model):
     target = os.path.join(folder, top + ".vvp")
-    command = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", target, source, model, rtl]
+    command = ["iverilog", "-g2012", "-Wall", "-I", os.path.dirname(source), "-s", top, "-o", target,
+               source, model, rtl]
     done = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     sys.stderr.write(done.stdout)
     if done.returncode != 0 or not os.path.isfile(target):

@@ -32,7 +32,7 @@ XOTAP vref rtop vgr vbn vbp vdda 0 ota5t
 XCLMP rbl sn rtop pg vgm vgr vbn vbp dis en vdda 0 clamp
 XMIR pg sn rtop vdda 0 mirror_core
 XCMP sn pg sa_clk sa_q vdda 0 comparator
-CSQ sa_q 0 5f
+CSQ sa_q 0 5f $ the sequencer's input pin
 
 * wire loads of numbr_analog
 CSN sn 0 15f
@@ -41,8 +41,8 @@ CRT rtop 0 20f
 CVREF vref 0 30f
 
 * fuse path and bit lines
-RF rbl 0 2k
-CBL rbl 0 0.5p
+RF rbl 0 2k $ a path at the nominal threshold
+CBL rbl 0 0.5p $ four bit lines and the mux, as in clamp_op
 
 .options method=gear reltol=1e-4
 .control

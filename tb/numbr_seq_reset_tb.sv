@@ -13,13 +13,7 @@ module numbr_seq_reset_tb;
     logic [63:0] Q;
     logic        READY;
 
-    numbr_model dut (.CLK, .PD, .VREF, .Q, .READY);
-
-    wire        hdr_n  = dut.u_seq.HDR_N;
-    wire        en     = dut.u_seq.EN;
-    wire [15:0] wl     = dut.u_seq.WL;
-    wire [3:0]  col    = dut.u_seq.COL;
-    wire        sa_clk = dut.u_seq.SA_CLK;
+    `include "seq_probes.svh"
 
     // the macro's pins first, then the sequencer's inside it
     wire [87:0] outs = {Q, READY, hdr_n, en, wl, col, sa_clk};

@@ -21,15 +21,7 @@ module numbr_seq_tb;
     logic [63:0] Q;
     logic        READY;
 
-    numbr_model dut (.CLK, .PD, .VREF, .Q, .READY);
-
-    // sequencer pins inside the model
-    wire        hdr_n  = dut.u_seq.HDR_N;
-    wire        en     = dut.u_seq.EN;
-    wire [15:0] wl     = dut.u_seq.WL;
-    wire [3:0]  col    = dut.u_seq.COL;
-    wire        sa_clk = dut.u_seq.SA_CLK;
-    wire        sa_q   = dut.u_seq.SA_Q;
+    `include "seq_probes.svh"
 
     // CHECKS
     int failures = 0;

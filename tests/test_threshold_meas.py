@@ -140,3 +140,17 @@ def test_merge_keeps_one_static_line_and_both_passes(tmp_path):
     f = threshold.transistor_figures(str(tmp_path / "thr_iter.txt"))
     assert f["rth_static_ohm"] == pytest.approx(2000)
     assert f["rth_open_ohm"] == pytest.approx(1960, rel=0.003)
+
+
+def test_for_run_puts_signoff_corner_and_cells_in_place(tmp_path):
+    deck = tmp_path / "benches" / "x.sp"
+    deck.parent.mkdir()
+    deck.write_text("* x: title\n.lib cornerMOSlv.lib mos_tt\n.include ../cells/clamp.spice\n"
+                    ".include ../cells/numbr_analog.spice\n.param vdd=1.2\n.param vddd = 1.2\n"
+                    ".param rfuse=2000\n.include path.inc\nR1 a 0 1k\n.end\n")
+    out = threshold.for_run(str(deck), "H.spice", "N.spice", {"clamp", "mirror_core"}).splitlines()
+    assert out[:3] == ["* x: title", ".include H.spice", ".include N.spice"]
+    assert not any(ln.startswith(".lib") or "clamp.spice" in ln or "vdd" in ln for ln in out)
+    assert f".include {tmp_path / 'cells' / 'numbr_analog.spice'}" in out
+    assert f".include {tmp_path / 'benches' / 'path.inc'}" in out
+    assert ".param rfuse=2000" in out and "R1 a 0 1k" in out

@@ -7,6 +7,11 @@ holds the read bit line RBL at VREF (0.2 V), and the mirror feeds the sense node
 four times the replica current VREF / R_REF. A path that takes more than that current pulls
 SN below the mirror gate PG and reads intact, and a blown path leaves SN above PG.
 
+Figures here name their run. G is the clean-clone `.ci/run` of commit 16f51f1 (the README's
+results), S a `signoff sim signoff/numbr.toml BENCH --corner C` of one bench in this tree,
+and Y the `make yield` of doc/yield.md. All are the schematic with the mirror core extracted
+unless said otherwise.
+
 ## Fuse array and fuse bank
 
 Site k = 4r + c sits in row r = k[5:2] and column c = k[1:0]. Each fuse runs from its site
@@ -359,7 +364,7 @@ under build/flow). The flow repairs setup and hold at both the slow and the fast
 corner (CORNERS = slow fast) with a hold margin of 0.1 ns. The die is 170 um square with the
 power ring in the 20 um around a 130 um core. flow/tracks.tcl and flow/fastroute.tcl put the
 routing tracks on the cells' grid (0.48 um by 0.42 um) and adjust every layer by 0.3, which
-took the flow from 9.8 to 3.7 CPU-minutes. Decap cells are left out of the fill because
+took the flow from 9.8 to 3.7 CPU-minutes (`make flow` by hand on 8 idle cores, user + sys). Decap cells are left out of the fill because
 they break rule M1.b after routing.
 
 - flow/numbr_seq.sdc gives CLK 100 ns with 0.2 ns of setup and 0.05 ns of hold
@@ -420,7 +425,7 @@ model under Icarus (tb/model_threshold_tb.sv) to 0.01 %. Each load there must re
 other site intact. model_error_pct is the worst |100 (R_TH model / R_TH transistors - 1)|
 over the two strobed passes.
 
-I_LOAD (231 uA at tt) is below the load bench's 273 uA because the block runs hold static
+I_LOAD (230.9 uA at tt, G threshold) is below the load bench's 273.22 uA (G load) because the block runs hold static
 points. The comparator's strobe current, the word-line and column drivers and the header's
 decoupling charge are not in it. The datasheet's load current comes from the load bench.
 
