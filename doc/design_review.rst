@@ -292,6 +292,8 @@ model and flow, 164de07, 6 jobs  30.3 min  139.6 min       SIGNOFF PASS mirror, 
 threshold passes apart, ef574da  26.1 min  140.6 min       the same verdicts and figures
 G (16f51f1), 6 jobs              26.7 min  144.6 min       the same verdicts; every figure
                                                            as in the run of ef574da
+after the review, 3af1707         26.1 min  141.5 min       the same verdicts and figures
+                                                           as G; pytest 120 passed
 ================================ ========= =============== ===============================
 
 The model's stage added the sequencer's flow (2.3 min of wall time before the sign-off, 3.6
