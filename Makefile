@@ -10,14 +10,17 @@ PATTERNS := benches/patterns/read_a.inc benches/patterns/read_b.inc
 CORES := $(shell nproc)
 JOBS ?= $(shell n=$(CORES); if [ $$n -ge 6 ]; then echo $$((n - 2)); else echo $$n; fi)
 
-.PHONY: all build layout read sim test check signoff review plots clean
+.PHONY: all build sim-build layout read sim test check signoff review plots clean
 
 all: build
 
 -include mk/seq.mk
 -include mk/flow.mk
 
-build: $(PATTERNS) seq-build layout flow
+build: sim-build flow
+
+# what the transistor benches need (the read needs no flow)
+sim-build: $(PATTERNS) seq-build layout
 
 benches/patterns/%.inc: benches/patterns/%.csv benches/patterns/gen_fuses.py
 	$(PYTHON) benches/patterns/gen_fuses.py $< > $@
@@ -29,11 +32,11 @@ build/layout/mirror_core.gds: layout/mirror_core.py
 	@mkdir -p $(@D)
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
 
-read: build
+read: sim-build
 	signoff sim $(CONFIG) read --corner tt
 	@cat build/signoff/numbr.sim.read/spec/read/tt/post.log
 
-sim: build
+sim: sim-build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: build seq-test

@@ -25,12 +25,12 @@ RDS diss dis 1k
 VSA sas 0 0
 RSA sas sa_clk 1k
 * READ PATH, COMPARATOR AS THE LOAD OF SN AND PG
-XHDR vdd vdda hdr_n en pg vbp vbn vgm vgr 0 header
+XHDR vdd vdda hdr_n en hg pg vbp vbn vgm vgr 0 header
 XMIR pg sn rtop vdda 0 mirror_core
 XCLMP rbl sn rtop pg vgm vgr vbn vbp dis en vdda 0 clamp
 XOTAR vref rbl vgm vbn vbp vdda 0 ota5t
 XOTAP vref rtop vgr vbn vbp vdda 0 ota5t
-XCMP sn pg sa_clk sa_q vdda 0 comparator
+XCMP sn pg sa_clk en hg sa_q vdda 0 comparator
 CSN sn 0 15f
 RF rbl 0 {rfuse}
 CBL rbl 0 0.5p

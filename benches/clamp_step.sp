@@ -32,12 +32,12 @@ VLO lo 0 0
 RLO lo low 1k
 * READ PATH WITH TWO BIT LINES
 * bit lines 60 fF each and RBL 0.5 pF, estimates
-XHDR vdd vdda hdr_n en pg vbp vbn vgm vgr 0 header
+XHDR vdd vdda hdr_n en hg pg vbp vbn vgm vgr 0 header
 XMIR pg sn rtop vdda 0 mirror_core
 XCLMP rbl sn rtop pg vgm vgr vbn vbp dis en vdda 0 clamp
 XOTAR vref rbl vgm vbn vbp vdda 0 ota5t
 XOTAP vref rtop vgr vbn vbp vdda 0 ota5t
-XCMP sn pg sa_clk sa_q vdda 0 comparator
+XCMP sn pg sa_clk en hg sa_q vdda 0 comparator
 CSAQ sa_q 0 5f
 CSN sn 0 15f
 XMUX bl0 bl1 bl2 bl3 coli0 coli1 low low rbl dis vdda 0 col_mux

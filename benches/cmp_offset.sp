@@ -19,7 +19,7 @@ RP p inp 6.4k $ SN at low frequency (zsn at tt)
 CP inp 0 150f $ SN at 100 MHz (zsn at tt, 135 fF) and its 15 fF of wire
 RN vcm inn 1.5k $ PG's impedance, as in comparator_offset
 CN inn 0 3p $ PG's capacitance, as in comparator_offset
-XDUT inp inn clk q vdda 0 comparator
+XDUT inp inn clk vdda 0 q vdda 0 comparator
 CQ q 0 5f $ the sequencer's input pin
 
 .options method=gear reltol=1e-4

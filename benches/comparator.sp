@@ -41,7 +41,7 @@ VCM vcm 0 {vcm}
 * A: the review case, 1 kohm on each input
 RPA vin inpa 1k
 RNA vcm inna 1k
-XA inpa inna clka qa vdda_a 0 comparator
+XA inpa inna clka vdda_a 0 qa vdda_a 0 comparator
 CQA qa 0 5f
 
 * B: the macro's impedances (PG 3 pF and 1.5 kohm, SN 50 fF fed through 100 kohm)
@@ -49,7 +49,7 @@ RPB vin inpb 100k
 CPB inpb 0 50f
 RNB vcm innb 1.5k
 CNB innb 0 3p
-XB inpb innb clkb qb vdda_b 0 comparator
+XB inpb innb clkb vdda_b 0 qb vdda_b 0 comparator
 CQB qb 0 5f
 
 .control

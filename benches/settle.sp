@@ -26,12 +26,12 @@ VSA sas 0 0
 RSA sas sa_clk 1k
 
 * read path as numbr_analog wires it
-XHDR vdd vdda hdr_n en pg vbp vbn vgm vgr 0 header
+XHDR vdd vdda hdr_n en hg pg vbp vbn vgm vgr 0 header
 XOTAR vref rbl vgm vbn vbp vdda 0 ota5t
 XOTAP vref rtop vgr vbn vbp vdda 0 ota5t
 XCLMP rbl sn rtop pg vgm vgr vbn vbp dis en vdda 0 clamp
 XMIR pg sn rtop vdda 0 mirror_core
-XCMP sn pg sa_clk sa_q vdda 0 comparator
+XCMP sn pg sa_clk en hg sa_q vdda 0 comparator
 CSQ sa_q 0 5f $ the sequencer's input pin
 
 * wire loads of numbr_analog

@@ -1,5 +1,5 @@
 * comparator: PMOS-input StrongARM latch, NOR SR latch and strobe buffer
-.subckt comparator INP INN SA_CLK SA_Q VDDA VSS
+.subckt comparator INP INN SA_CLK EN HG SA_Q VDDA VSS
 
 * STROBE BUFFER, CKN LOW EVALUATES
 XB1P CK1  SA_CLK VDDA VDDA sg13_lv_pmos w=1u   l=0.13u ng=1  $ small first stage: about 2 fF on the sequencer's buffer

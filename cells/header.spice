@@ -1,5 +1,5 @@
 * header: PMOS power header, its gate buffer, the VDDA decoupling and the bias-enable switches
-.subckt header VDD VDDA HDR_N EN PG VBP VBN VGM VGR VSS
+.subckt header VDD VDDA HDR_N EN HG PG VBP VBN VGM VGR VSS
 * HDR_N BUFFER ON VDD
 * L = 0.2 um cuts the buffer's own leakage from VDD in power-down.
 XH1N HB HDR_N VSS VSS sg13_lv_nmos w=0.5u l=0.2u ng=1 $ stage 1: near minimum, drives only stage 2 (about 8 fF)
