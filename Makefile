@@ -25,12 +25,15 @@ sim-build: $(PATTERNS) seq-build layout
 benches/patterns/%.inc: benches/patterns/%.csv benches/patterns/gen_fuses.py
 	$(PYTHON) benches/patterns/gen_fuses.py $< > $@
 
-# the drawn mirror core (never committed)
-layout: build/layout/mirror_core.gds
+# the drawn blocks, one script each (never committed)
+# The kit's PCells fail when two KLayout runs draw at once (no PCell cell returned), so the
+# runs take turns on a lock file.
+LAYOUTS := $(patsubst layout/%.py,build/layout/%.gds,$(filter-out layout/plot_%.py,$(wildcard layout/*.py)))
+layout: $(LAYOUTS)
 
-build/layout/mirror_core.gds: layout/mirror_core.py
+build/layout/%.gds: layout/%.py
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $<
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/numbr-pcells.lock klayout -zz -r $<
 
 read: sim-build
 	signoff sim $(CONFIG) read --corner tt
