@@ -5,7 +5,7 @@ bleed: read and replica bleed currents of the clamp alone, RBL and RTOP at 0.2 V
 .include ../cells/clamp.spice
 .param vdd=1.2
 .param vddd=1.2
-.param vpg={vdd-0.57} $ mirror gate: header drop 20 mV, Vsg 0.55 V at 27.5 uA (tt)
+.param vpg={vdd-0.59} $ mirror gate: header drop 20 mV, Vsg 0.57 V at 32.5 uA (tt)
 
 * supply and controls
 VDDA vdda 0 {vdd-0.02} $ header drop at threshold

@@ -6,7 +6,7 @@ clamp_offset: offsets of the read and replica clamps at their forced source curr
 .include ../cells/ota5t.spice
 .param vdd=1.2
 .param vddd=1.2
-.param vpg={vdd-0.57} $ mirror gate: header drop 20 mV, Vsg 0.55 V at 27.5 uA (tt)
+.param vpg={vdd-0.59} $ mirror gate: header drop 20 mV, Vsg 0.57 V at 32.5 uA (tt)
 
 * supply, reference and controls
 VDDA vdda 0 {vdd-0.02} $ header drop at threshold
@@ -18,8 +18,8 @@ VDS diss 0 0
 RDS diss dis 1k
 
 * forced points
-IRBL rbl 0 100u $ fuse path at threshold; the read CG carries 110 uA with its bleed
-IRT rtop 0 25u   $ in place of R_REF; the replica CG carries 27.5 uA
+IRBL rbl 0 100u $ fuse path at threshold; the read CG carries 130 uA with its bleed
+IRT rtop 0 25u   $ in place of R_REF; the replica CG carries 32.5 uA
 VSN sn 0 {vpg}
 VPG pg 0 {vpg}
 

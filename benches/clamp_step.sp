@@ -52,7 +52,7 @@ CRBL rbl 0 0.5p
 RPREV bl0 0 500
 RFUT bl1 0 2000
 .options method=gear reltol=1e-4
-.save v(sn) v(pg) v(rbl) v(vgm) v(dis) v(sa_q) v(vref) v(pv) v(bl1)
+.save v(sn) v(pg) v(rbl) v(vgm) v(dis) v(sa_q) v(vref) v(pv) v(bl1) v(xotar.ln)
 .control
 op
 let vdv = v(pv)
@@ -103,6 +103,11 @@ set dst_1 = "$&dstm"
 set q_1 = "$&qb"
 set ov_1 = "$&ov"
 set fm_1 = "$&fmax"
+let vsg = v(xotar.ln) - v(rbl)
+meas tran vsgmin min vsg from=$tge_s to=300n
+meas tran vsgst find vsg at=247n
+let lag = 1000 * (vsgst - vsgmin)
+set lag_1 = "$&lag"
 echo "case 1: prev 500 fut $rlo_s: gap $&gap ns, SN-PG $&d30m mV at 30 ns, $&dstm mV at the strobe, SA_Q $&qb, RBL peak over VREF $&ov mV"
 * case 2
 alter rprev = 500
@@ -131,6 +136,11 @@ set dst_2 = "$&dstm"
 set q_2 = "$&qb"
 set ov_2 = "$&ov"
 set fm_2 = "$&fmax"
+let vsg = v(xotar.ln) - v(rbl)
+meas tran vsgmin min vsg from=$tge_s to=300n
+meas tran vsgst find vsg at=247n
+let lag = 1000 * (vsgst - vsgmin)
+set lag_2 = "$&lag"
 echo "case 2: prev 500 fut $rhi_s: gap $&gap ns, SN-PG $&d30m mV at 30 ns, $&dstm mV at the strobe, SA_Q $&qb, RBL peak over VREF $&ov mV"
 * case 3
 alter rprev = 1e9
@@ -159,6 +169,11 @@ set dst_3 = "$&dstm"
 set q_3 = "$&qb"
 set ov_3 = "$&ov"
 set fm_3 = "$&fmax"
+let vsg = v(xotar.ln) - v(rbl)
+meas tran vsgmin min vsg from=$tge_s to=300n
+meas tran vsgst find vsg at=247n
+let lag = 1000 * (vsgst - vsgmin)
+set lag_3 = "$&lag"
 echo "case 3: prev 1e9 fut $rlo_s: gap $&gap ns, SN-PG $&d30m mV at 30 ns, $&dstm mV at the strobe, SA_Q $&qb, RBL peak over VREF $&ov mV"
 * case 4
 alter rprev = 1e9
@@ -187,6 +202,11 @@ set dst_4 = "$&dstm"
 set q_4 = "$&qb"
 set ov_4 = "$&ov"
 set fm_4 = "$&fmax"
+let vsg = v(xotar.ln) - v(rbl)
+meas tran vsgmin min vsg from=$tge_s to=300n
+meas tran vsgst find vsg at=247n
+let lag = 1000 * (vsgst - vsgmin)
+set lag_4 = "$&lag"
 echo "case 4: prev 1e9 fut $rhi_s: gap $&gap ns, SN-PG $&d30m mV at 30 ns, $&dstm mV at the strobe, SA_Q $&qb, RBL peak over VREF $&ov mV"
 * case 5
 alter rprev = 500
@@ -215,6 +235,11 @@ set dst_5 = "$&dstm"
 set q_5 = "$&qb"
 set ov_5 = "$&ov"
 set fm_5 = "$&fmax"
+let vsg = v(xotar.ln) - v(rbl)
+meas tran vsgmin min vsg from=$tge_s to=300n
+meas tran vsgst find vsg at=247n
+let lag = 1000 * (vsgst - vsgmin)
+set lag_5 = "$&lag"
 echo "case 5: prev 500 fut 1e9: gap $&gap ns, SN-PG $&d30m mV at 30 ns, $&dstm mV at the strobe, SA_Q $&qb, RBL peak over VREF $&ov mV"
 * case 6
 alter rprev = 1e9
@@ -243,6 +268,11 @@ set dst_6 = "$&dstm"
 set q_6 = "$&qb"
 set ov_6 = "$&ov"
 set fm_6 = "$&fmax"
+let vsg = v(xotar.ln) - v(rbl)
+meas tran vsgmin min vsg from=$tge_s to=300n
+meas tran vsgst find vsg at=247n
+let lag = 1000 * (vsgst - vsgmin)
+set lag_6 = "$&lag"
 echo "case 6: prev 1e9 fut 500: gap $&gap ns, SN-PG $&d30m mV at 30 ns, $&dstm mV at the strobe, SA_Q $&qb, RBL peak over VREF $&ov mV"
 * SUMMARY
 * expected SA_Q: 0 for 0.98 x R_TH and 500 ohm, 1 for 1.02 x R_TH and 1 Gohm
@@ -262,6 +292,9 @@ echo "sn_pg_098_strobe_mv = $&s98"
 echo "sn_pg_102_strobe_mv = $&s102"
 let fpk = max(max(max($fm_1, $fm_2), max($fm_3, $fm_4)), max($fm_5, $fm_6))
 echo "vfuse_peak_v = $&fpk"
+* the INN follower trails a fast RBL: its Vsg shrinks by this much below the settled value
+let lagm = max(max(max($lag_1, $lag_2), max($lag_3, $lag_4)), max($lag_5, $lag_6))
+echo "follower_drop_mv = $&lagm"
 echo "gap_min_ns = $&gmin"
 echo "gap_max_ns = $&gmax"
 echo "strobe_errors = $&wrong"

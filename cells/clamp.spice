@@ -1,23 +1,29 @@
 * clamp: common gates of the read and replica clamps, bleeds, gap hold, SN resistor and bias
 .subckt clamp RBL SN RTOP PG VGM VGR VBN VBP DIS EN VDDA VSS
 * COMMON GATES
-XCGM SN  VGM RBL  VSS sg13_lv_nmos w=40u l=0.5u ng=8  $ read CG: 8 fingers of 5 um, vdsat 0.11 V at 110 uA (ss_cold)
-XCGR PG  VGR RTOP VSS sg13_lv_nmos w=10u l=0.5u ng=2  $ replica CG: 2 of the same fingers, exactly 1/4
+* Minimum L raises the CG's Vgs (the halo implant), which lifts VGM above the OTA's floor
+* on an open fuse.
+XCGM SN  VGM RBL  VSS sg13_lv_nmos w=24u l=0.13u ng=8 $ read CG: 8 fingers of 3 um, vds 0.15 V over vdsat at 130 uA (ss_cold)
+XCGR PG  VGR RTOP VSS sg13_lv_nmos w=6u l=0.13u ng=2  $ replica CG: 2 of the same fingers, exactly 1/4
 * BLEEDS
 * One instance per unit, so that each gets its own mismatch draw.
-XBM1 RBL  VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1    $ read bleed unit 1 of 4, 2.5 uA
-XBM2 RBL  VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1    $ read bleed unit 2 of 4
-XBM3 RBL  VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1    $ read bleed unit 3 of 4
-XBM4 RBL  VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1    $ read bleed unit 4 of 4
-XBR1 RTOP VBN VSS VSS sg13_lv_nmos w=8u l=2u ng=1    $ replica bleed, 2.5 uA
+XBM1 RBL  VBN VSS VSS sg13_lv_nmos w=24u l=2u ng=3   $ read bleed unit 1 of 4, 7.5 uA: holds VGM above the OTA's floor
+XBM2 RBL  VBN VSS VSS sg13_lv_nmos w=24u l=2u ng=3   $ read bleed unit 2 of 4
+XBM3 RBL  VBN VSS VSS sg13_lv_nmos w=24u l=2u ng=3   $ read bleed unit 3 of 4
+XBM4 RBL  VBN VSS VSS sg13_lv_nmos w=24u l=2u ng=3   $ read bleed unit 4 of 4
+XBR1 RTOP VBN VSS VSS sg13_lv_nmos w=24u l=2u ng=3   $ replica bleed, 7.5 uA
 * GAP HOLD OF VGM
 * While DIS is high the read OTA's tail current flows into XDD, which holds VGM one Vgs up.
-* The CG then carries a quarter of the tail current, less than the bleed, so RBL stays low.
-XDIS VGM DIS GD VSS sg13_lv_nmos w=8u l=0.13u ng=2   $ gap switch: under 10 mV at the 15 uA tail current
-XDD  GD  GD  VSS VSS sg13_lv_nmos w=160u l=0.5u ng=32 $ hold diode: 4 x the CG's W at its L
+* The CG then carries about the tail current, 12.5 uA, under the 30 uA bleed, so RBL stays low.
+XDIS VGM DIS GD VSS sg13_lv_nmos w=8u l=0.13u ng=2   $ gap switch: under 10 mV at the 12.5 uA tail current
+XDD  GD  GD  VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8 $ hold diode: the CG's size, a high hold level for a short climb
 * LOOP COMPENSATION
-XCC  VGM VSS cap_cmim w=11u l=11u                   $ 180 fF: crossover under the open-fuse RBL pole
-XCCR VGR VSS cap_cmim w=10u l=10u                   $ 150 fF: the same on VGR, keeps the two loops alike
+* The OTA's 16 um^2 pair and 4.5 um^2 load add phase lag near crossover, so XCC has a series
+* resistor: its zero gives the phase back without a larger capacitor, which would slow the
+* climb of VGM after each gap.
+XRZ  VGM CCZ VSS rppd w=0.5u l=19u b=0 m=1          $ 9.8 kohm: zero at 90 MHz
+XCC  CCZ VSS cap_cmim w=11u l=11u                   $ 180 fF: crossover 41 MHz on an open fuse, 65 deg
+XCCR VGR VSS cap_cmim w=10u l=10u                   $ 150 fF: 65 deg or more in the replica loop
 * SENSE-NODE RESISTOR
 XRSN SN  PG  VSS rppd w=0.5u l=57u b=0 m=1          $ 30 kohm (114 squares + heads): SN settles in a few ns, no current at SN = PG
 * BIAS

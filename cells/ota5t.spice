@@ -4,15 +4,17 @@
 .subckt ota5t INP INN OUT VBN VBP VDDA VSS
 * INPUT FOLLOWERS
 * A matched pair, each its own instance, bulk on its own source to avoid the body effect.
-XFP  VSS INP LP LP    sg13_lv_pmos w=16u l=0.3u ng=2 $ follower on INP: short L for a fast source node, wide for tail headroom at ff_hot
-XFN  VSS INN LN LN    sg13_lv_pmos w=16u l=0.3u ng=2 $ follower on INN: the same device
-XCP  LP  VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=4  $ follower bias: four 2/1 um units, 10 uA
+* Their Vsg sets the tail node: wider followers lower it, which the open-fuse floor needs
+* and the tail's headroom at ff_hot limits.
+XFP  VSS INP LP LP    sg13_lv_pmos w=36u l=0.6u ng=8 $ follower on INP: Vsg 0.31 V at ff_hot, the tail 13 mV over vdsat
+XFN  VSS INN LN LN    sg13_lv_pmos w=36u l=0.6u ng=8 $ follower on INN: the same device
+XCP  LP  VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=4  $ follower bias: four 2/1 um units, 13 uA
 XCN  LN  VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=4  $ the same on LN
 * PAIR AND MIRROR LOAD
-XM1  DP  LP  TAIL VSS sg13_lv_nmos w=2u l=1u ng=1   $ pair: W/L 2, moderate inversion, wide linear range, low tail node
-XM2  OUT LN  TAIL VSS sg13_lv_nmos w=2u l=1u ng=1   $ pair, output side: vds >= 0.13 V at every corner at threshold
-XL1  DP  DP  VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1 $ mirror diode: small, for a fast mirror pole
-XL2  OUT DP  VDDA VDDA sg13_lv_pmos w=2u l=0.5u ng=1 $ mirror output
+XM1  DP  LP  TAIL VSS sg13_lv_nmos w=5.6u l=2.8u ng=2 $ pair: 16 um^2 for offset, W/L 2 keeps Vgs and the floor
+XM2  OUT LN  TAIL VSS sg13_lv_nmos w=5.6u l=2.8u ng=2 $ pair, output side
+XL1  DP  DP  VDDA VDDA sg13_lv_pmos w=3u l=1.5u ng=2 $ mirror diode: 4.5 um^2 for offset
+XL2  OUT DP  VDDA VDDA sg13_lv_pmos w=3u l=1.5u ng=2 $ mirror output
 * TAIL
-XT   TAIL VBN VSS VSS sg13_lv_nmos w=48u l=2u ng=6  $ six 8/2 um units, 15 uA, about 60 mV/ns on VGM
+XT   TAIL VBN VSS VSS sg13_lv_nmos w=40u l=2u ng=5  $ five 8/2 um units, 12.5 uA: VGM climbs at 44 to 59 mV/ns after a gap
 .ends ota5t
