@@ -18,12 +18,12 @@ XBR1 RTOP VBN VSS VSS sg13_lv_nmos w=24u l=2u ng=3   $ replica bleed, 7.5 uA
 XDIS VGM DIS GD VSS sg13_lv_nmos w=8u l=0.13u ng=2   $ gap switch: under 10 mV at the 12.5 uA tail current
 XDD  GD  GD  VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8 $ hold diode: the CG's size, a high hold level for a short climb
 * LOOP COMPENSATION
-* The OTA's 16 um^2 pair and 4.5 um^2 load add phase lag near crossover, so XCC has a series
+* The OTA's 16 um^2 pair and 13.5 um^2 load add phase lag near crossover, so XCC has a series
 * resistor: its zero gives the phase back without a larger capacitor, which would slow the
 * climb of VGM after each gap.
-XRZ  VGM CCZ VSS rppd w=0.5u l=19u b=0 m=1          $ 9.8 kohm: zero at 90 MHz
-XCC  CCZ VSS cap_cmim w=11u l=11u                   $ 180 fF: crossover 41 MHz on an open fuse, 65 deg
-XCCR VGR VSS cap_cmim w=10u l=10u                   $ 150 fF: 65 deg or more in the replica loop
+XRZ  VGM CCZ VSS rppd w=0.5u l=23u b=0 m=1          $ 11.8 kohm: zero at 75 MHz
+XCC  CCZ VSS cap_cmim w=11u l=11u                   $ 180 fF: crossover 36 MHz on an open fuse, 64 deg
+XCCR VGR VSS cap_cmim w=12u l=12u                   $ 215 fF: 65 deg in the replica loop
 * SENSE-NODE RESISTOR
 XRSN SN  PG  VSS rppd w=0.5u l=57u b=0 m=1          $ 30 kohm (114 squares + heads): SN settles in a few ns, no current at SN = PG
 * BIAS

@@ -13,8 +13,8 @@ XCN  LN  VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=4  $ the same on LN
 * PAIR AND MIRROR LOAD
 XM1  DP  LP  TAIL VSS sg13_lv_nmos w=5.6u l=2.8u ng=2 $ pair: 16 um^2 for offset, W/L 2 keeps Vgs and the floor
 XM2  OUT LN  TAIL VSS sg13_lv_nmos w=5.6u l=2.8u ng=2 $ pair, output side
-XL1  DP  DP  VDDA VDDA sg13_lv_pmos w=3u l=1.5u ng=2 $ mirror diode: 4.5 um^2 for offset
-XL2  OUT DP  VDDA VDDA sg13_lv_pmos w=3u l=1.5u ng=2 $ mirror output
+XL1  DP  DP  VDDA VDDA sg13_lv_pmos w=6u l=2.25u ng=2 $ mirror diode: 13.5 um^2, W/L 2.7 balances the offset of ss_cold and ff_hot
+XL2  OUT DP  VDDA VDDA sg13_lv_pmos w=6u l=2.25u ng=2 $ mirror output
 * TAIL
 XT   TAIL VBN VSS VSS sg13_lv_nmos w=40u l=2u ng=5  $ five 8/2 um units, 12.5 uA: VGM climbs at 44 to 59 mV/ns after a gap
 .ends ota5t
