@@ -6,7 +6,7 @@
 * A matched pair, each its own instance, bulk on its own source to avoid the body effect.
 * Their Vsg sets the tail node: wider followers lower it, which the open-fuse floor needs
 * and the tail's headroom at ff_hot limits.
-XFP  VSS INP LP LP    sg13_lv_pmos w=36u l=0.6u ng=8 $ follower on INP: Vsg 0.31 V at ff_hot, the tail 13 mV over vdsat
+XFP  VSS INP LP LP    sg13_lv_pmos w=36u l=0.6u ng=8 $ follower on INP: Vsg 0.31 V at ff_hot, the tail 14 mV over vdsat
 XFN  VSS INN LN LN    sg13_lv_pmos w=36u l=0.6u ng=8 $ follower on INN: the same device
 XCP  LP  VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=4  $ follower bias: four 2/1 um units, 13 uA
 XCN  LN  VBP VDDA VDDA sg13_lv_pmos w=8u l=1u ng=4  $ the same on LN
@@ -16,5 +16,5 @@ XM2  OUT LN  TAIL VSS sg13_lv_nmos w=5.6u l=2.8u ng=2 $ pair, output side
 XL1  DP  DP  VDDA VDDA sg13_lv_pmos w=6u l=2.25u ng=2 $ mirror diode: 13.5 um^2, W/L 2.7 balances the offset of ss_cold and ff_hot
 XL2  OUT DP  VDDA VDDA sg13_lv_pmos w=6u l=2.25u ng=2 $ mirror output
 * TAIL
-XT   TAIL VBN VSS VSS sg13_lv_nmos w=40u l=2u ng=5  $ five 8/2 um units, 12.5 uA: VGM climbs at 44 to 59 mV/ns after a gap
+XT   TAIL VBN VSS VSS sg13_lv_nmos w=40u l=2u ng=5  $ five 8/2 um units, 12.5 uA: VGM climbs at 69 to 98 mV/ns (10-90 %) after a gap
 .ends ota5t
