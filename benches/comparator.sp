@@ -55,8 +55,11 @@ CQB qb 0 5f
 .control
 * FIGURES
 save v(vin) v(vcm) v(vdda_a) v(clka) v(qa) v(qb) v(inpa) v(inna) v(inpb) v(innb) v(xa.t) v(xa.ckn) i(vsa)
-tran 20p 1620n
+* A 5 ps step ceiling, as in comparator_offset: with 20 ps the decision within about 1 mV of
+* the threshold depended on the step control.
+tran 20p 1620n 0 5p
 linearize
+let tend = time[length(time) - 1]
 let dt = 20p
 let td = 20n
 let tper = 100n
@@ -213,6 +216,11 @@ let tdrop_mv = 1000*tdrop
 if ncq < 8
   echo "comparator bench: only $&ncq decision changes found"
   let tcq_ns = 1000
+end
+if tend lt 1.619e-6
+  echo "comparator bench: the transient stopped at $&tend s"
+  let nerr = 1000
+  let nerr_sn = 1000
 end
 echo "errors = $&nerr"
 echo "errors_sn = $&nerr_sn"

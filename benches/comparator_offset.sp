@@ -58,8 +58,16 @@ while k < 18
   end
   alter vpa dc = $&ma
   alter vpb dc = $&mb
-  tran 0.1n 170n
+  * A 5 ps step ceiling: at the default 0.1 ns the decision within about 1 mV of the
+  * threshold flipped back and forth with dv at ff_hot, and the offset moved by 2 mV with reltol.
+  tran 0.1n 170n 0 5p
   let n = length(v(qa))
+  let tend = time[n-1]
+  if tend lt 1.699e-7
+    let oka = 0
+    let okb = 0
+    echo "comparator_offset: trial $&k stopped at $&tend s"
+  end
   let vth = v(vdda_a)[0]/2
   let da = 0
   if v(qa)[n-1] > vth

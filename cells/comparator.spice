@@ -16,15 +16,17 @@ XMP1 D1   INP  T    VDDA sg13_lv_pmos w=4u   l=0.2u  ng=2  $ input pair: wide fo
 XMP2 D2   INN  T    VDDA sg13_lv_pmos w=4u   l=0.2u  ng=2  $ the same device on PG (matched pair)
 * kick-back cancellation
 * Each device is inverted while CKN is high and releases its channel charge onto its gate as
-* CKN falls, against the charge that T and D1/D2 push into the inputs. The width came from a
-* bisection of the offset with SN's impedance.
-XMK1 CKN  INP  CKN  VDDA sg13_lv_pmos w=1.75u l=0.2u ng=2  $ same L and finger count as the pair, so it tracks Vth
-XMK2 CKN  INN  CKN  VDDA sg13_lv_pmos w=1.75u l=0.2u ng=2  $ the same on PG, keeps both inputs alike
+* CKN falls, against the charge that T and D1/D2 push into the inputs. At the pair's 0.2 um the
+* cancellation fell short at ff_hot and overshot at ss_cold (offset -4.5 to +2.4 mV); at 0.25 um
+* the channel share of its charge follows the pair's kick over the corners. The width came from
+* a bisection of the offset with SN's impedance at each corner.
+XMK1 CKN  INP  CKN  VDDA sg13_lv_pmos w=1.58u l=0.25u ng=2  $ canceller on SN
+XMK2 CKN  INN  CKN  VDDA sg13_lv_pmos w=1.58u l=0.25u ng=2  $ the same on PG, keeps both inputs alike
 * regeneration and resets
-XMP3 ON   OP   D1   VDDA sg13_lv_pmos w=2u   l=0.13u ng=1  $ cross-coupled PMOS: regeneration, passes D1 to ON
-XMP4 OP   ON   D2   VDDA sg13_lv_pmos w=2u   l=0.13u ng=1
-XMN3 ON   OP   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1  $ cross-coupled NMOS: completes the latch, full swing
-XMN4 OP   ON   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XMP3 ON   OP   D1   VDDA sg13_lv_pmos w=2u   l=0.13u ng=2  $ cross-coupled PMOS: regeneration, passes D1 to ON; two fingers for ABBA
+XMP4 OP   ON   D2   VDDA sg13_lv_pmos w=2u   l=0.13u ng=2
+XMN3 ON   OP   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=2  $ cross-coupled NMOS: completes the latch, full swing
+XMN4 OP   ON   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=2
 XMR1 ON   CKN  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ reset: outputs low while SA_CLK is low
 XMR2 OP   CKN  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMR3 D1   CKN  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ reset: D nodes low too, no memory of the last decision
@@ -39,12 +41,20 @@ XL2PA L2A  OP   VDDA VDDA sg13_lv_pmos w=1u   l=0.13u ng=1  $ series PMOS of NOR
 XL2PB QB   Q    L2A  VDDA sg13_lv_pmos w=1u   l=0.13u ng=1
 XL2NA QB   OP   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 XL2NB QB   Q    VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
-* output inverter on QB, keeps the load off the latch
-XOP  SA_Q QB   VDDA VDDA sg13_lv_pmos w=2u   l=0.13u ng=1  $ drives the sequencer's input buffer and the wire
-XON  SA_Q QB   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
-* dummy inverter on Q, keeps the latch symmetric
+* dummy inverter on Q, the same load as SA_Q's NOR puts on QB
 XQP  QD   Q    VDDA VDDA sg13_lv_pmos w=2u   l=0.13u ng=1  $ dummy inverter, output unused
 XQN  QD   Q    VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+
+* OUTPUT STAGE, LOW WHILE EN IS LOW
+* SA_Q = NOR(QB, ENB) drives the sequencer's VDDD input, so it must sit at a rail whenever the
+* bias is off. The header gate HG then holds it at VSS while VDDA decays through leakage.
+XE1P ENB  EN   VDDA VDDA sg13_lv_pmos w=1u   l=0.13u ng=1  $ EN inverter, minimum
+XE1N ENB  EN   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
+XOE  OA   ENB  VDDA VDDA sg13_lv_pmos w=2u   l=0.13u ng=1  $ series enable, as wide as the output PMOS
+XOP  SA_Q QB   OA   VDDA sg13_lv_pmos w=2u   l=0.13u ng=1  $ drives the sequencer's input buffer and the wire
+XON  SA_Q QB   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
+XOF  SA_Q ENB  VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1  $ forces SA_Q low while EN is low
+XHQ  SA_Q HG   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ hold while the header is off; gate on VDD
 
 * ESTIMATED WIRE LOADS
 XCCK CKN  VSS cparasitic c=3f  $ CKN: about 20 um of Metal1/Metal2 to the tail and four resets
