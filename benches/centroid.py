@@ -2,11 +2,25 @@ import math
 import os
 import re
 import sys
+from collections import namedtuple
 
-GDS = "build/layout/mirror_core.gds"
-TOP = "mirror_core"
-GROUPS = ("PG", "OUT")  # drain nets of REF and OUT, by their labels
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# MATCHED GROUPS OF EACH DRAWN BLOCK
+# A group is (device type, gate net, source or drain net); None matches any net. Ports are named
+# by their pin labels, inner nets by a text on the TEXT layer (63/0) over their Metal1, which
+# only this bench reads. A pair's two groups are printed under their own names.
+Group = namedtuple("Group", "kind gate diffusion")
+BLOCKS = {
+    "mirror_core": {
+        "pairs": {"ref_out": (("ref", Group("PMOS", None, "PG")), ("out", Group("PMOS", None, "OUT")))},
+        "array": {"units": 49, "grid": 7, "dummy_net": "VDDA", "source_net": "VDDA"},
+        "wiring": ("PG", "OUT"),
+    },
+}
+
+Unit = namedtuple("Unit", "x y width kind gate diffusions")  # diffusions: ((net, x, y), (net, x, y))
+TEXT_LAYER = (63, 0)
 
 
 class CentroidError(Exception):
@@ -26,23 +40,70 @@ def centroid(units):
             sum(y * width for _, y, width in units) / total)
 
 
-def group_by_drain(devices, nets=GROUPS):
-    """Units [(x, y, width, net_a, net_b)] by the group net on either diffusion."""
-    groups = {net: [] for net in nets}
-    for x, y, width, net_a, net_b in devices:
-        found = {net_a, net_b} & set(nets)
-        if len(found) > 1:
-            raise CentroidError(f"unit at ({x:.3f}, {y:.3f}) joins {' and '.join(sorted(found))}")
-        if found:
-            groups[found.pop()].append((x, y, width))
-    for net, units in groups.items():
-        if not units:
-            raise CentroidError(f"no unit drains into {net}")
+def offset(first, second):
+    return math.hypot(first[0] - second[0], first[1] - second[1])
+
+
+def member(unit, group):
+    if unit.kind != group.kind:
+        return False
+    if group.gate is not None and unit.gate != group.gate:
+        return False
+    return group.diffusion is None or group.diffusion in [net for net, _, _ in unit.diffusions]
+
+
+def pair_groups(units, first, second):
+    """The units of two groups as [(x, y, width)] each; a unit in both, or an empty group, fails."""
+    groups = ([], [])
+    for unit in units:
+        found = [member(unit, first), member(unit, second)]
+        if all(found):
+            raise CentroidError(f"unit at ({unit.x:.3f}, {unit.y:.3f}) is in both groups of a pair")
+        for index in (0, 1):
+            if found[index]:
+                groups[index].append((unit.x, unit.y, unit.width))
+    for group, units_found in zip((first, second), groups):
+        if not units_found:
+            raise CentroidError(f"no {group.kind} unit with gate {group.gate} on {group.diffusion}")
     return groups
 
 
-def offset(first, second):
-    return math.hypot(first[0] - second[0], first[1] - second[1])
+def source_side(unit, net):
+    """+1 or -1: the side of the gate on which the diffusion on net lies (along the wider spread)."""
+    sides = [(x - unit.x, y - unit.y) for name, x, y in unit.diffusions if name == net]
+    if len(sides) != 1:
+        return 0
+    dx, dy = sides[0]
+    return (1 if dx > 0 else -1) if abs(dx) >= abs(dy) else (2 if dy > 0 else -2)
+
+
+def check_array(units, spec, orientations):
+    """Counts of a unit array: every site filled, the ring all dummies, one orientation."""
+    count, grid, dummy_net = spec["units"], spec["grid"], spec["dummy_net"]
+    if len(units) != count:
+        raise CentroidError(f"{len(units)} units, {count} expected")
+    columns = sorted({round(unit.x, 2) for unit in units})
+    rows = sorted({round(unit.y, 2) for unit in units})
+    if len(columns) != grid or len(rows) != grid:
+        raise CentroidError(f"units on {len(columns)} columns and {len(rows)} rows, {grid} each expected")
+    sites = {}
+    for unit in units:
+        site = (rows.index(round(unit.y, 2)), columns.index(round(unit.x, 2)))
+        if site in sites:
+            raise CentroidError(f"two units on site {site}")
+        sites[site] = unit
+    ring = {site for site in sites if 0 in site or grid - 1 in site}
+    dummies = {site for site, unit in sites.items()
+               if unit.gate == dummy_net and all(net == dummy_net for net, _, _ in unit.diffusions)}
+    if dummies != ring:
+        stray = sorted(dummies ^ ring)
+        raise CentroidError(f"dummies and ring sites differ at {stray[:4]}")
+    if len(orientations) != 1:
+        raise CentroidError(f"units drawn in {len(orientations)} orientations")
+    sides = {source_side(unit, spec["source_net"]) for site, unit in sites.items() if site not in ring}
+    if len(sides) != 1 or 0 in sides:
+        raise CentroidError("active units do not all have their source on the same side")
+    return {"units": len(units), "dummies": len(dummies)}
 
 
 def spice_value(word):
@@ -52,7 +113,7 @@ def spice_value(word):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def wiring_ff(text, net, cell=TOP):
+def wiring_ff(text, net, cell="mirror_core"):
     """Sum of the capacitors on net inside subcircuit cell, in fF."""
     lines, inside, seen, total = [], False, False, 0.0
     for line in text.splitlines():
@@ -86,8 +147,7 @@ def wiring_ff(text, net, cell=TOP):
 
 # EXTRACTION
 
-def extract_units(path, top_name=TOP):
-    """(x, y, width, net_a, net_b) of every PMOS in the GDS, in um, flat."""
+def read_layout(path, top_name):
     import klayout.db as db
 
     if not os.path.isfile(path):
@@ -100,7 +160,25 @@ def extract_units(path, top_name=TOP):
     top = layout.cell(top_name)
     if top is None:
         raise CentroidError(f"{path} has no cell {top_name}")
-    layout.flatten(top.cell_index(), -1, True)  # every device in the top circuit
+    return layout, top
+
+
+def orientations(path, top_name):
+    """Rotation and mirror of every transistor instance placed in the top cell."""
+    layout, top = read_layout(path, top_name)
+    found = set()
+    for instance in top.each_inst():
+        if instance.cell.basic_name().lower().startswith(("pmos", "nmos")):
+            found.add((instance.trans.rot, instance.trans.is_mirror()))
+    return found
+
+
+def extract_units(path, top_name):
+    """Every MOS device in the GDS as a Unit, in um, flat."""
+    import klayout.db as db
+
+    layout, top = read_layout(path, top_name)
+    layout.flatten(top.cell_index(), -1, True)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
     def polygons(number):
@@ -110,54 +188,76 @@ def extract_units(path, top_name=TOP):
     metals = [polygons(8), polygons(10), polygons(30)]
     vias = [polygons(19), polygons(29)]
     texts = [l2n.make_text_layer(layout.layer(number, 25)) for number in (8, 10, 30)]
-    pactiv = activ & psd
-    gate = pactiv & poly
-    diffusion = pactiv - poly
-    l2n.register(gate, "gate")
-    l2n.register(diffusion, "diffusion")
-    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"),
-                        {"SD": diffusion, "G": gate, "P": poly, "W": nwell})
+    inner_text = l2n.make_text_layer(layout.layer(*TEXT_LAYER))
+    pactiv, nactiv = activ & psd, activ - psd
+    pgate, ngate = pactiv & poly, nactiv & poly
+    pdiff, ndiff = pactiv - poly, nactiv - poly
+    for region, name in ((pgate, "pgate"), (ngate, "ngate"), (pdiff, "pdiff"), (ndiff, "ndiff")):
+        l2n.register(region, name)
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"), {"SD": pdiff, "G": pgate, "P": poly, "W": nwell})
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"), {"SD": ndiff, "G": ngate, "P": poly})
 
     # connectivity
-    for layer in (diffusion, poly, contact, nwell, *metals, *vias):
-        l2n.connect(layer)
-    l2n.connect(diffusion, contact)
-    l2n.connect(poly, contact)
+    for region in (pdiff, ndiff, poly, contact, nwell, *metals, *vias):
+        l2n.connect(region)
+    for region in (pdiff, ndiff, poly):
+        l2n.connect(region, contact)
     l2n.connect(contact, metals[0])
     for lower, via, upper in zip(metals, vias, metals[1:]):
         l2n.connect(lower, via)
         l2n.connect(via, upper)
     for metal, text in zip(metals, texts):
         l2n.connect(metal, text)
+    l2n.connect(metals[0], inner_text)
     l2n.extract_netlist()
 
     circuit = l2n.netlist().circuit_by_name(top_name)
     if circuit is None:
         raise CentroidError(f"no circuit {top_name} extracted")
-    units = []
-    for device in circuit.each_device():
-        nets = [device.net_for_terminal(name) for name in ("S", "D")]
-        gate_class = device.device_class()
-        shapes = l2n.shapes_of_terminal(device.terminal_ref(gate_class.terminal_id("G")), db.ICplxTrans())
+
+    def centre(device, terminal):
+        ref = device.terminal_ref(device.device_class().terminal_id(terminal))
         box = db.Box()
-        for region in shapes.values():
+        for region in l2n.shapes_of_terminal(ref, db.ICplxTrans()).values():
             box += region.bbox()
         if box.empty():
-            raise CentroidError(f"device {device.expanded_name()} has no gate shape")
-        centre = box.center()
-        units.append((centre.x * layout.dbu, centre.y * layout.dbu, device.parameter("W"),
-                      *[net.name if net else "" for net in nets]))
+            raise CentroidError(f"device {device.expanded_name()} has no {terminal} shape")
+        point = box.center()
+        return point.x * layout.dbu, point.y * layout.dbu
+
+    units = []
+    for device in circuit.each_device():
+        names = [(device.net_for_terminal(name).name or "") if device.net_for_terminal(name) else ""
+                 for name in ("G", "S", "D")]
+        x, y = centre(device, "G")
+        diffusions = tuple((net, *centre(device, name)) for net, name in zip(names[1:], ("S", "D")))
+        units.append(Unit(x, y, device.parameter("W"), device.device_class().name, names[0], diffusions))
     if not units:
         raise CentroidError(f"no MOS device in {path}")
     return units
 
 
-def main(argv):
-    path = argv[1] if len(argv) > 1 else GDS
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    try:
-        groups = group_by_drain(extract_units(path))
-        ref, out = centroid(groups["PG"]), centroid(groups["OUT"])
+def measure(cell, path, netlist):
+    """Figures of one drawn block, as [(name, value, format)]."""
+    if cell not in BLOCKS:
+        raise CentroidError(f"no matched groups listed for {cell}")
+    spec = BLOCKS[cell]
+    units = extract_units(path, cell)
+    figures, worst = [], 0.0
+    for pair, ((name_a, group_a), (name_b, group_b)) in spec["pairs"].items():
+        first, second = pair_groups(units, group_a, group_b)
+        centre_a, centre_b = centroid(first), centroid(second)
+        distance = offset(centre_a, centre_b)
+        worst = max(worst, distance)
+        figures.append((f"{pair}_offset_um", distance, ".6f"))
+        for name, units_found, centre_found in ((name_a, first, centre_a), (name_b, second, centre_b)):
+            figures += [(f"{name}_x_um", centre_found[0], ".4f"), (f"{name}_y_um", centre_found[1], ".4f"),
+                        (f"{name}_units", len(units_found), "d")]
+    if spec.get("array"):
+        kind = spec["pairs"][next(iter(spec["pairs"]))][0][1].kind
+        counts = check_array([unit for unit in units if unit.kind == kind], spec["array"], orientations(path, cell))
+        figures += [(name, value, "d") for name, value in counts.items()]
+    if "wiring" in spec:
         if not netlist:
             raise CentroidError("SIGNOFF_NETLIST is not set")
         try:
@@ -165,19 +265,20 @@ def main(argv):
                 text = handle.read()
         except OSError as error:
             raise CentroidError(f"cannot read {netlist}: {error}")
-        wiring = {net: wiring_ff(text, net) for net in GROUPS}
+        figures += [(f"{net.lower()}_wiring_ff", wiring_ff(text, net, cell), ".3f") for net in spec["wiring"]]
+    return [("centroid_offset_um", worst, ".6f")] + figures
+
+
+def main(argv):
+    cell = argv[1] if len(argv) > 1 else "mirror_core"
+    path = argv[2] if len(argv) > 2 else f"build/layout/{cell}.gds"
+    try:
+        figures = measure(cell, path, os.environ.get("SIGNOFF_NETLIST"))
     except CentroidError as error:
         print(f"centroid: {error}", file=sys.stderr)
         return 1
-    print(f"centroid_offset_um = {offset(ref, out):.6f}")
-    print(f"ref_x_um = {ref[0]:.4f}")
-    print(f"ref_y_um = {ref[1]:.4f}")
-    print(f"out_x_um = {out[0]:.4f}")
-    print(f"out_y_um = {out[1]:.4f}")
-    print(f"ref_units = {len(groups['PG'])}")
-    print(f"out_units = {len(groups['OUT'])}")
-    print(f"pg_wiring_ff = {wiring['PG']:.3f}")
-    print(f"out_wiring_ff = {wiring['OUT']:.3f}")
+    for name, value, style in figures:
+        print(f"{name} = {value:{style}}")
     return 0
 
 
