@@ -15,6 +15,9 @@ sys.path.insert(0, os.path.join(HERE, "..", "..", "benches"))
 import numbr_meas as m  # noqa: E402
 
 
+SOURCE = "schematic, drawn blocks extracted"
+
+
 def load_wave(path):
     with open(path) as f:
         names = f.readline().split()
@@ -47,7 +50,7 @@ def plot_read(run, out):
     a1.plot(t, w["ready"], label="READY")
     a1.set_xlabel("time (us)")
     a1.set_ylabel("V")
-    a1.set_title("read, pattern A, tt (schematic, core extracted): PD release to READY")
+    a1.set_title(f"read, pattern A, tt ({SOURCE}): PD release to READY", fontsize=9)
     a1.legend(loc="center right")
     m = (t > 2.2) & (t < 2.85)
     a2.plot(t[m], w["sa_clk"][m] * 0.25, label="SA_CLK / 4")
@@ -75,7 +78,7 @@ def plot_fs(run, out):
     ax.axhline(0.3, color="k", lw=1)
     ax.set_xlabel("fuse site k")
     ax.set_ylabel("V")
-    ax.set_title("read, pattern A, ff_hot (schematic, core extracted): fuse node extremes (limit 0.3 V)")
+    ax.set_title(f"read, pattern A, ff_hot ({SOURCE})\nfuse node extremes (limit 0.3 V)", fontsize=9)
     ax.legend(loc="lower right", fontsize=7)
     fig.tight_layout()
     fig.savefig(out)
@@ -99,7 +102,7 @@ def plot_threshold(run, out):
     ax.set_xticks(x, CORNERS)
     ax.set_ylim(1300, 2900)
     ax.set_ylabel("read threshold (ohm)")
-    ax.set_title("Read threshold over corners, core extracted")
+    ax.set_title(f"Read threshold over corners ({SOURCE})", fontsize=9)
     ax.legend(fontsize=7, loc="upper left")
     ax.grid(True, lw=0.3)
     fig.tight_layout()
@@ -115,7 +118,7 @@ def plot_mirror(run, out):
     sd = np.std(ratios, ddof=1) / np.mean(ratios)
     ax.set_xlabel("mirror ratio OUT / REF")
     ax.set_ylabel("samples")
-    ax.set_title(f"Mirror ratio, 30 samples at tt, core extracted (sigma {100 * sd:.3f} %)")
+    ax.set_title(f"Mirror ratio, 30 samples at tt, core extracted (sigma {100 * sd:.3f} %)", fontsize=9)
     ax.grid(True, lw=0.3)
     fig.tight_layout()
     fig.savefig(out, dpi=100)
