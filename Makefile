@@ -33,7 +33,7 @@ layout: $(LAYOUTS)
 
 build/layout/%.gds: layout/%.py
 	@mkdir -p $(@D)
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/numbr-pcells.lock klayout -zz -r $<
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock /tmp/numbr-layout.lock klayout -zz -r $<
 
 read: sim-build
 	signoff sim $(CONFIG) read --corner tt
