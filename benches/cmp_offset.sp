@@ -42,6 +42,12 @@ while k < 12
   alter vp dc = $&dv
   tran 0.1n 170n
   let n = length(v(q))
+  * a stalled trial ends early and exits 0, and its last point is no decision
+  let tend = time[n-1]
+  if tend < 170e-9 * 0.999999
+    echo "error: trial $&k stopped at $&tend s of 170 ns"
+    quit 1
+  end
   let d = 0
   if v(q)[n-1] > v(vdda)[0] / 2
     let d = 1

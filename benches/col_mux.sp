@@ -22,9 +22,17 @@ CR rbl 0 0.5p
 IRBL vdda rbl 0
 .ic v(bl0)=0.2 v(rbl)=0.2
 .options method=gear reltol=1e-4
-.tran 20p 80n
+.param t_stop=80n
+.csparam t_stop={t_stop}
+.tran 20p {t_stop}
 .control
 run
+* a stalled transient ends early and exits 0: no figure then
+let tend = time[length(time) - 1]
+if tend lt t_stop * 0.999999
+  echo "error: the transient stopped at $&tend s of $&t_stop s"
+  quit 1
+end
 let half = v(vdda)[0] / 2
 meas tran toff0 when v(xdut.col0) = half fall=1
 meas tran ton1 when v(xdut.col1) = half rise=1

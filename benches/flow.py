@@ -4,6 +4,9 @@ import re
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import numbr_meas  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 WORK = os.path.join(ROOT, "build", "flow")
 CONFIG = os.path.join(ROOT, "flow", "config.mk")
@@ -71,6 +74,9 @@ def route_violations(report, log):
 
 def sta_figures(text):
     """The 'sta NAME VALUE' lines of flow/sta.tcl, every one present and finite."""
+    bad = numbr_meas.log_trouble(text)
+    if bad:
+        raise FlowError(f"STA log: {bad[0]!r}")
     figures = {}
     for line in text.splitlines():
         if not line.startswith("sta "):
@@ -166,7 +172,7 @@ def run_sta(libraries, results, out):
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0:
         raise FlowError(f"OpenSTA stopped ({run.returncode}): {(run.stdout + run.stderr).strip()[-500:]}")
-    return sta_figures(run.stdout)
+    return sta_figures(run.stdout + run.stderr)
 
 
 def main(argv):

@@ -1,5 +1,6 @@
 import csv
 import math
+import re
 
 
 class MeasureError(Exception):
@@ -43,15 +44,50 @@ def read_table(path):
     return cols
 
 
+# Lines of a simulator log that void its run. ngspice stops a transient with "Timestep too
+# small" or "simulation(s) aborted" and still exits 0, and a singular matrix in an operating
+# point silently turns it into a transient one.
+TROUBLE = re.compile(r"^\s*error|timestep too small|simulation\(s\) aborted|singular matrix", re.I)
+
+
+def log_trouble(text):
+    """The lines of a simulator log that void its run."""
+    return [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
+
+
+def check_log(path):
+    """Fail on a missing simulator log or on any line of it that voids the run."""
+    try:
+        with open(path, errors="replace") as f:
+            text = f.read()
+    except OSError as e:
+        raise MeasureError(f"cannot read {path}: {e}")
+    bad = log_trouble(text)
+    if bad:
+        raise MeasureError(f"{path}: {bad[0]!r}" + (f" and {len(bad) - 1} more" if len(bad) > 1 else ""))
+    return text
+
+
+def reached_end(t_end, t_stop, rel=1e-6):
+    """Fail unless a transient that should run to t_stop got there."""
+    if not (t_stop > 0 and t_end >= t_stop * (1 - rel)):
+        raise MeasureError(f"the transient stopped at {t_end:g} s of {t_stop:g} s")
+
+
 def read_summary(path):
-    """(vdd, {k: q}, {k: (vmax, vmin)}) from 'vdd V', 'q K V' and 'fs K VMAX VMIN' lines."""
-    vdd = None
+    """(vdd, {k: q}, {k: (vmax, vmin)}) from 'vdd V', 'q K V' and 'fs K VMAX VMIN' lines.
+
+    The 'tend T TSTOP' line must show that the transient reached its end time.
+    """
+    vdd = tend = None
     q, fs = {}, {}
     rows = read_rows(path)
     for i, row in enumerate(rows, start=1):
         try:
             if row[0] == "vdd" and len(row) == 2:
                 vdd = float(row[1])
+            elif row[0] == "tend" and len(row) == 3:
+                tend = (float(row[1]), float(row[2]))
             elif row[0] == "q" and len(row) == 3:
                 q[int(row[1])] = float(row[2])
             elif row[0] == "fs" and len(row) == 4:
@@ -62,6 +98,9 @@ def read_summary(path):
             raise MeasureError(f"{path}:{i}: unreadable line {' '.join(row)!r}")
     if vdd is None:
         raise MeasureError(f"{path}: no vdd line")
+    if tend is None:
+        raise MeasureError(f"{path}: no tend line")
+    reached_end(*tend)
     return vdd, q, fs
 
 
@@ -210,14 +249,25 @@ def rbl_error_blown(rbl, vref, expected):
 # THRESHOLD
 
 def read_threshold_log(path):
-    """(vdd, {pass: [(r, decision, vrbl, vfs)]}) from thr_iter.txt."""
+    """(vdd, {pass: [(r, decision, vrbl, vfs)]}, reruns) from thr_iter.txt.
+
+    reruns counts the steps that stalled and were run again at a finer ceiling; a step
+    that stalled for good ('stalled' line) fails.
+    """
     vdd = None
     passes = {}
+    reruns = 0
     rows = read_rows(path)
     for i, row in enumerate(rows, start=1):
+        if row[0] == "stalled":
+            raise MeasureError(f"{path}:{i}: a step stalled: {' '.join(row)!r}")
         try:
             if row[0] == "vdd" and len(row) == 2:
                 vdd = float(row[1])
+            elif row[0] == "rerun" and len(row) == 4:
+                if float(row[2]) <= 0:
+                    raise ValueError
+                reruns += 1
             elif len(row) == 5:
                 r, d, vr, vf = float(row[1]), int(row[2]), float(row[3]), float(row[4])
                 if d not in (0, 1) or r <= 0 or vf <= 0:
@@ -229,7 +279,7 @@ def read_threshold_log(path):
             raise MeasureError(f"{path}:{i}: unreadable line {' '.join(row)!r}")
     if vdd is None:
         raise MeasureError(f"{path}: no vdd line")
-    return vdd, passes
+    return vdd, passes, reruns
 
 
 def path_resistance(r_fuse, v_rbl, v_fs):
@@ -303,6 +353,31 @@ def ready_fall_ns(t, pd, ready, vdd):
             late = inside[-1] - r if inside else 0.0
         worst = max(worst, late)
     return worst * 1e9
+
+
+def sa_q_pd_max(t, pd, sa_q, vdd, delay=100e-9):
+    """Highest SA_Q from delay after each rise of PD to the end of that power-down.
+
+    A power-down ends at PD's next fall or at the end of the run. One that is shorter than
+    delay has nothing to judge and fails, so a cut run never reads low.
+    """
+    if len(pd) != len(t) or len(sa_q) != len(t):
+        raise MeasureError("PD and SA_Q need one value per time point")
+    level = vdd / 2
+    rises = crossings(t, pd, level, "rise")
+    if not rises:
+        raise MeasureError("PD never rises")
+    falls = crossings(t, pd, level, "fall")
+    worst = None
+    for r in rises:
+        start = r + delay
+        end = next((f for f in falls if f > r), t[-1])
+        if end <= start:
+            raise MeasureError(f"the power-down at {r:g} s ends within {delay:g} s")
+        inside = [v for x, v in zip(t, sa_q) if start < x < end]
+        peak = max(inside + [sample(t, sa_q, start), sample(t, sa_q, end)])
+        worst = peak if worst is None else max(worst, peak)
+    return worst
 
 
 # MODEL

@@ -38,9 +38,17 @@ CSAQ sa_q 0 5f
 .options method=gear reltol=1e-4
 .save i(VDD) v(xdut.vdda)
 * A settled transient, since a failed operating point would silently become a transient one.
-.tran 10n 20u
+.param t_stop=20u
+.csparam t_stop={t_stop}
+.tran 10n {t_stop}
 .control
 run
+* a stalled transient ends early and exits 0: no figure then
+let tend = time[length(time) - 1]
+if tend lt t_stop * 0.999999
+  echo "error: the transient stopped at $&tend s of $&t_stop s"
+  quit 1
+end
 meas tran iavg avg i(VDD) from=15u to=20u
 meas tran vdda find v(xdut.vdda) at=20u
 let idd = -iavg * 1e9

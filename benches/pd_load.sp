@@ -88,5 +88,7 @@ RFUSE63 fs63 0 1e9
 .param t_pd=1.903u
 VPD pds 0 PWL(0 {vddd} 200n {vddd} 201n 0 {t_pd} 0 {t_pd+1n} {vddd})
 RPD pds pd 1k
-.tran 1n {t_pd+1u}
+.param t_stop={t_pd+1u}
+.csparam t_stop={t_stop}
+.tran 1n {t_stop}
 .end

@@ -15,6 +15,7 @@ def main(argv):
         print("post_pd_load: no run folder (give one, or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
+        m.check_log(os.path.join(run, "run.log"))
         vdd, _, fs = m.read_summary(os.path.join(run, "read_summary.txt"))
         w = m.read_table(os.path.join(run, "read_wave.txt"))
         for col in ("pd", "ready", "dis", "sa_clk"):

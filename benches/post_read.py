@@ -17,17 +17,21 @@ def main(argv):
         print("post_read: no run folder (give one, or set SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
+        m.check_log(os.path.join(run, "run.log"))
         expected = m.read_pattern(argv[1])
         vdd, q, fs = m.read_summary(os.path.join(run, "read_summary.txt"))
         w = m.read_table(os.path.join(run, "read_wave.txt"))
-        for col in ("pd", "ready", "dis", "sa_clk", "rbl", "vrefc"):
+        columns = ["pd", "ready", "dis", "sa_clk", "rbl", "vrefc"] + (["sa_q"] if want_fall else [])
+        for col in columns:
             if col not in w:
                 raise m.MeasureError(f"read_wave.txt has no column {col}")
         t = w["time"]
         errors = m.bit_errors(q, expected, vdd)
         wrong = [k for k in sorted(expected) if (q[k] > vdd / 2) != bool(expected[k])]
         tr = m.t_ready_us(t, w["pd"], w["ready"], vdd)
-        fall = m.ready_fall_ns(t, w["pd"], w["ready"], vdd) if want_fall else None
+        if want_fall:
+            fall = m.ready_fall_ns(t, w["pd"], w["ready"], vdd)
+            sa_q_pd = m.sa_q_pd_max(t, w["pd"], w["sa_q"], vdd)
         peak = m.vfuse_peak(fs)
         release = m.crossings(t, w["pd"], vdd / 2, "fall")[-1]
         tl, (dis, stb, rblw, vrw) = m.from_time(t, [w["dis"], w["sa_clk"], w["rbl"], w["vrefc"]],
@@ -47,6 +51,7 @@ def main(argv):
     print(f"vfuse_peak_v = {peak:.4f}")
     if want_fall:
         print(f"ready_fall_ns = {fall:.3f}")
+        print(f"sa_q_pd_max_mv = {sa_q_pd * 1e3:.2f}")
     print(f"gap_min_ns = {min(gaps) * 1e9:.3f}")
     print(f"gap_max_ns = {max(gaps) * 1e9:.3f}")
     print(f"settle_min_ns = {min(settles) * 1e9:.3f}")

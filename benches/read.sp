@@ -19,5 +19,7 @@
 * released at 200 ns, once
 VPD pds 0 PWL(0 {vddd} 200n {vddd} 201n 0)
 RPD pds pd 1k
-.tran 1n 8.1u
+.param t_stop=8.1u
+.csparam t_stop={t_stop}
+.tran 1n {t_stop}
 .end

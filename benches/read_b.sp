@@ -17,12 +17,15 @@
 
 * PD TIMING
 * PD rises 30 ns into bit 2, between the longest gap and the strobe, and again 30 ns after
-* READY while EN is still high. Each release is 30 ns clear of a clock fall.
+* READY while EN is still high. Each release is 30 ns clear of a clock fall. The run goes on
+* 600 ns past the last rise so that SA_Q is seen with the header off (sa_q_pd_max_mv).
 .param t_mid=1.73u
 .param t_wake=1.93u
 .param t_off=9.63u
 VPD pds 0 PWL(0 {vddd} 200n {vddd} 201n 0 {t_mid} 0 {t_mid+1n} {vddd}
 + {t_wake} {vddd} {t_wake+1n} 0 {t_off} 0 {t_off+1n} {vddd})
 RPD pds pd 1k
-.tran 1n {t_off+100n}
+.param t_stop={t_off+600n}
+.csparam t_stop={t_stop}
+.tran 1n {t_stop}
 .end

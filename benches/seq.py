@@ -4,6 +4,9 @@ import resource
 import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import numbr_meas  # noqa: E402
+
 RTL = "rtl/numbr_seq.sv"
 MODEL = "model/numbr_model.sv"
 BENCH = ("numbr_seq_tb", "tb/numbr_seq_tb.sv")
@@ -30,6 +33,9 @@ def read_counts(text, keys):
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     if any(line.startswith("FATAL") for line in lines):
         raise SeqError("the bench stopped on $fatal")
+    bad = numbr_meas.log_trouble(text)
+    if bad:
+        raise SeqError(f"the log says {bad[0]!r}")
     if not lines or not FINISH.fullmatch(lines[-1]):
         raise SeqError("the log does not end at the bench's $finish (cut short)")
     counts, places = {}, []

@@ -48,6 +48,12 @@ CBL rbl 0 0.5p $ four bit lines and the mux, as in clamp_op
 .control
 save v(rbl) v(pg)
 tran 1n 2u 0 1n
+* a stalled transient ends early and exits 0: no figure then
+let tend = time[length(time) - 1]
+if tend lt 2e-6 * 0.999999
+  echo "error: the transient stopped at $&tend s of 2e-6 s"
+  quit 1
+end
 meas tran rblf avg v(rbl) from=1.8u to=2u
 meas tran pgf avg v(pg) from=1.8u to=2u
 let erbl = abs(v(rbl) - rblf)

@@ -75,13 +75,27 @@ def start(run, name, deck):
                             stderr=subprocess.STDOUT), log
 
 
-def finish(run, name, job):
+def unexplained(text, reruns=0):
+    """Lines of an ngspice log that void the run, beyond the stalls of steps run again.
+
+    Each step that the deck ran again at a finer ceiling left one "Timestep too small" and
+    one "simulation(s) aborted" line; any other line, or a count that differs, voids the run.
+    """
+    bad = m.log_trouble(text)
+    stalls = [ln for ln in bad if re.search(r"timestep too small", ln, re.I)]
+    aborts = [ln for ln in bad if re.search(r"simulation\(s\) aborted", ln, re.I)]
+    if reruns and len(stalls) == reruns and len(aborts) == reruns:
+        bad = [ln for ln in bad if ln not in stalls and ln not in aborts]
+    return bad
+
+
+def finish(run, name, job, reruns=0):
     proc, log = job
     code = proc.wait()
     log.close()
-    with open(os.path.join(run, name + ".log")) as f:
+    with open(os.path.join(run, name + ".log"), errors="replace") as f:
         text = f.read()
-    bad = [ln for ln in text.splitlines() if re.match(r"\s*error", ln, re.I)]
+    bad = unexplained(text, reruns)
     if code != 0 or bad:
         raise BenchError(f"{name}: ngspice exit {code}: {bad[:1]}")
     return text
@@ -119,7 +133,7 @@ def merge(logs, out):
 
 def transistor_figures(log):
     """Thresholds of thr_iter.txt: both strobed passes, the static one, the shift, select + mux."""
-    _, passes = m.read_threshold_log(log)
+    _, passes, _ = m.read_threshold_log(log)
     for name in ("intact", "open", "static"):
         if name not in passes:
             raise m.MeasureError(f"{log} has no {name} pass")
@@ -207,7 +221,10 @@ def main():
             fig.update(m.read_figures(log, names))
 
         for name, _ in PASSES:
-            finish(os.path.join(run, name), "threshold", jobs.pop(name))
+            folder = os.path.join(run, name)
+            jobs[name][0].wait()
+            _, _, reruns = m.read_threshold_log(os.path.join(folder, "thr_iter.txt"))
+            finish(folder, "threshold", jobs.pop(name), reruns)
         merge([os.path.join(run, name, "thr_iter.txt") for name, _ in PASSES],
               os.path.join(run, "thr_iter.txt"))
         tr = transistor_figures(os.path.join(run, "thr_iter.txt"))

@@ -62,14 +62,24 @@ foreach rpv 500 1e9
       alter rfut = $mid_s
       * strobe at 158 ns, SA_Q read just before the capturing fall at 210 ns
       tran 1n 210n
-      * a step that stalls is run again at a finer ceiling
+      * A step that stalls is run again at a finer ceiling, and each rerun is logged so
+      * that threshold.py can match it to the stall in the log. A step that still stalls
+      * ends the run, since its last point is no decision.
       let tend = time[length(time) - 1]
-      if tend lt 2.09e-7
+      if tend lt 2.1e-7 * 0.999999
+        echo "rerun $pass $mid_s 0.5n" >> thr_iter.txt
         tran 0.5n 210n
         let tend = time[length(time) - 1]
       end
-      if tend lt 2.09e-7
+      if tend lt 2.1e-7 * 0.999999
+        echo "rerun $pass $mid_s 0.2n" >> thr_iter.txt
         tran 0.2n 210n
+        let tend = time[length(time) - 1]
+      end
+      if tend lt 2.1e-7 * 0.999999
+        echo "stalled $pass $mid_s" >> thr_iter.txt
+        echo "error: the step at $mid_s ohm stopped at $&tend s of 210 ns"
+        quit 1
       end
       meas tran qd find v(sa_q) at=209n
       meas tran vrbl find v(xdut.rbl) at=158n

@@ -1,9 +1,10 @@
 import os
+import shutil
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
-from make_read_cases import VDD, at, wave  # noqa: E402
+from make_read_cases import CLEAN_LOG, VDD, at, wave  # noqa: E402
 
 
 def write_case(name, columns, q, fs):
@@ -11,12 +12,14 @@ def write_case(name, columns, q, fs):
     ts = sorted(set(x for t, _ in waves.values() for x in t))
     d = os.path.join(HERE, name)
     os.makedirs(d, exist_ok=True)
+    shutil.copyfile(CLEAN_LOG, os.path.join(d, "run.log"))
     with open(os.path.join(d, "read_wave.txt"), "w") as f:
         f.write(" time " + " ".join(waves) + "\n")
         for x in ts:
             f.write(" ".join(f"{y:.10e}" for y in [x] + [at(*w, x) for w in waves.values()]) + "\n")
     with open(os.path.join(d, "read_summary.txt"), "w") as f:
         f.write(f"vdd {VDD}\n")
+        f.write(f"tend {ts[-1]} {ts[-1]}\n")
         for k in range(64):
             f.write(f"q {k} {q[k]}\n")
         for k in range(64):
@@ -24,8 +27,12 @@ def write_case(name, columns, q, fs):
 
 
 def read_b_case():
-    """read_b_ok: PD falls at 200 ns, rises in bit 2, falls again and rises after READY."""
-    end = 9.73e-6
+    """read_b_ok: PD falls at 200 ns, rises in bit 2, falls again and rises after READY.
+
+    SA_Q is high in the first 100 ns of each power-down, which is not judged, then rests at
+    0.3 V with a bump to 0.35 V in the first and at 0.12 V in the second: 350 mV.
+    """
+    end = 10.23e-6
     pd = wave([(200e-9, 0), (1.73e-6, 1), (1.93e-6, 0), (9.63e-6, 1)], end, start=1)
     ready = wave([(9.6e-6, 1), (9.634e-6, 0)], end)
     dis = wave([(0.5e-6, 1), (1.51e-6, 0), (1.6e-6, 1), (1.603e-6, 0), (1.731e-6, 1),
@@ -37,11 +44,14 @@ def read_b_case():
     rbl = ([0.0, 3.33e-6, 3.33e-6 + 1e-12, 3.36e-6, 3.36e-6 + 1e-12, end],
            [0.2, 0.2, 0.205, 0.205, 0.2, 0.2])
     vref = ([0.0, end], [0.2, 0.2])
+    sa_q = ([0.0, 1.70e-6, 1.701e-6, 1.80e-6, 1.801e-6, 1.88e-6, 1.91e-6, 3.5e-6, 3.501e-6, 3.6e-6,
+             3.601e-6, 9.70e-6, 9.701e-6, end],
+            [0.0, 0.0, VDD, VDD, 0.3, 0.35, 0.3, 0.3, VDD, VDD, 0.0, VDD, 0.12, 0.12])
     q = {k: VDD if k % 2 else 0.0 for k in range(64)}
     fs = {k: (0.1, -0.02) for k in range(64)}
     fs[40] = (0.05, -0.29)
     write_case("read_b_ok", [("pd", pd), ("ready", ready), ("dis", dis), ("sa_clk", stb),
-                             ("rbl", rbl), ("vrefc", vref)], q, fs)
+                             ("rbl", rbl), ("vrefc", vref), ("sa_q", sa_q)], q, fs)
 
 
 def pd_cases():

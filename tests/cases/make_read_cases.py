@@ -1,7 +1,9 @@
 import os
+import shutil
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 VDD = 1.2
+CLEAN_LOG = os.path.join(HERE, "logs", "clean.log")  # ngspice -b logs/clean.sp
 
 
 def wave(edges, t_end, start=0, tr=1e-9):
@@ -47,8 +49,10 @@ def main():
             for x in ts:
                 f.write(" ".join(f"{y:.10e}" for y in (x, at(*pd, x), at(*ready, x), at(*dis, x),
                                                        at(*stb, x), at(*rbl, x), 0.2)) + "\n")
+        shutil.copyfile(CLEAN_LOG, os.path.join(d, "run.log"))
         with open(os.path.join(d, "read_summary.txt"), "w") as f:
             f.write(f"vdd {VDD}\n")
+            f.write(f"tend {end} {end}\n")
             for k in range(64):
                 bit = k % 2 and k != 5
                 f.write(f"q {k} {VDD if bit else 0.0}\n")
