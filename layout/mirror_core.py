@@ -13,6 +13,8 @@ TRACKS = {"VDDA": (0.2, 2.2), "OUT": (2.8, 3.6), "PG": (4.4, 5.2)}  # M2, y abov
 VIAS = {"VDDA": 3, "OUT": 2, "PG": 2}  # Via1 per source or drain, 0.41 apart
 GATE_CONTACTS = 4  # along the 2 um gate
 GATE_Y = 0.26  # contact bottom above Activ; keeps the gate strap 0.21 from the S/D metal
+FEED_VIAS = 2  # Via1 side by side on each gate strap feed: one open cut leaves the row fed
+FEED_W = 0.8  # Metal2 feed stub, both cuts with 0.1 of enclosure
 STRAP_ORDER = ["PG", "OUT", "VDDA"]  # M3 side straps, from the array outwards
 STRAP_W = 1.0  # two columns of Via2
 STRAP_SPACE = 0.6  # well clear of the 0.24 wide-line space
@@ -137,8 +139,8 @@ for row in range(1, ROWS - 1):
     m1_bottom, m1_top = y + activ.top + GATE_Y - 0.05, y + activ.top + GATE_Y + 0.21
     box("Metal1", x + gate_x - contact_span / 2 - 0.05, m1_bottom, x_end + gate_x + contact_span / 2 + 0.05, m1_top)
     x_centre = origin(row, COLUMNS // 2)[0] + gate_x
-    cuts("Via1", x_centre, (m1_bottom + m1_top) / 2, 1, 1)
-    box("Metal2", x_centre - 0.2, y + TRACKS["PG"][1] - 0.1, x_centre + 0.2, m1_top)
+    cuts("Via1", x_centre, (m1_bottom + m1_top) / 2, FEED_VIAS, 1)
+    box("Metal2", x_centre - FEED_W / 2, y + TRACKS["PG"][1] - 0.1, x_centre + FEED_W / 2, m1_top)
 
 # SIDE STRAPS
 array_left, array_right = activ.left, origin(0, COLUMNS - 1)[0] + activ.right
