@@ -2,6 +2,8 @@
 .subckt mirror_core PG OUT RTOP VDDA VSS
 * 7 X 7 UNITS, ROW BY ROW
 * One instance per unit, so that each gets its own mismatch draw (m= would share one).
+* At 5.5 uA a 6/2 um unit runs at gm/Id 8.8 /V (tt; 7.3 to 10.1 over the corners), so the
+* kit's 0.64 mV of Vth sigma is 0.56 % of its current and 0.28 % of the 1:4 ratio.
 XD01 VDDA VDDA VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 $ dummy (0,0)
 XD02 VDDA VDDA VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 $ dummy (0,1)
 XD03 VDDA VDDA VDDA VDDA sg13_lv_pmos w=6u l=2u ng=1 $ dummy (0,2)
