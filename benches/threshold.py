@@ -16,6 +16,7 @@ BLOCKS = [
     ("bleed.sp", ["ib_ua", "ibr_ua"]),
     ("clamp_offset.sp", ["vos_read_mv", "vos_rep_mv", "idd_clamp_ua"]),
     ("cmp_offset.sp", ["cmp_offset_mv"]),
+    ("load_blocks.sp", ["idd_cmp_ua", "idd_drv_ua"]),
     ("zsn.sp", ["zsn_kohm"]),
     ("settle.sp", ["settle_ns"]),
     ("pd.sp", ["idd_na"]),
@@ -168,7 +169,7 @@ def model_params(fig):
         "VOS_C": fig["cmp_offset_mv"] * 1e-3,
         "Z_SN": fig["zsn_kohm"] * 1e3,
         "T_WAKE_NS": fig["settle_ns"],
-        "I_LOAD": (1 + k) * i_rep + fig["idd_clamp_ua"] * 1e-6,
+        "I_LOAD": (1 + k) * i_rep + (fig["idd_clamp_ua"] + fig["idd_cmp_ua"] + fig["idd_drv_ua"]) * 1e-6,
         "I_PD": fig["idd_na"] * 1e-9,
     }
 
