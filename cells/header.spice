@@ -13,7 +13,7 @@ XH2P HG HB VDD VDD sg13_lv_pmos w=4u l=0.2u ng=1 $ turns the header off: its gat
 * power-down row leaves at ff_hot.
 XHP VDDA HG VDD VDD sg13_lv_pmos w=88u l=0.3u ng=11 $ 54 ohm at tt, about 165 nA off at ff_hot
 * VDDA DECOUPLING
-XCD VSS VDDA VSS VSS sg13_lv_nmos w=330u l=5u ng=33 $ MOS capacitor, 25 pF: holds VDDA through each step's current peaks
+XCD VSS VDDA VSS VSS sg13_lv_nmos w=330u l=5u ng=33 $ MOS capacitor, 21 pF at tt: holds VDDA through each step's current peaks
 XCVA VDDA VSS cparasitic c=50f $ VDDA: 300 um of Metal3 strap to the blocks
 * EN BUFFER ON VDDA
 XE1N ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum inverters: each drives a few 1/0.3 um switch gates (under 10 fF)
