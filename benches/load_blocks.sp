@@ -7,11 +7,11 @@ load_blocks: supply current of the comparator and the drivers over four read cyc
 .include ../cells/comparator.spice
 .param vdd=1.2
 .param vddd=1.2
-.param vcm={vdd-0.57} $ PG: header drop 20 mV, Vsg 0.55 V at 27.5 uA (tt)
+.param vcm={vdd-0.57} $ PG: 20 mV of header drop and Vsg 0.55 V at 27.5 uA (tt)
 .param t0=10n
 
 * SUPPLIES
-* one per block, each at the header's drop at threshold, so that each current reads alone
+* one per block at the block runs' VDDA (20 mV of header drop), so that each current reads alone
 VDDC vddc 0 {vdd-0.02}
 VDDR vddr 0 {vdd-0.02}
 VDDM vddm 0 {vdd-0.02}

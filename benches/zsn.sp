@@ -7,7 +7,7 @@ zsn: small-signal impedance of the sense node at the decision point
 .param vdd=1.2
 .param vddd=1.2
 
-VDDA vdda 0 {vdd-0.02} $ header drop at threshold
+VDDA vdda 0 {vdd-0.02} $ header drop at threshold, 20 mV in every block run (13 mV at tt)
 XMIR pg sn rtop vdda 0 mirror_core
 
 * clamp for its SN-to-PG resistor: bias off, both common gates off
