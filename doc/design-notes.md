@@ -176,8 +176,10 @@ The core is a 7 x 7 array of equal 6/2 um PMOS units and the reference resistor 
 Both centroids lie on the array centre. Each unit is a separate instance so that it gets a
 mismatch draw of its own (m= would share one).
 
-- Unit area W x L = 12 um^2. The kit's delvto sigma of 2.2 mV um / sqrt(WL) gives 0.64 mV,
-  about 0.9 % in current at gm/Id near 14, so sigma(ratio) = 0.5 x unit = 0.45 %.
+- Unit area W x L = 12 um^2. The kit's delvto sigma of 2.2 mV um / sqrt(WL) gives 0.64 mV.
+  A unit runs at gm/Id 8.8 /V at tt (7.3 to 10.1 over the corners, from the units' operating
+  points in the mirror bench), so that is 0.56 % in current and sigma(ratio) = 0.5 x unit =
+  0.28 %, against 0.265 % measured (G, mirror).
 - W/L = 3 keeps Vsg at 5 uA under 0.65 V at ss_cold, so PG stays at 0.40 V or more at VDDA
   1.05 V.
 - L = 2 um also gives the output the resistance that holds the ratio over the small
@@ -195,6 +197,31 @@ mismatch draw of its own (m= would share one).
 
 The layout script layout/mirror_core.py draws the core (`make layout` writes
 build/layout/mirror_core.gds), and layout/plot_mirror.py draws its picture from that GDS.
+Each row's gate strap is fed from the PG track through two Via1 cuts on a 0.8 um Metal2
+stub, so a single open cut no longer floats five gates (design review R25). The centroid
+bench counts what was drawn as well: 49 units on a 7 x 7 grid, the 24 ring sites all
+dummies with gate, source and drain on VDDA, every unit placed in one orientation and every
+active unit with its source on the same side. A miss fails the bench.
+
+The extraction that every bench simulates holds capacitance only. The mirror ratio is a DC
+figure, which capacitance cannot move, so the wiring's resistance was estimated by hand
+(design review R26). At the mirror bench's point each active unit carries 5.5 uA and moves
+by gm/Id (8.79 /V at tt) times a change of its Vsg and by gds/Id (0.049 /V) times a change
+of its Vsd. Only a difference between the mean of the REF units and the mean of the OUT units
+moves the ratio. From the drawn geometry and the kit's sheet values (Metal1 0.110, Metal2 and
+Metal3 0.088 ohm/sq, 9 ohm a Via1 or Via2 cut):
+
+- the VDDA straps carry the rows' current down from the pins at the top, so rows 2 to 5 sit
+  36 to 91 uV below row 1, and OUT's mean source lies 6.8 uV below REF's;
+- each row's VDDA track, fed from both sides, adds 0.6 uV, and the PG straps' current 0.45 uV
+  on the gates;
+- the OUT straps carry 110 uA to the OUT pin, so OUT's drains sit 37 uV above REF's, which is
+  -0.0002 %.
+
+OUT's Vsg is 7.9 uV lower than REF's, so the ratio moves by -0.007 % (-0.008 % at the kit's
+high-end sheet values), about 70 times under the 0.5 % row. Most of it comes from feeding the
+array from the top instead of its centre row. The ntap ring's Metal1 in parallel with the
+straps is left out, so this is an upper bound. An earlier estimate gave 0.0035 %.
 
 ## Comparator
 
@@ -233,21 +260,25 @@ Both outputs low is the hold state of a NOR SR latch, so OP sets it and ON reset
 
 ## Header
 
-- The header XHP is 64/0.3 um in 8 fingers. It drops 19 mV while an intact bit is read at
-  ss_cold and 1.08 V (load in a scratch copy, first 9 bits), which leaves room under the
-  30 mV budget for the steps' charge (29.25 mV over the whole load at ss_cold, peaks
-  included). Its off-leakage is about 123 nA at ff_hot and 1.32 V, scaled by width from
-  92 nA at 48 um, against a budget of 150 nA, and pd reads 172 nA in all against the 200 nA
-  row (design review R8). L = 0.3 um rather than 0.13 um is what brings the leakage under
-  budget. With 48 um the drop was 25 mV, with peaks of 54 mV.
-- The gate buffer runs on VDD, since HDR_N is a VDDD-level signal. Its second inverter,
-  2/4 um, drives the header gate (about 0.2 pF) in under 1 ns. L = 0.2 um cuts the buffer's
-  own leakage from VDD in power-down.
-- The VDDA decoupling is one NMOS gate capacitor of twenty 10/5 um fingers, about 15 pF on
-  1000 um^2. Each step draws about 0.2 pC in under a nanosecond (word-line and column
-  drivers, DIS, the comparator's reset and its decision), which the header (about 80 ohm)
-  cannot supply in time. With 3 pF the drop peaked at 54 mV at ss_cold. VDDA is off in
-  power-down, so the gate leakage does not count there.
+- The header XHP is 88/0.3 um in 11 fingers, 54 ohm at tt. While intact bits are read the
+  macro draws about 320 uA, so most of the VDDA drop is the header's mean IR drop, and the
+  rest are peaks 1 ns after each column step and row change. The load bench reads a peak drop
+  of 25.58 mV at tt against the 30 mV budget (load at tt after the repairs, schematic with the
+  core extracted; 27.07 mV with 28 uA more load in a scratch copy). Its off-current is about
+  165 nA at ff_hot and 1.32 V, and pd reads 177.73 nA in all against the 200 nA row.
+- L = 0.3 um gives the least off-current for a given on-resistance: from DC runs at ff_hot,
+  a 10 um PMOS leaks 116, 31.5, 18.6 and 14.5 nA at L = 0.13, 0.2, 0.3 and 0.4 um against
+  207, 328, 477 and 621 ohm at tt.
+- The gate buffer runs on VDD, since HDR_N is a VDDD-level signal. Devices that are off in
+  power-down leak from VDD, so each has the length at which the kit's device leaks least:
+  0.2 um for the PMOS and the minimum for the NMOS, whose off-current at ff_hot rises with L
+  (7 nA/um at 0.13 um and 21 nA/um at 0.2 um). The second stage takes the header gate to 10 %
+  in 0.9 ns after HDR_N falls (1.25 ns at ss_cold) and to 90 % in 0.9 ns after it rises.
+  HG also gates the hold device on SA_Q in the comparator.
+- The VDDA decoupling is one NMOS gate capacitor of 33 fingers of 10/5 um, 21 pF at tt from
+  an AC run, on 1650 um^2. Each step draws about 0.2 pC in under a nanosecond (word-line and
+  column drivers, DIS, the comparator's reset and its decision), which the header cannot
+  supply in time. VDDA is off in power-down, so the gate leakage does not count there.
 - The EN buffer is two inverters on VDDA giving ENB and ENI. While EN is low, PMOS switches
   hold PG and VBP at VDDA (mirror and followers off) and NMOS switches hold VGM, VGR and VBN
   at VSS. Each switch is 1/0.3 um, strong enough to hold a node with the bias off and long
@@ -853,12 +884,27 @@ folders are under build/signoff/ and are not committed.
   decision, up to 380 uA). The 3 pF of decoupling held VDDA for about 0.3 ns only.
 - Attempts (same scratch run, ss_cold, to 3.2 us: the first 9 bits): decoupling 15 pF with the 48 um
   header: 35.8 mV; 15 pF and a 64/0.3 um header: 29.3 mV, pd at ff_hot 172 nA (row 200 nA).
-- Fix: header 64/0.3 um, twenty 10/5 um NMOS gate capacitors (about 15 pF) on VDDA.
+- Fix: header 64/0.3 um, twenty 10/5 um NMOS gate capacitors on VDDA (taken then for 15 pF;
+  an AC run later gave 12.6 pF).
   Since commit 4c2b7f2 the twenty are one NMOS of twenty 10/5 um fingers: the same gate area
   and capacitance, and one device for ngspice to evaluate instead of twenty (load at tt
   273.22 uA and 36.65 mV against 272.87 uA and 36.45 mV before, F; pd unchanged at 171.98 nA).
 - Run: load over the whole read: vdda_drop_mv 29.25 at ss_cold (`signoff sim`), 36.45 at tt
   (full sign-off run), where VDDA stays at 1.161 V or more; pd at ff_hot 171.98 nA.
+
+## VDDA drop at tt above its budget once the core was drawn
+
+- Symptom: load at tt gave vdda_drop_mv 36.65 against the 30 mV budget (G); the 29.25 mV at
+  ss_cold was from before the core was drawn (design review R21).
+- Cause: a scratch copy of load at tt to 3.2 us, with a 0 V source in each block's VDDA pin,
+  showed 23.8 mV of steady IR drop at 321 uA through the 64/0.3 um header (74 ohm) while
+  intact bits are read, plus 8 mV at each column step and 13 mV at each row change on 12.6 pF.
+  The mirror alone drew 205 uA, the two OTAs 88 uA. The header could not widen, because pd
+  read 172 nA of 200 at ff_hot, and 46 nA of it came from the 2/0.2 um NMOS of the header's
+  gate buffer: the kit's lv NMOS leaks more at L = 0.2 um than at 0.13 um.
+- Fix: that NMOS 1/0.13 um (7 nA), header 88/0.3 um, decoupling 33 fingers of 10/5 um (21 pF).
+- Run: load at tt 25.58 mV and 275.10 uA, pd at ff_hot 177.73 nA (`signoff sim`, schematic
+  with the core extracted, before the OTA was resized).
 
 ## Threshold bench: ngspice stopped at ff_hot
 
