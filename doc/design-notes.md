@@ -456,9 +456,20 @@ model under Icarus (tb/model_threshold_tb.sv) to 0.01 %. Each load there must re
 other site intact. model_error_pct is the worst |100 (R_TH model / R_TH transistors - 1)|
 over the two strobed passes.
 
-I_LOAD (230.9 uA at tt, G threshold) is below the load bench's 273.22 uA (G load) because the block runs hold static
-points. The comparator's strobe current, the word-line and column drivers and the header's
-decoupling charge are not in it. The datasheet's load current comes from the load bench.
+I_LOAD adds the comparator's and the drivers' currents (design review R24) from
+benches/load_blocks.sp, which threshold.py runs beside the other block runs: the fuse array,
+the column mux and the comparator, each on its own VDDA source, the sequencer's outputs as
+150 ps edges through 1 kohm, four read cycles at 10 MHz (three column steps and a row change)
+and SN 30 mV either side of PG in turn, so that the comparator decides both ways at every
+strobe. They add only 6.85 uA at tt (comparator 1.33 uA, drivers 5.51 uA): I_LOAD rose from
+230.9 to 237.74 uA against the load bench's 275.10 uA (threshold and load at tt after the
+header repair, `signoff sim`). The rest of the gap is the operating point. The load bench
+reads 64 intact fuses, an intact path pulls SN near VSS, and the clamp's 30 kohm SN-to-PG
+resistor then takes about 20 uA from PG, which the replica loop adds to the REF current and
+the mirror repeats four times: the mirror draws 205 uA during the bits against 137.5 uA at
+the threshold point. A model figure near the load bench's would need the mirror's current at
+a second forced point (an intact bit), which is not built. The datasheet's load current
+comes from the load bench.
 
 We checked that the model follows a real change. With the replica bleed doubled (a second
 XBR unit in a scratch copy), the transistors' threshold at tt moved from 1963.5 and 1970.9
