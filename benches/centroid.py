@@ -17,6 +17,14 @@ BLOCKS = {
         "array": {"units": 49, "grid": 7, "dummy_net": "VDDA", "source_net": "VDDA"},
         "wiring": ("PG", "OUT"),
     },
+    "ota5t": {
+        "pairs": {
+            "pair": (("pair_dp", Group("NMOS", None, "DP")), ("pair_out", Group("NMOS", None, "OUT"))),
+            "followers": (("follower_inp", Group("PMOS", "INP", None)), ("follower_inn", Group("PMOS", "INN", None))),
+            "load": (("load_dp", Group("PMOS", "DP", "DP")), ("load_out", Group("PMOS", "DP", "OUT"))),
+        },
+        "wiring": ("OUT", "INP", "INN"),
+    },
 }
 
 Unit = namedtuple("Unit", "x y width kind gate diffusions")  # diffusions: ((net, x, y), (net, x, y))

@@ -9,6 +9,10 @@ from matplotlib.collections import PolyCollection  # noqa: E402
 
 GDS = sys.argv[1] if len(sys.argv) > 1 else "build/layout/mirror_core.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/mirror_core.png"
+TITLES = {
+    "mirror_core": "mirror_core, 7 x 7 PMOS units and R_REF",
+    "ota5t": "ota5t: tail, input pair, load mirror, follower bias and followers",
+}
 
 # layer, colour, alpha, legend
 STYLE = [
@@ -24,11 +28,14 @@ LABELS = [(8, 25), (10, 25), (30, 25)]
 
 layout = db.Layout()
 layout.read(GDS)
-top = layout.cell("mirror_core")
-if top is None:
-    sys.exit(f"{GDS}: no cell mirror_core")
+if len(list(layout.each_top_cell())) != 1:
+    sys.exit(f"{GDS}: not one top cell")
+top = layout.top_cell()
+bbox = top.dbbox()
 
-figure, axes = plt.subplots(figsize=(5.5, 6.5), dpi=90)
+# the drawing 4.5 in wide or tall, whichever is longer, and room for the legend
+scale = 4.5 / max(bbox.width(), bbox.height())
+figure, axes = plt.subplots(figsize=(bbox.width() * scale + 2.0, bbox.height() * scale + 1.0), dpi=90)
 for number, colour, alpha, name in STYLE:
     region = db.Region(top.begin_shapes_rec(layout.layer(*number))).merged()
     # rings have holes: the simple form cuts them open
@@ -42,13 +49,12 @@ for number in LABELS:
             text = shape.dtext
             axes.text(text.x, text.y, text.string, fontsize=6, ha="center", va="center", rotation=90)
 
-bbox = top.dbbox()
 axes.set_xlim(bbox.left - 1, bbox.right + 1)
 axes.set_ylim(bbox.bottom - 1, bbox.top + 1)
 axes.set_aspect("equal")
 axes.set_xlabel("x (um)")
 axes.set_ylabel("y (um)")
-axes.set_title("mirror_core, 7 x 7 PMOS units and R_REF", fontsize=9)
+axes.set_title(TITLES.get(top.name, top.name), fontsize=9)
 axes.legend(loc="upper left", bbox_to_anchor=(1.0, 1.0), fontsize=7, frameon=False)
 figure.tight_layout()
 figure.savefig(PNG)
