@@ -21,7 +21,7 @@ WELL_GAP = 1.2  # Activ to the edge of its NWell where a gate strap runs under i
 GATE_Y = 0.31  # contact bottom beyond Activ; the gate strap clears the S/D metal by 0.21
 STRAP_H = 0.36  # M1 gate strap and its M2 track: a contact or a via with 0.085 to spare
 PAD = (0.7, 0.3)  # M1 pad for two Via1 side by side on a 0.16 um S/D strip
-STRAPS = ["DP", "OUT", "TAIL", "LP", "LN", "INP", "INN", "VBN", "VBP", "VDDA", "VSS"]  # M3, inside out
+STRAPS = ["LN", "LP", "DP", "OUT", "TAIL", "INN", "INP", "VBN", "VBP", "VDDA", "VSS"]  # M3, inside out: the nodes that slow the loop nearest
 STRAP_W = 0.8  # two columns of Via2
 STRAP_SPACE = 0.5  # clear of the 0.24 wide-line space
 STRAP_GAP = 1.5  # from the widest row's NWell
@@ -294,8 +294,8 @@ outer = widest + STRAP_GAP + len(STRAPS) * (STRAP_W + STRAP_SPACE)
 ring_outer = db.DBox(snap(-outer - RING_GAP - RING_W), snap(body.bottom - RING_GAP - RING_W),
                      snap(outer + RING_GAP + RING_W), snap(body.top + RING_GAP + RING_W))
 for net, y1, y2 in tracks:
-    # VSS tracks reach on to the ring, the others end at their outermost strap
-    reach = ring_outer.right if net == "VSS" else outer - STRAP_SPACE
+    # each track ends at its own straps, and VSS goes on to the ring
+    reach = ring_outer.right if net == "VSS" else strap_x[net][1][1]
     box("Metal2", -reach, y1, reach, y2)
     for x1, x2 in strap_x[net]:
         cuts("Via2", (x1 + x2) / 2, (y1 + y2) / 2, 2, 1)
@@ -303,8 +303,11 @@ for net, y1, y2 in tracks:
         for x in (ring_outer.left + RING_W / 2, ring_outer.right - RING_W / 2):
             cuts("Via1", x, (y1 + y2) / 2, 2, 1)
 for net, sides in strap_x.items():
+    # from the net's lowest track to its highest, or up to the pins
+    bottom = min(y1 for name, y1, _ in tracks if name == net)
+    top_y = ring_outer.top - RING_W if net in PORTS else max(y2 for name, _, y2 in tracks if name == net)
     for x1, x2 in sides:
-        box("Metal3", x1, body.bottom, x2, ring_outer.top - RING_W)
+        box("Metal3", x1, bottom, x2, top_y)
 
 # PTAP RING
 inner = ring_outer.enlarged(-RING_W, -RING_W)
