@@ -22,7 +22,7 @@ XDD  GD  GD  VSS VSS sg13_lv_nmos w=24u l=0.13u ng=8 $ hold diode: the CG's size
 * resistor: its zero gives the phase back without a larger capacitor, which would slow the
 * climb of VGM after each gap.
 * The resistor sits on the VSS side, so CCZ keeps a DC path while VGM floats in power-down.
-XCC  VGM CCZ cap_cmim w=11u l=11u                   $ 180 fF: crossover 36 MHz on an open fuse, 64 deg
+XCC  VGM CCZ cap_cmim w=11u l=11u                   $ 180 fF: crossover 37 MHz on an open fuse, 65 deg or more
 XRZ  CCZ VSS VSS rppd w=0.5u l=27u b=0 m=1          $ 13.9 kohm: zero at 64 MHz
 XCCR VGR VSS cap_cmim w=12u l=12u                   $ 215 fF: 65 deg in the replica loop
 * SENSE-NODE RESISTOR

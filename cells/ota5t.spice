@@ -22,5 +22,5 @@ XL2  OUT DP  VDDA VDDA sg13_lv_pmos w=6u l=2.25u ng=2 $ mirror output
 XLD1 VDDA VDDA VDDA VDDA sg13_lv_pmos w=3u l=2.25u ng=1 $ load row dummy, left end
 XLD2 VDDA VDDA VDDA VDDA sg13_lv_pmos w=3u l=2.25u ng=1 $ load row dummy, right end
 * TAIL
-XT   TAIL VBN VSS VSS sg13_lv_nmos w=40u l=2u ng=5  $ five 8/2 um units, 12.5 uA: VGM climbs at 69 to 98 mV/ns (10-90 %) after a gap
+XT   TAIL VBN VSS VSS sg13_lv_nmos w=40u l=2u ng=5  $ five 8/2 um units, 12.5 uA: VGM climbs at 120 to 150 mV/ns (10-90 %) after a gap
 .ends ota5t
