@@ -68,7 +68,7 @@ yield: build
 # Each run gets its own --out because signoff empties the folder first. A miss does not
 # stop the loop, so every case is recorded, and the target fails at the end.
 CROSSINGS ?= pd col_mux clamp_op stab_read stab_replica mirror comparator_offset comparator threshold_static
-CROSSING_CORNERS := ss_cold_bcs ff_hot_wcs ff_hot_low ss_hot
+CROSSING_CORNERS := ss_cold_bcs ff_hot_wcs ff_hot_low ss_hot ff_hot_low_wcs
 .PHONY: crossings
 crossings: $(PATTERNS)
 	@miss=0; for b in $(CROSSINGS); do for c in $(CROSSING_CORNERS); do \

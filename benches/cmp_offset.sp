@@ -5,7 +5,7 @@ cmp_offset: comparator input offset with the macro's input impedances, by bisect
 .include ../cells/comparator.spice
 .param vdd=1.2
 .param vddd=1.2
-.param vcm={vdd-0.57} $ PG: 20 mV of header drop and Vsg 0.55 V at 27.5 uA (tt)
+.param vcm={vdd-0.59} $ PG: 20 mV of header drop and Vsg 0.57 V at 32.5 uA (tt)
 
 * supply, strobe and common mode
 VDDA vdda 0 {vdd-0.02} $ header drop at threshold, 20 mV in every block run (13 mV at tt)

@@ -7,7 +7,7 @@ load_blocks: supply current of the comparator and the drivers over four read cyc
 .include ../cells/comparator.spice
 .param vdd=1.2
 .param vddd=1.2
-.param vcm={vdd-0.57} $ PG: 20 mV of header drop and Vsg 0.55 V at 27.5 uA (tt)
+.param vcm={vdd-0.59} $ PG: 20 mV of header drop and Vsg 0.57 V at 32.5 uA (tt)
 .param t0=10n
 
 * SUPPLIES

@@ -6,9 +6,9 @@
 .param vdd=1.2
 VDDA vdda 0 {vdd}
 XDUT pg out rtop vdda 0 mirror_core
-* REF: 27.5 uA out of PG, read by VREF0
+* REF: 32.5 uA out of PG (25 uA of R_REF and the 7.5 uA replica bleed), read by VREF0
 VREF0 pg pgs 0
-IREF pgs 0 27.5u
+IREF pgs 0 32.5u
 * OUT held at V(PG), read by VOUT0
 EHOLD outh 0 pg 0 1
 VOUT0 out outh 0

@@ -16,8 +16,8 @@ VRBL rbl 0 0.2
 VRT rtop 0 0.2
 
 * forced points
-IREF pg 0 27.5u $ replica CG current
-ISN sn 0 110u   $ read CG current: 4 x the reference, so SN sits near PG
+IREF pg 0 32.5u $ replica CG current: 25 uA and the 7.5 uA bleed
+ISN sn 0 130u   $ read CG current: 4 x the reference, so SN sits near PG
 ITST 0 sn dc 0
 
 .options reltol=1e-5

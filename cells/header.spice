@@ -21,7 +21,7 @@ XE1P ENB EN VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS for an even 
 XE2N ENI ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ second stage: the same
 XE2P ENI ENB VDDA VDDA sg13_lv_pmos w=1u l=0.13u ng=1 $ 2 x the NMOS
 * HOLDS WHILE EN IS LOW
-* 1/0.3 um each, long enough that the off-leakage is no error on the 27.5 uA reference.
+* 1/0.3 um each, long enough that the off-leakage is no error on the 32.5 uA reference.
 XSPG  PG  ENI VDDA VDDA sg13_lv_pmos w=1u l=0.3u ng=1 $ PG high: mirror off
 XSVBP VBP ENI VDDA VDDA sg13_lv_pmos w=1u l=0.3u ng=1 $ VBP high: followers off
 XSVGM VGM ENB VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1 $ VGM low: read CG off

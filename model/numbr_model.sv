@@ -6,8 +6,8 @@ module numbr_model #(
     // threshold: each from its block alone
     parameter real K      = 4.0,       // mirror ratio OUT:REF
     parameter real R_REF  = 8.0e3,     // reference rppd (ohm)
-    parameter real I_B    = 10.0e-6,   // read bleed, 4 units (A)
-    parameter real I_BR   = 2.5e-6,    // replica bleed, 1 unit (A)
+    parameter real I_B    = 30.0e-6,   // read bleed, 4 units (A)
+    parameter real I_BR   = 7.5e-6,    // replica bleed, 1 unit (A)
     parameter real VOS_M  = 0.0,       // read clamp offset (V)
     parameter real VOS_R  = 0.0,       // replica clamp offset (V)
     parameter real VOS_C  = 0.0,       // comparator offset, SN - PG (V)
@@ -17,7 +17,7 @@ module numbr_model #(
     parameter real T_ADDR_NS = 48.0,   // address to strobe: 13 ns gap + 35 ns settle
     parameter real T_CMP_NS  = 3.0,    // strobe to SA_Q
     // analog supply current
-    parameter real I_LOAD = 273.0e-6,  // header on (A)
+    parameter real I_LOAD = 289.0e-6,  // header on (A)
     parameter real I_PD   = 172.0e-9   // header off (A)
 ) (
     input  logic        CLK,
