@@ -161,6 +161,12 @@ echo "bias_ua = $&ibias"
 * supply current from a settled transient: an operating point leaves the comparator's NOR
 * latch at its metastable midpoint, which draws a crowbar current that never flows
 tran 1n 1u
+* a stalled transient ends early and exits 0: no figure then
+let tend = time[length(time) - 1]
+if tend lt 0.9999e-6
+  echo "error: the transient stopped at $&tend s of 1 us"
+  quit 1
+end
 meas tran iddm avg i(vdd) from=0.8u to=1u
 let idd = -1e6 * iddm
 echo "idd_ua = $&idd"

@@ -80,6 +80,12 @@ alter @vsa[pulse] = [ 0 $vdd_s 148n 200p 200p 52n 100n ]
 alter rprev = 500
 alter rfut = $rlo_s
 tran 0.05n 300n
+* a stalled transient ends early and exits 0: no figure then
+let tend = time[length(time) - 1]
+if tend lt 299.9e-9
+  echo "error: the transient stopped at $&tend s of 300 ns"
+  quit 1
+end
 let dsp = v(sn) - v(pg)
 meas tran tgs when v(dis) = $hv_s rise=1 from=199n
 meas tran tge when v(dis) = $hv_s fall=1 from=201n
@@ -113,6 +119,12 @@ echo "case 1: prev 500 fut $rlo_s: gap $&gap ns, SN-PG $&d30m mV at 30 ns, $&dst
 alter rprev = 500
 alter rfut = $rhi_s
 tran 0.05n 300n
+* a stalled transient ends early and exits 0: no figure then
+let tend = time[length(time) - 1]
+if tend lt 299.9e-9
+  echo "error: the transient stopped at $&tend s of 300 ns"
+  quit 1
+end
 let dsp = v(sn) - v(pg)
 meas tran tgs when v(dis) = $hv_s rise=1 from=199n
 meas tran tge when v(dis) = $hv_s fall=1 from=201n
@@ -146,6 +158,12 @@ echo "case 2: prev 500 fut $rhi_s: gap $&gap ns, SN-PG $&d30m mV at 30 ns, $&dst
 alter rprev = 1e9
 alter rfut = $rlo_s
 tran 0.05n 300n
+* a stalled transient ends early and exits 0: no figure then
+let tend = time[length(time) - 1]
+if tend lt 299.9e-9
+  echo "error: the transient stopped at $&tend s of 300 ns"
+  quit 1
+end
 let dsp = v(sn) - v(pg)
 meas tran tgs when v(dis) = $hv_s rise=1 from=199n
 meas tran tge when v(dis) = $hv_s fall=1 from=201n
@@ -179,6 +197,12 @@ echo "case 3: prev 1e9 fut $rlo_s: gap $&gap ns, SN-PG $&d30m mV at 30 ns, $&dst
 alter rprev = 1e9
 alter rfut = $rhi_s
 tran 0.05n 300n
+* a stalled transient ends early and exits 0: no figure then
+let tend = time[length(time) - 1]
+if tend lt 299.9e-9
+  echo "error: the transient stopped at $&tend s of 300 ns"
+  quit 1
+end
 let dsp = v(sn) - v(pg)
 meas tran tgs when v(dis) = $hv_s rise=1 from=199n
 meas tran tge when v(dis) = $hv_s fall=1 from=201n
@@ -212,6 +236,12 @@ echo "case 4: prev 1e9 fut $rhi_s: gap $&gap ns, SN-PG $&d30m mV at 30 ns, $&dst
 alter rprev = 500
 alter rfut = 1e9
 tran 0.05n 300n
+* a stalled transient ends early and exits 0: no figure then
+let tend = time[length(time) - 1]
+if tend lt 299.9e-9
+  echo "error: the transient stopped at $&tend s of 300 ns"
+  quit 1
+end
 let dsp = v(sn) - v(pg)
 meas tran tgs when v(dis) = $hv_s rise=1 from=199n
 meas tran tge when v(dis) = $hv_s fall=1 from=201n
@@ -245,6 +275,12 @@ echo "case 5: prev 500 fut 1e9: gap $&gap ns, SN-PG $&d30m mV at 30 ns, $&dstm m
 alter rprev = 1e9
 alter rfut = 500
 tran 0.05n 300n
+* a stalled transient ends early and exits 0: no figure then
+let tend = time[length(time) - 1]
+if tend lt 299.9e-9
+  echo "error: the transient stopped at $&tend s of 300 ns"
+  quit 1
+end
 let dsp = v(sn) - v(pg)
 meas tran tgs when v(dis) = $hv_s rise=1 from=199n
 meas tran tge when v(dis) = $hv_s fall=1 from=201n
