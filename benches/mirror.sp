@@ -15,6 +15,8 @@ VOUT0 out outh 0
 * RTOP held at 0.2 V, as the replica clamp holds it (no current reaches the mirror from it)
 VRT rtop 0 0.2
 .options method=gear reltol=1e-5
+* start near the answer: from 0 V the first solve is singular and gmin stepping takes over
+.nodeset v(pg)={vdd-0.57}
 .control
 op
 let iref = i(VREF0)
