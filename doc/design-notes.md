@@ -77,40 +77,46 @@ of its 8 fingers), so at threshold both run at the same current density and VGM 
 
 Both inputs sit at 0.2 V, too low for an NMOS pair, and a PMOS-input OTA cannot lift the
 clamp gate at sf_cold. Each input therefore drives a PMOS source follower that lifts it by one
-Vsg (about 0.32 V at ff_hot to 0.48 V at ss_cold) onto the gate of an NMOS pair. The
-followers have their bulk on their source, so they see no body effect and match whatever
-their n-well potential. The pair works into a PMOS mirror, and OUT is the drain on the INN
-side, so OUT rises while V(INN) < V(INP).
+Vsg (0.31 V at ff_hot to 0.46 V at ss_cold) onto the gate of an NMOS pair. The followers have
+their bulk on their source, so they see no body effect and match whatever their n-well
+potential. The pair works into a PMOS mirror, and OUT is the drain on the INN side, so OUT
+rises while V(INN) < V(INP).
 
 | port | use |
 |---|---|
 | INP, INN | inputs at 0.2 V (read clamp VREF and RBL, replica clamp VREF and RTOP) |
 | OUT | clamp gate, VGM or VGR |
 | VBN | NMOS bias gate, 2.5 uA per 8/2 um unit |
-| VBP | PMOS bias gate, 2.5 uA per 2/1 um unit |
+| VBP | PMOS bias gate, about 3.3 uA per 2/1 um unit at tt |
 | VDDA, VSS | supply |
 
-- Currents at tt are 2 x 10 uA in the followers (four PMOS bias units each) and 15 uA in the
-  tail (six NMOS units), 35 uA in all. The follower current is above the 30 uA share of an
-  OTA and is spent on slew. After each column gap RBL rises at up to 0.1 V/ns, and a PMOS
-  follower follows a rising gate only at I/C of its source node. With 10 uA into about 30 fF
-  the INN follower keeps up, so the OTA sees RBL reach VREF in time.
-- The followers are 16/0.3 um. The short L keeps the source node small, and the width keeps
-  Vsg low enough for the tail's headroom at ff_hot.
-- The pair is 2/1 um. W/L = 2 puts it in moderate inversion, with a wide linear range (fewer
-  overshoots in slew recovery) and enough Vgs to keep the tail node low. The output side
-  keeps vds >= 0.13 V at all corners at threshold.
-- The mirror load is 2/0.5 um, small so that the mirror pole is fast and the output turns
-  round within a fraction of a nanosecond.
-- The tail, six 8/2 um units at 15 uA, sets the slew of VGM at about 60 mV/ns into its
-  0.25 pF.
-- At threshold current the tail node sits 0.15 to 0.2 V above VSS at all corners, and the
-  output reaches from about 0.35 V up to VDDA less 0.15 V. An open fuse at ff_hot needs
-  0.32 V, where RBL rests 25 to 30 mV above VREF.
+The cell was resized for matching and for the open fuse (design review R22, R23 and R30).
+The offset is now set by area. The input pair has 16 um^2 of gate per device at W/L 2
+(5.6/2.8 um), so its Vgs and with it the output floor stay where the old 2/1 um pair had
+them. Pelgrom's law with the kit's A_VT of about 5.5 mV um predicts about 1.8 mV per clamp,
+and 30 fixed-seed samples at tt gave 1.667 mV (read) and 1.744 mV (replica) against 6.22 and
+4.64 mV before, with the static threshold's spread down from 3.33 % to 0.898 % (schematic,
+before the OTA was drawn, `signoff sim --samples 30`).
+
+- Followers 36/0.6 um in 8 fingers, 13.3 uA each at tt from four 2/1 um bias units. Their Vsg
+  sets the tail node: wider followers lower LN and so the tail, which the open-fuse floor needs
+  and the tail's headroom at ff_hot limits. At 32, 36 and 40 um the open-fuse margin at fs_hot
+  was 56.5, 62.6 and 67.9 mV against 19.7, 13.4 and 8.0 mV of tail headroom at ff_hot, so
+  36 um balances them.
+- Mirror load 6/2.25 um (13.5 um^2, W/L 2.7). The five-transistor OTA's systematic offset is
+  (V(OUT) - V(DP)) / A, and VGM is high at ss_cold and low at ff_hot. With a 3/1.5 um load the
+  5 kohm bits at ss_cold missed rbl_at_strobe by 0.015 mV; W/L 2.7 moves the diode node up
+  and balances ss_cold (-8.9 mV static) against ff_hot (+8.0 mV).
+- Tail five 8/2 um units, 12.5 uA by design (13.1 uA at tt). With four units the open fuse had
+  the most floor margin but VGM climbed too slowly after a gap. After a gap, to an open fuse
+  after an intact bit, VGM crosses 10 to 90 % of its climb at 98 mV/ns (tt), 81 (ff_hot) and
+  69 (ss_cold), from scratch waveforms of clamp_step.
 - The DC gain is about 25, because the kit's lv NMOS has gds/I of 0.5 to 1 /V at these drain
-  voltages. The systematic offset (V(OUT) - V(DP)) / 25 is -9 to +14 mV over the corners,
-  the same in both clamps since VGM = VGR at equal CG current density, so it cancels in R_TH.
-  The failure note on the read clamp OTA below lists what we tried against it.
+  voltages. The systematic offset is the same in both clamps since VGM = VGR at equal CG
+  current density, so it cancels in R_TH; at threshold clamp_op reads V(RBL) - VREF of -3.59,
+  -10.66, +3.78, -8.06 and -5.94 mV over the corners, outside the 2 mV of design review R1.
+
+The OTA is drawn by layout/ota5t.py (see "Drawn blocks" below).
 
 ### The clamp cell
 
@@ -126,25 +132,45 @@ side, so OUT rises while V(INN) < V(INP).
 | EN | bias enable |
 | VDDA, VSS | supply |
 
-- The read CG is 40/0.5 um in 8 fingers of 5 um, wide for vds headroom at 110 uA (vdsat
-  0.11 V at ss_cold). The replica CG is 2 of the same fingers.
-- The bleeds are 8/2 um NMOS units at VBN, 2.5 uA each, four on RBL (10 uA) and one on RTOP
-  (2.5 uA). They keep both loops regulating on an open fuse and cancel in R_TH, being 4:1
-  like the mirror. W/L = 4 keeps their vdsat at 0.1 to 0.14 V, under the 0.2 V on their
-  drains.
+- The read CG is 24/0.13 um in 8 fingers of 3 um, and the replica CG is 2 of the same
+  fingers. Minimum L raises the CG's Vgs through the halo implant: at W/L 48 and 30 uA,
+  L = 0.13 um needs 0.571 V against 0.402 V at L = 0.5 um (ff, 125 C, source at 0.2 V). At
+  24 um that lifts VGM by about 90 mV at every corner, which is what holds VGM above the OTA's
+  output floor on an open fuse. The read CG keeps 150 mV of vds over vdsat at 130 uA at
+  ss_cold (clamp_op), and at least about 23 um is kept for the margin-low mode's larger
+  current.
+- The bleeds are 24/2 um NMOS units (three 8/2 um fingers) at VBN, 7.5 uA each, four on RBL
+  (30.5 uA at tt) and one on RTOP (7.63 uA, ratio 4.000, bleed bench at tt). They keep both
+  loops regulating on an open fuse and cancel in R_TH, being 4:1 like the mirror. Three times
+  the old bleed holds VGM above the floor; each uA of replica bleed costs about 5 uA from VDD,
+  so the load at tt rose to 288.3 uA (row 5, 320 uA).
+- Open fuse. With only the bleed in the read CG, VGM must sit at least 50 mV above the OTA's
+  output floor, the tail node plus the output-side pair device's vdsat. From settled
+  transients of clamp_op's circuit at the static threshold and with the fuse path at 1 Gohm
+  (schematic):
+
+| corner | VGM open (V) | floor (V) | margin (mV) | RBL - VREF open (mV) | CG vds - vdsat at threshold (mV) | follower Vsg open (V) | tail vds - vdsat (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.611 | 0.390 | 221 | -0.1 | 270 | 0.401 | 103 |
+| ss_cold | 0.700 | 0.363 | 337 | -7.4 | 150 | 0.462 | 147 |
+| ff_hot | 0.497 | 0.413 | 83 | 8.0 | 387 | 0.306 | 14 |
+| sf_cold | 0.682 | 0.325 | 356 | -4.8 | 188 | 0.403 | 102 |
+| fs_hot | 0.504 | 0.441 | 63 | -0.7 | 136 | 0.348 | 70 |
+| ff, 1.08 V, 125 C, rppd wcs | 0.481 | 0.399 | 82 | 2.9 | 209 | 0.279 | 28 |
+
+  Before the resize the margin was -73 mV at ff_hot, -94 mV at fs_hot and -75 mV at the
+  crossing. The review's "about 30 mV below" had counted a smaller vdsat than the model's
+  (0.23 to 0.25 V for the pair at 125 C).
 - Gap hold. While DIS is high, XDIS ties VGM to the diode XDD, and the read OTA sources its
-  whole tail current into XDD, which holds VGM one Vgs above VSS. XCGM (W/L 80) sees the same
-  Vgs as XDD (W/L 320), so with RBL at VSS it carries a quarter of the tail current (about
-  4 uA, 1.5 bias units) against the 10 uA bleed (4 units). The CG stays off and RBL and the
-  bit lines stay low. The ratio holds at all corners since tail and bleed are both VBN units.
-  The hold level spares VGM the dead climb from VSS to the CG threshold after each gap (3 to
-  6 ns at 60 mV/ns), so RBL starts rising at once, from below. XDIS (8/0.13 um) drops under
-  10 mV at the 15 uA tail current, so XDD sets the level.
-- Compensation. XCC, 180 fF of MIM, adds to the CG gate's 0.25 pF on VGM. It sets the read
-  loop's crossover (about 40 MHz on an open fuse, 23 MHz at 2 kohm) below the RBL pole of an
-  open fuse (gm of 10 uA into 0.5 pF of bit lines), for a phase margin near 60 deg. XCCR
-  (150 fF) does the same on VGR and keeps the two clamps alike. Without it the replica loop
-  crosses over at 340 MHz with 58 deg.
+  whole tail current into XDD, which holds VGM one Vgs above VSS. XDD has the CG's size, so
+  with RBL at VSS the CG carries about the tail current (12.5 uA) against the 30 uA bleed and
+  RBL and the bit lines stay low. The high hold level spares VGM most of its climb after the
+  gap, so RBL starts rising at once, from below. XDIS (8/0.13 um) drops under 10 mV.
+- Compensation. The 16 um^2 pair and the larger load lower the OTA's mirror and tail poles and
+  cost about 19 deg on an open fuse (50.7 deg at tt with the old 180 fF). A 300 fF XCC gave
+  63 deg but a slow make, so XCC keeps 180 fF behind XRZ, 11.8 kohm of rppd, whose zero at
+  75 MHz gives the phase back. The read loop crosses over at 27 to 37 MHz on an open fuse with
+  64 to 70 deg; XCCR (215 fF) gives the replica loop 65 to 67 deg.
 - Sense-node resistor. XRSN (30 kohm of rppd, 114 squares and heads) runs from SN to PG. At
   the decision SN = PG, so it carries no current and moves no threshold. Off balance it
   lowers the impedance of SN, because each uA it takes from PG adds 4 uA to the mirror's
