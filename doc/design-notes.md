@@ -1027,3 +1027,66 @@ folders are under build/signoff/ and are not committed.
 - Run: tb/numbr_seq_tb.sv with the clock moved by 3 ps, in a scratch copy; the
   committed bench keeps every edge on a whole nanosecond.
 
+
+## Open fuse: the read OTA below its output floor
+
+- Symptom: with only the bleed in the read CG, VGM sat 73 mV (ff_hot) and 94 mV (fs_hot) under
+  the OTA's output floor, and RBL rested 25 to 33 mV above VREF at the strobes of open bits
+  (rbl_at_strobe, three recorded attempts). The first resize (pair 5.6/2.8, load 3/1.5,
+  followers 32/0.6 um, bleeds x3, CG 24/0.5 um) still left fs_hot 36 mV under the floor.
+- Cause: the floor is the tail node plus the pair's vdsat, and the model's vdss of the pair
+  and the tail at 125 C (about 4 UT plus the overdrive) is larger than the hand estimate; the
+  PMOS followers move the tail node by about 55 mV between ff_hot and fs_hot.
+- Fix: both CGs at minimum L (the halo raises their Vgs by about 90 mV), bleeds 30 and 7.5 uA,
+  followers 36/0.6 um, tail five units.
+- Run: the open-fuse table under "The clamp cell" (scratch operating-point bench built from
+  clamp_op), then read at every corner: rbl_err_mv 1.42, 8.60, 9.33, 5.96, 2.79 mV (schematic,
+  before the OTA was drawn).
+
+## Slow make with a four-unit tail
+
+- Symptom: clamp_step at ss_cold read a path of 1.02 x R_TH as intact at the strobe (SN 3.1 mV
+  below PG).
+- Cause: VGM climbs 0.39 V from its hold level after each gap at 7.5 uA into 0.33 pF.
+- Fix: five tail units, and the hold diode XDD at the CG's size, so the hold level sits higher.
+- Run: clamp_step at ss_cold in scratch sweeps, then at every corner: 0 strobe errors.
+
+## Read loop: phase lost to the larger OTA
+
+- Symptom: stab_read gave 50.7 deg at tt on an open fuse with the old 180 fF XCC; 300 fF gave
+  63 deg, but clamp_step at fs_hot then read 1.02 x R_TH as intact at the strobe.
+- Cause: the 16 um^2 pair and the larger load lower the OTA's mirror and tail poles.
+- Fix: 11.8 kohm of rppd in series with XCC, a zero at 75 MHz.
+- Run: stab_read 63.9 to 70.0 deg at 1 Gohm over the five corners, clamp_step 0 strobe errors.
+
+## rbl_at_strobe missed at ss_cold by 0.015 mV
+
+- Symptom: read at ss_cold gave 10.015 mV on the 5 kohm bits with a 3/1.5 um OTA load.
+- Cause: the five-transistor OTA's systematic offset (V(OUT) - V(DP)) / A, with VGM at 0.745 V
+  and DP at 0.444 V.
+- Fix: load 6/2.25 um (W/L 2.7), which moves the diode node up.
+- Run: read at ss_cold 8.60 mV.
+
+## Stalled runs read as figures
+
+- Symptom: a bisection deck (cmp_offset) took its decision from the last point of whatever
+  ran, and the readers failed only on lines starting with "error", while ngspice stops a
+  transient with "Timestep too small" or "simulation(s) aborted" and exits 0 when another
+  analysis follows (design review R19).
+- Fix: every deck whose figure rests on a transient compares the last time point with its end
+  time and otherwise prints an error line and quits with 1 before any figure, which signoff
+  reads as a run with no value; the readers fail on "Timestep too small", "simulation(s)
+  aborted" and "singular matrix" as on "error", with pytest cases fed such logs
+  (tests/test_logs.py). A rerun that threshold.sp logs may carry exactly one stall.
+- Run: pd at tt with its end-time check forced to fire in a scratch copy: "row pd_current,
+  not measured".
+
+## Mirror block run: a singular first solve
+
+- Symptom: threshold at tt failed on its mirror block run with "Warning: singular matrix:
+  check nodes pg and vdda#branch", after the forced reference current rose from 27.5 to
+  32.5 uA with the resized bleeds.
+- Cause: the operating point started from 0 V on PG, the first solve was singular and gmin
+  stepping took over; the figure was right, but the reader rightly fails on the warning.
+- Fix: a .nodeset of PG near VDD - 0.57 V in benches/mirror.sp.
+- Run: threshold at all five corners, no warning in any block log.
