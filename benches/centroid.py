@@ -17,6 +17,15 @@ BLOCKS = {
         "array": {"units": 49, "grid": 7, "dummy_net": "VDDA", "source_net": "VDDA"},
         "wiring": ("PG", "OUT"),
     },
+    "comparator": {
+        "pairs": {
+            "input_pair": (("inp", Group("PMOS", "INP", "D1")), ("inn", Group("PMOS", "INN", "D2"))),
+            "cross_pmos": (("pmos_on", Group("PMOS", "OP", "ON")), ("pmos_op", Group("PMOS", "ON", "OP"))),
+            "cross_nmos": (("nmos_on", Group("NMOS", "OP", "ON")), ("nmos_op", Group("NMOS", "ON", "OP"))),
+            "kick_back": (("kick_inp", Group("PMOS", "INP", "CKN")), ("kick_inn", Group("PMOS", "INN", "CKN"))),
+        },
+        "wiring": ("INP", "INN"),
+    },
 }
 
 Unit = namedtuple("Unit", "x y width kind gate diffusions")  # diffusions: ((net, x, y), (net, x, y))

@@ -56,9 +56,4 @@ XON  SA_Q QB   VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1
 XOF  SA_Q ENB  VSS  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1  $ forces SA_Q low while EN is low
 XHQ  SA_Q HG   VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1  $ hold while the header is off; gate on VDD
 
-* ESTIMATED WIRE LOADS
-XCCK CKN  VSS cparasitic c=3f  $ CKN: about 20 um of Metal1/Metal2 to the tail and four resets
-XCOP OP   VSS cparasitic c=1f  $ latch outputs: about 5 um each to the NOR inputs
-XCON ON   VSS cparasitic c=1f
-XCQ  SA_Q VSS cparasitic c=5f  $ SA_Q: about 30 um to the sequencer's input
 .ends comparator
