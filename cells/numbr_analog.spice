@@ -26,4 +26,5 @@ XCSN  SN VSS cparasitic c=15f $ SN: mirror OUT pin to the CG drain and the compa
 XCPG  PG VSS cparasitic c=20f $ PG: mirror pin to the comparator and the replica CG, about 100 um
 XCRT  RTOP VSS cparasitic c=20f $ RTOP: R_REF head to the replica clamp, about 100 um
 XCVR  VREF VSS cparasitic c=30f $ VREF: pin to both OTAs, about 200 um
+XCSQ  SA_Q VSS cparasitic c=5f $ SA_Q: comparator to the sequencer's input, about 30 um
 .ends numbr_analog
