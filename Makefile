@@ -80,7 +80,8 @@ check: build test signoff
 # the datasheet's plots, from the read runs of `make signoff` (tt and ff_hot)
 plots:
 	$(PYTHON) doc/plots/make_plots.py build/signoff/numbr
-	$(PYTHON) layout/plot_mirror.py build/layout/mirror_core.gds doc/plots/mirror_core.png
+	@set -e; for cell in mirror_core ota5t comparator; do \
+	  $(PYTHON) layout/plot_layout.py build/layout/$$cell.gds doc/plots/$$cell.png; done
 
 clean:
 	rm -rf build

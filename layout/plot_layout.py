@@ -12,6 +12,7 @@ PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/mirror_core.png"
 TITLES = {
     "mirror_core": "mirror_core, 7 x 7 PMOS units and R_REF",
     "ota5t": "ota5t: tail, input pair, load mirror, follower bias and followers",
+    "comparator": "comparator: StrongARM core about its axis, latch and logic beside it",
 }
 
 # layer, colour, alpha, legend

@@ -132,4 +132,4 @@ bench's figure is the one to use.
 
 The threshold, read and mirror plots are drawn by doc/plots/make_plots.py from G's run
 folders (schematic, core extracted), the yield plot by benches/model_yield.py from Y
-(model), and the layout by layout/plot_mirror.py from the built GDS.
+(model), and the layouts by layout/plot_layout.py from the built GDS.

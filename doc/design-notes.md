@@ -222,7 +222,7 @@ mismatch draw of its own (m= would share one).
 | VDDA, VSS | supply |
 
 The layout script layout/mirror_core.py draws the core (`make layout` writes
-build/layout/mirror_core.gds), and layout/plot_mirror.py draws its picture from that GDS.
+build/layout/mirror_core.gds), and layout/plot_layout.py draws its picture from that GDS.
 Each row's gate strap is fed from the PG track through two Via1 cuts on a 0.8 um Metal2
 stub, so a single open cut no longer floats five gates (design review R25). The centroid
 bench counts what was drawn as well: 49 units on a 7 x 7 grid, the 24 ring sites all
