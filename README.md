@@ -7,10 +7,12 @@ within 10 us of PD falling. A bit reads 1 (blown) when its read path (fuse + sel
 mux) is above the read threshold, nominally R_REF / 4 = 2 kohm.
 
 Every block is a hand-written SPICE subcircuit and the sequencer is synthesisable
-SystemVerilog, run under ngspice's d_cosim (Icarus) in the whole-circuit benches. The core,
-the 1:4 mirror with its reference resistor, is drawn by layout/mirror_core.py, passes DRC and
-LVS, and every bench of the macro simulates its extraction; the other blocks are schematics
-with estimated wire loads. A SystemVerilog real-number model (model/numbr_model.sv) runs the
+SystemVerilog, run under ngspice's d_cosim (Icarus) in the whole-circuit benches. Three of the
+eight blocks are drawn, each by one short klayout.db script: the core (the 1:4 mirror with its
+reference resistor, layout/mirror_core.py), the clamp OTA (layout/ota5t.py) and the
+comparator (layout/comparator.py). Each passes DRC and LVS, and every bench of the macro
+simulates their extraction, which holds wiring capacitance only; the other blocks are
+schematics with estimated wire loads. A SystemVerilog real-number model (model/numbr_model.sv) runs the
 same sequencer around the read path's threshold equations, with its parameters taken from
 short block runs at each corner, and the sequencer goes through the kit's stock OpenROAD flow
 (flow/).
@@ -34,11 +36,11 @@ short block runs at each corner, and the sequencer goes through the kit's stock 
 | fuse_bank | 64 rsil links at drawn size (product netlist `numbr` only) |
 | fuse_array | 64 selects, a keeper per site, 16 word-line drivers |
 | col_mux | 4 transmission gates, break-before-make drivers (5 to 13 ns gap), BL pull-downs, DIS |
-| ota5t | NMOS-input 5-transistor OTA behind two matched PMOS source followers (both clamps) |
+| ota5t | NMOS-input 5-transistor OTA behind two matched PMOS source followers (both clamps); drawn (layout/ota5t.py) |
 | clamp | both common-gate devices (4:1), bleeds (4:1), the gap hold of VGM, SN-PG resistor, bias |
 | mirror_core | 7 x 7 PMOS units (5 REF, 20 OUT, 24 dummies), the 8 kohm rppd R_REF; drawn (layout/mirror_core.py) |
-| comparator | PMOS-input StrongARM with kick-back cancellation, NOR SR latch, strobe buffer |
-| header | PMOS header VDD -> VDDA, switches that hold the bias nodes off while EN is low |
+| comparator | PMOS-input StrongARM with kick-back cancellation, NOR SR latch, SA_Q held low while the bias or the header is off; drawn (layout/comparator.py) |
+| header | PMOS header VDD -> VDDA with its gate HG, switches that hold the bias nodes off while EN is low |
 | numbr_analog, numbr | parents: all blocks wired; `numbr` adds the fuse bank |
 
 ## What sets the design apart
@@ -131,7 +133,8 @@ benches/model_yield.py from Y, the core's picture by layout/plot_mirror.py from 
 ## Commands
 
     make read     reads the default pattern (pattern A) at typical on transistors and prints Q
-                  and the figures (about 7 minutes)
+                  and the figures (about 10 minutes; it builds the patterns, the sequencer's
+                  d_cosim model and the drawn blocks, not the sequencer's flow)
     make check    builds everything (patterns, the sequencer's d_cosim model, the drawn core,
                   the sequencer's ORFS flow), runs the benches around the model and the
                   measurement tests (pytest), then `signoff run` on each configuration
@@ -162,11 +165,14 @@ benches/model_yield.py from Y, the core's picture by layout/plot_mirror.py from 
 
 `signoff run signoff/mirror.toml` judges the drawn core: DRC with the kit's KLayout decks,
 LVS, the extraction, the mirror ratio on it (the locked row) and the project's centroid row.
+signoff/ota5t.toml and signoff/comparator.toml judge the other two drawn blocks the same way,
+each with DRC, LVS and a centroid row of its own over its matched pairs (the project's own
+rows; the blocks' offsets stay rows of numbr.toml, on their extraction).
 The kit's decks hold the latch-up rule LU.b (N+ outside a well within 20 um of a substrate
 tie) and the wide-line spacing rules of Metal1 to TopMetal2, so the project writes no second
 script for those two rules: signoff's DRC runs them, and the project writes no copy of a
 check that signoff makes. `signoff run signoff/numbr.toml` judges the macro's rows on the
-schematics with the core extracted, the model's agreement with them (benches/threshold.py),
+schematics with the drawn blocks extracted, the model's agreement with them (benches/threshold.py),
 the benches around the model (benches/seq.py) and the sequencer's flow (benches/flow.py,
 which times the routed block with OpenSTA at the slow and fast Liberty corners).
 
@@ -175,7 +181,7 @@ which times the routed block with OpenSTA at the slow and fast Liberty corners).
 - doc/datasheet.md: pins, timing, threshold, currents and area, with the source and run
   behind each figure
 - doc/yield.md: the model's yield sweep (generated by `make yield`)
-- doc/design_review.rst: every finding of the design reviews (R1 to R18, C1 to C5) with its
+- doc/design_review.rst: every finding of the design reviews (R1 to R33, C1 to C5) with its
   run and result, the threshold in mismatch, and CI's time
 - doc/crossings.md: each block's shortest bench at the crossing corners
 - doc/design-notes.md: each block's design, the model, the benches and measurement code,
