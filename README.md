@@ -24,12 +24,13 @@ short block runs at each corner, and the sequencer goes through the kit's stock 
                                                                  SA_Q -> Q[63:0], READY
     FS[k] --fuse-- VSS ; keeper NMOS FS[k] -> VSS while its row is off
       |
-    select NMOS (WL[r]) -- BL[c] --TG (COL[c]), BL pull-down when off-- RBL -- bleed 10 uA
+    select NMOS (WL[r]) -- BL[c] --TG (COL[c]), BL pull-down when off-- RBL -- bleed 30 uA
     RBL  -- read clamp:    ota5t -> VGM -> CG NMOS (8 fingers) -- SN <-- mirror OUT (20 units)
     RTOP -- 8 kohm rppd -- VSS
     RTOP -- replica clamp: ota5t -> VGR -> CG NMOS (2 fingers) -- PG <-- mirror REF (5 units, diode)
     DIS = NOR(COL): in every column gap VGM is held at a diode level and every BL at VSS
     comparator: PMOS-input StrongARM, SN against PG, strobed by SA_CLK -> NOR SR latch -> SA_Q
+                (SA_Q low while EN is low, held at VSS by the header gate HG)
 
 | cell (cells/) | block |
 |---|---|
@@ -49,7 +50,7 @@ short block runs at each corner, and the sequencer goes through the kit's stock 
   the same VREF; the replica current VREF / R_REF is mirrored 4:1 onto the sense node, so a
   path reads blown above R_TH = R_REF / 4, whatever VREF is. The comparator decides SN against
   PG, the reference drain of the mirror, so at the decision both mirror halves see the same
-  drain voltage and the 4:1 ratio holds without a cascode. The bleeds (10 uA and 2.5 uA, units
+  drain voltage and the 4:1 ratio holds without a cascode. The bleeds (30 uA and 7.5 uA, units
   of one bias in 4:1) keep both loops regulating on an open fuse and cancel out of R_TH.
 - **A column gap with gate discharge that bounds fuse stress.** Each step turns the old column
   off at once and the new one on 5 to 13 ns later (the drivers' own delay). In that gap DIS
