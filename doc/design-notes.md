@@ -260,6 +260,8 @@ next rising edge.
 | INP | SN, high impedance with 50 to 100 fF, so its load and kick must stay small |
 | INN | PG, about 3 pF, a diode node of about 1.5 kohm |
 | SA_CLK | strobe from the sequencer (0 to VDDD), high evaluates and low resets |
+| EN | bias enable, high while the read path is on |
+| HG | the header's gate, on VDD, high while the header is off |
 | SA_Q | decision to the sequencer |
 | VDDA, VSS | supply |
 
@@ -277,12 +279,33 @@ Both outputs low is the hold state of a NOR SR latch, so OP sets it and ON reset
   first puts about 2 fF on the sequencer's buffer, and the last drives the tail gate and four
   resets (about 25 fF) with an edge under 100 ps.
 - XMK1 and XMK2 cancel the kick-back. Each is inverted while CKN is high and releases its
-  channel charge onto its gate as CKN falls. They have the pair's L and finger count, so they
-  track its Vth. The width of 1.75 um came from a bisection of the offset (see the failure
-  note on kick-back below).
+  channel charge onto its gate as CKN falls. They are 1.58/0.25 um in two fingers (design
+  review R31). At the pair's 0.2 um the canceller's charge is mostly overlap, which grows less
+  from ss_cold to ff_hot (1.6 times per um) than the pair's kick (1.9 times), so the ideal width
+  was 1.57 um at ss_cold and 1.86 um at ff_hot; at 0.4 um the channel share turned it the other
+  way. At 0.25 um the width bisected at every corner is 1.58 um, and the offset with SN's
+  impedance (comparator_offset, case B) is +0.32, +1.54, +0.44, +0.80 and -0.90 mV over the five
+  corners and -0.85 to +1.66 mV at the crossings, against -4.50 mV at ff_hot and -3.33 mV at
+  ff_hot_wcs with the old 1.75/0.2 um device. The +-3 mV test of design review R4 decides every
+  cycle right at the five corners and the four crossings (schematic, before the comparator was
+  drawn). The pair stays 4/0.2 um, since a larger pair raises the raw kick on SN. The offset in
+  mismatch is 4.56 mV sigma (30 samples at tt, stretch row against 3 mV).
+- The comparator benches run at a 5 ps step ceiling: near the threshold the decision hangs on
+  a few ps of the regeneration, and at 0.1 ns the kick's charge on SN's 50 fF was integrated
+  with an error of about 1 mV of input. cmp_offset.sp, which feeds the model, keeps its 0.1 ns
+  ceiling, so each of its samples carries about 1 mV of that error (0.17 uA, under 0.2 % of
+  R_TH).
 - The latch is Q = NOR(ON, QB) and QB = NOR(OP, Q), so each output loads OP or ON with one
-  NOR input alike. SA_Q is an inverter on QB, and a dummy inverter on Q keeps the latch
-  symmetric.
+  NOR input alike. A dummy inverter on Q gives Q the same load as QB.
+- The output stage is SA_Q = NOR(QB, ENB) with ENB from an EN inverter inside the cell, so SA_Q
+  sits at VSS whenever the bias is off (design review R20). After a power-down VDDA decays
+  through leakage alone, over milliseconds at the cold corners, and the NOR's pull-down loses
+  its gate with it, so XHQ (0.5/0.13 um NMOS, gate on HG) holds SA_Q at VSS while the header is
+  off. In a scratch run of the comparator alone with VDDA falling to 0 over 4 us after PD,
+  SA_Q stayed under 0.02 mV (ff_hot); without XHQ it rose to 21 mV. With the header on, HG is
+  low and XHQ costs SA_Q 0.03 mV of its high level at ff_hot.
+
+The comparator is drawn by layout/comparator.py (see "Drawn blocks" below).
 
 ## Header
 
