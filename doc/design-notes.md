@@ -333,6 +333,34 @@ The comparator is drawn by layout/comparator.py (see "Drawn blocks" below).
   at VSS. Each switch is 1/0.3 um, strong enough to hold a node with the bias off and long
   enough that its off-leakage (a few nA at ff_hot) is no error on the 27.5 uA reference.
 
+## Drawn blocks
+
+Three blocks are drawn, each by one short klayout.db script that places the kit's PCells
+(SG13_dev nmos, pmos, rppd) with its parameters and their reasons at the top and writes
+build/layout/CELL.gds (`make layout`, never committed). Each has a configuration of kind
+analog (signoff/mirror.toml, signoff/ota5t.toml, signoff/comparator.toml) with DRC, LVS and a
+centroid row, and a layout fault that exchanges two drain vias with the placement table
+intact, which LVS passes and the centroid row catches. numbr.toml gives each a layout key, so
+every bench of the macro simulates their extraction (capacitance only).
+
+The centroid bench (benches/centroid.py CELL) extracts the MOS devices of the written GDS with
+klayout.db's LayoutToNetlist and groups them by type, gate net and source or drain net, as its
+table lists the matched pairs of each cell. Ports are named by their pin labels, inner nets
+(DP, LP, LN, D1, D2, ON, OP, CKN) by a text on the TEXT layer over their Metal1, which only
+this bench reads. It prints the largest distance between the two centroids of a pair.
+
+- ota5t (2757.2 um^2): the input pair and the load mirror each as a common-centroid row of
+  halves, A B B A with a shorted dummy at each end (the dummies are in the schematic too, so
+  LVS drops them as shorted devices), the followers as an ABBA row in their own n-wells, the
+  follower bias units beside them, the tail as one device. The inner tracks that slow the loop
+  (LN, LP, DP, OUT) run nearest the array.
+- comparator (1359.4 um^2): the tail, then the input pair and the cancellers, the cross-coupled
+  PMOS and the cross-coupled NMOS in rows that read B A A B about one vertical axis, the same
+  wiring mirrored on both sides and VDDA shields beside every matched track; the strobe buffer,
+  the EN inverter and the output stage sit beside the core. SA_Q's wire to the sequencer
+  (5 fF) moved into numbr_analog when the cell lost its estimated loads.
+- mirror_core: see "Mirror core".
+
 ## Parent cells
 
 numbr_analog wires all the leaf blocks and holds no devices but the estimated loads of the
@@ -1113,3 +1141,27 @@ folders are under build/signoff/ and are not committed.
   stepping took over; the figure was right, but the reader rightly fails on the warning.
 - Fix: a .nodeset of PG near VDD - 0.57 V in benches/mirror.sp.
 - Run: threshold at all five corners, no warning in any block log.
+
+## Comparator offset not converged at the benches' step ceiling
+
+- Symptom: with a new canceller, comparator_offset gave 1.55 mV at ff_hot at its 0.1 ns step
+  ceiling, 0.03 mV with reltol 1e-5 and -0.16 mV with 1e-6; a scan of the input at ff_hot_wcs
+  decided 1 at +0.25 to +0.75 mV, 0 at +1.0 mV and 1 again above.
+- Cause: near the threshold the decision hangs on a few ps of the regeneration, and the kick's
+  charge on SN's 50 fF was integrated with an error of about 1 mV of input.
+- Fix: a 5 ps step ceiling in comparator.sp and comparator_offset.sp; the threshold then moves
+  by about 0.1 mV between 5 and 2 ps and between reltol 1e-4 and 1e-5. The comparator bench
+  takes about 3.5 minutes a corner instead of 75 s (review only, not in CI).
+- Run: scratch scans at ff_hot_wcs, then `make review` decks at every corner.
+
+## Kick-back cancellation tracked neither corner end
+
+- Symptom: at the 5 ps ceiling the 1.75/0.2 um canceller gave -4.50 mV at ff_hot and -3.33 mV at
+  ff_hot_wcs with SN's impedance, so the +-3 mV test of design review R4 failed there
+  (crossing_comparator), with no margin at ss_cold (+2.37 mV).
+- Cause: the width sets the mean, not the spread over the corners: at L = 0.2 um the
+  canceller's charge is mostly overlap, which grows less from ss_cold to ff_hot than the pair's
+  kick (design review R31).
+- Fix: L = 0.25 um, width bisected at every corner to 1.58 um.
+- Run: comparator and comparator_offset at the five corners and the four crossings, every
+  decision right, offsets within -0.90 to +1.66 mV (schematic).
