@@ -68,7 +68,7 @@ yield: build
 # Each run gets its own --out because signoff empties the folder first. A miss does not
 # stop the loop, so every case is recorded, and the target fails at the end.
 CROSSINGS ?= pd col_mux clamp_op stab_read stab_replica mirror comparator_offset comparator threshold_static
-CROSSING_CORNERS := ss_cold_bcs ff_hot_wcs ff_hot_low ss_hot
+CROSSING_CORNERS := ss_cold_bcs ff_hot_wcs ff_hot_low ss_hot ff_hot_low_wcs
 .PHONY: crossings
 crossings: $(PATTERNS)
 	@miss=0; for b in $(CROSSINGS); do for c in $(CROSSING_CORNERS); do \
@@ -80,7 +80,8 @@ check: build test signoff
 # the datasheet's plots, from the read runs of `make signoff` (tt and ff_hot)
 plots:
 	$(PYTHON) doc/plots/make_plots.py build/signoff/numbr
-	$(PYTHON) layout/plot_mirror.py build/layout/mirror_core.gds doc/plots/mirror_core.png
+	@set -e; for cell in mirror_core ota5t comparator; do \
+	  $(PYTHON) layout/plot_layout.py build/layout/$$cell.gds doc/plots/$$cell.png; done
 
 clean:
 	rm -rf build

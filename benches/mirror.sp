@@ -6,15 +6,17 @@
 .param vdd=1.2
 VDDA vdda 0 {vdd}
 XDUT pg out rtop vdda 0 mirror_core
-* REF: 27.5 uA out of PG, read by VREF0
+* REF: 32.5 uA out of PG (25 uA of R_REF and the 7.5 uA replica bleed), read by VREF0
 VREF0 pg pgs 0
-IREF pgs 0 27.5u
+IREF pgs 0 32.5u
 * OUT held at V(PG), read by VOUT0
 EHOLD outh 0 pg 0 1
 VOUT0 out outh 0
 * RTOP held at 0.2 V, as the replica clamp holds it (no current reaches the mirror from it)
 VRT rtop 0 0.2
 .options method=gear reltol=1e-5
+* start near the answer: from 0 V the first solve is singular and gmin stepping takes over
+.nodeset v(pg)={vdd-0.57}
 .control
 op
 let iref = i(VREF0)

@@ -77,40 +77,46 @@ of its 8 fingers), so at threshold both run at the same current density and VGM 
 
 Both inputs sit at 0.2 V, too low for an NMOS pair, and a PMOS-input OTA cannot lift the
 clamp gate at sf_cold. Each input therefore drives a PMOS source follower that lifts it by one
-Vsg (about 0.32 V at ff_hot to 0.48 V at ss_cold) onto the gate of an NMOS pair. The
-followers have their bulk on their source, so they see no body effect and match whatever
-their n-well potential. The pair works into a PMOS mirror, and OUT is the drain on the INN
-side, so OUT rises while V(INN) < V(INP).
+Vsg (0.31 V at ff_hot to 0.46 V at ss_cold) onto the gate of an NMOS pair. The followers have
+their bulk on their source, so they see no body effect and match whatever their n-well
+potential. The pair works into a PMOS mirror, and OUT is the drain on the INN side, so OUT
+rises while V(INN) < V(INP).
 
 | port | use |
 |---|---|
 | INP, INN | inputs at 0.2 V (read clamp VREF and RBL, replica clamp VREF and RTOP) |
 | OUT | clamp gate, VGM or VGR |
 | VBN | NMOS bias gate, 2.5 uA per 8/2 um unit |
-| VBP | PMOS bias gate, 2.5 uA per 2/1 um unit |
+| VBP | PMOS bias gate, about 3.3 uA per 2/1 um unit at tt |
 | VDDA, VSS | supply |
 
-- Currents at tt are 2 x 10 uA in the followers (four PMOS bias units each) and 15 uA in the
-  tail (six NMOS units), 35 uA in all. The follower current is above the 30 uA share of an
-  OTA and is spent on slew. After each column gap RBL rises at up to 0.1 V/ns, and a PMOS
-  follower follows a rising gate only at I/C of its source node. With 10 uA into about 30 fF
-  the INN follower keeps up, so the OTA sees RBL reach VREF in time.
-- The followers are 16/0.3 um. The short L keeps the source node small, and the width keeps
-  Vsg low enough for the tail's headroom at ff_hot.
-- The pair is 2/1 um. W/L = 2 puts it in moderate inversion, with a wide linear range (fewer
-  overshoots in slew recovery) and enough Vgs to keep the tail node low. The output side
-  keeps vds >= 0.13 V at all corners at threshold.
-- The mirror load is 2/0.5 um, small so that the mirror pole is fast and the output turns
-  round within a fraction of a nanosecond.
-- The tail, six 8/2 um units at 15 uA, sets the slew of VGM at about 60 mV/ns into its
-  0.25 pF.
-- At threshold current the tail node sits 0.15 to 0.2 V above VSS at all corners, and the
-  output reaches from about 0.35 V up to VDDA less 0.15 V. An open fuse at ff_hot needs
-  0.32 V, where RBL rests 25 to 30 mV above VREF.
+The cell was resized for matching and for the open fuse (design review R22, R23 and R30).
+The offset is now set by area. The input pair has 16 um^2 of gate per device at W/L 2
+(5.6/2.8 um), so its Vgs and with it the output floor stay where the old 2/1 um pair had
+them. Pelgrom's law with the kit's A_VT of about 5.5 mV um predicts about 1.8 mV per clamp,
+and 30 fixed-seed samples at tt gave 1.667 mV (read) and 1.744 mV (replica) against 6.22 and
+4.64 mV before, with the static threshold's spread down from 3.33 % to 0.898 % (schematic,
+before the OTA was drawn, `signoff sim --samples 30`).
+
+- Followers 36/0.6 um in 8 fingers, 13.3 uA each at tt from four 2/1 um bias units. Their Vsg
+  sets the tail node: wider followers lower LN and so the tail, which the open-fuse floor needs
+  and the tail's headroom at ff_hot limits. At 32, 36 and 40 um the open-fuse margin at fs_hot
+  was 56.5, 62.6 and 67.9 mV against 19.7, 13.4 and 8.0 mV of tail headroom at ff_hot, so
+  36 um balances them.
+- Mirror load 6/2.25 um (13.5 um^2, W/L 2.7). The five-transistor OTA's systematic offset is
+  (V(OUT) - V(DP)) / A, and VGM is high at ss_cold and low at ff_hot. With a 3/1.5 um load the
+  5 kohm bits at ss_cold missed rbl_at_strobe by 0.015 mV; W/L 2.7 moves the diode node up
+  and balances ss_cold (-8.9 mV static) against ff_hot (+8.0 mV).
+- Tail five 8/2 um units, 12.5 uA by design (13.1 uA at tt). With four units the open fuse had
+  the most floor margin but VGM climbed too slowly after a gap. After a gap, to an open fuse
+  after an intact bit, VGM crosses 10 to 90 % of its climb at 98 mV/ns (tt), 81 (ff_hot) and
+  69 (ss_cold), from scratch waveforms of clamp_step.
 - The DC gain is about 25, because the kit's lv NMOS has gds/I of 0.5 to 1 /V at these drain
-  voltages. The systematic offset (V(OUT) - V(DP)) / 25 is -9 to +14 mV over the corners,
-  the same in both clamps since VGM = VGR at equal CG current density, so it cancels in R_TH.
-  The failure note on the read clamp OTA below lists what we tried against it.
+  voltages. The systematic offset is the same in both clamps since VGM = VGR at equal CG
+  current density, so it cancels in R_TH; at threshold clamp_op reads V(RBL) - VREF of -3.59,
+  -10.66, +3.78, -8.06 and -5.94 mV over the corners, outside the 2 mV of design review R1.
+
+The OTA is drawn by layout/ota5t.py (see "Drawn blocks" below).
 
 ### The clamp cell
 
@@ -126,25 +132,45 @@ side, so OUT rises while V(INN) < V(INP).
 | EN | bias enable |
 | VDDA, VSS | supply |
 
-- The read CG is 40/0.5 um in 8 fingers of 5 um, wide for vds headroom at 110 uA (vdsat
-  0.11 V at ss_cold). The replica CG is 2 of the same fingers.
-- The bleeds are 8/2 um NMOS units at VBN, 2.5 uA each, four on RBL (10 uA) and one on RTOP
-  (2.5 uA). They keep both loops regulating on an open fuse and cancel in R_TH, being 4:1
-  like the mirror. W/L = 4 keeps their vdsat at 0.1 to 0.14 V, under the 0.2 V on their
-  drains.
+- The read CG is 24/0.13 um in 8 fingers of 3 um, and the replica CG is 2 of the same
+  fingers. Minimum L raises the CG's Vgs through the halo implant: at W/L 48 and 30 uA,
+  L = 0.13 um needs 0.571 V against 0.402 V at L = 0.5 um (ff, 125 C, source at 0.2 V). At
+  24 um that lifts VGM by about 90 mV at every corner, which is what holds VGM above the OTA's
+  output floor on an open fuse. The read CG keeps 150 mV of vds over vdsat at 130 uA at
+  ss_cold (clamp_op), and at least about 23 um is kept for the margin-low mode's larger
+  current.
+- The bleeds are 24/2 um NMOS units (three 8/2 um fingers) at VBN, 7.5 uA each, four on RBL
+  (30.5 uA at tt) and one on RTOP (7.63 uA, ratio 4.000, bleed bench at tt). They keep both
+  loops regulating on an open fuse and cancel in R_TH, being 4:1 like the mirror. Three times
+  the old bleed holds VGM above the floor; each uA of replica bleed costs about 5 uA from VDD,
+  so the load at tt rose to 288.3 uA (row 5, 320 uA).
+- Open fuse. With only the bleed in the read CG, VGM must sit at least 50 mV above the OTA's
+  output floor, the tail node plus the output-side pair device's vdsat. From settled
+  transients of clamp_op's circuit at the static threshold and with the fuse path at 1 Gohm
+  (schematic):
+
+| corner | VGM open (V) | floor (V) | margin (mV) | RBL - VREF open (mV) | CG vds - vdsat at threshold (mV) | follower Vsg open (V) | tail vds - vdsat (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.611 | 0.390 | 221 | -0.1 | 270 | 0.401 | 103 |
+| ss_cold | 0.700 | 0.363 | 337 | -7.4 | 150 | 0.462 | 147 |
+| ff_hot | 0.497 | 0.413 | 83 | 8.0 | 387 | 0.306 | 14 |
+| sf_cold | 0.682 | 0.325 | 356 | -4.8 | 188 | 0.403 | 102 |
+| fs_hot | 0.504 | 0.441 | 63 | -0.7 | 136 | 0.348 | 70 |
+| ff, 1.08 V, 125 C, rppd wcs | 0.481 | 0.399 | 82 | 2.9 | 209 | 0.279 | 28 |
+
+  Before the resize the margin was -73 mV at ff_hot, -94 mV at fs_hot and -75 mV at the
+  crossing. The review's "about 30 mV below" had counted a smaller vdsat than the model's
+  (0.23 to 0.25 V for the pair at 125 C).
 - Gap hold. While DIS is high, XDIS ties VGM to the diode XDD, and the read OTA sources its
-  whole tail current into XDD, which holds VGM one Vgs above VSS. XCGM (W/L 80) sees the same
-  Vgs as XDD (W/L 320), so with RBL at VSS it carries a quarter of the tail current (about
-  4 uA, 1.5 bias units) against the 10 uA bleed (4 units). The CG stays off and RBL and the
-  bit lines stay low. The ratio holds at all corners since tail and bleed are both VBN units.
-  The hold level spares VGM the dead climb from VSS to the CG threshold after each gap (3 to
-  6 ns at 60 mV/ns), so RBL starts rising at once, from below. XDIS (8/0.13 um) drops under
-  10 mV at the 15 uA tail current, so XDD sets the level.
-- Compensation. XCC, 180 fF of MIM, adds to the CG gate's 0.25 pF on VGM. It sets the read
-  loop's crossover (about 40 MHz on an open fuse, 23 MHz at 2 kohm) below the RBL pole of an
-  open fuse (gm of 10 uA into 0.5 pF of bit lines), for a phase margin near 60 deg. XCCR
-  (150 fF) does the same on VGR and keeps the two clamps alike. Without it the replica loop
-  crosses over at 340 MHz with 58 deg.
+  whole tail current into XDD, which holds VGM one Vgs above VSS. XDD has the CG's size, so
+  with RBL at VSS the CG carries about the tail current (12.5 uA) against the 30 uA bleed and
+  RBL and the bit lines stay low. The high hold level spares VGM most of its climb after the
+  gap, so RBL starts rising at once, from below. XDIS (8/0.13 um) drops under 10 mV.
+- Compensation. The 16 um^2 pair and the larger load lower the OTA's mirror and tail poles and
+  cost about 19 deg on an open fuse (50.7 deg at tt with the old 180 fF). A 300 fF XCC gave
+  63 deg but a slow make, so XCC keeps 180 fF behind XRZ, 11.8 kohm of rppd, whose zero at
+  75 MHz gives the phase back. The read loop crosses over at 27 to 37 MHz on an open fuse with
+  64 to 70 deg; XCCR (215 fF) gives the replica loop 65 to 67 deg.
 - Sense-node resistor. XRSN (30 kohm of rppd, 114 squares and heads) runs from SN to PG. At
   the decision SN = PG, so it carries no current and moves no threshold. Off balance it
   lowers the impedance of SN, because each uA it takes from PG adds 4 uA to the mirror's
@@ -196,7 +222,7 @@ mismatch draw of its own (m= would share one).
 | VDDA, VSS | supply |
 
 The layout script layout/mirror_core.py draws the core (`make layout` writes
-build/layout/mirror_core.gds), and layout/plot_mirror.py draws its picture from that GDS.
+build/layout/mirror_core.gds), and layout/plot_layout.py draws its picture from that GDS.
 Each row's gate strap is fed from the PG track through two Via1 cuts on a 0.8 um Metal2
 stub, so a single open cut no longer floats five gates (design review R25). The centroid
 bench counts what was drawn as well: 49 units on a 7 x 7 grid, the 24 ring sites all
@@ -234,6 +260,8 @@ next rising edge.
 | INP | SN, high impedance with 50 to 100 fF, so its load and kick must stay small |
 | INN | PG, about 3 pF, a diode node of about 1.5 kohm |
 | SA_CLK | strobe from the sequencer (0 to VDDD), high evaluates and low resets |
+| EN | bias enable, high while the read path is on |
+| HG | the header's gate, on VDD, high while the header is off |
 | SA_Q | decision to the sequencer |
 | VDDA, VSS | supply |
 
@@ -251,12 +279,33 @@ Both outputs low is the hold state of a NOR SR latch, so OP sets it and ON reset
   first puts about 2 fF on the sequencer's buffer, and the last drives the tail gate and four
   resets (about 25 fF) with an edge under 100 ps.
 - XMK1 and XMK2 cancel the kick-back. Each is inverted while CKN is high and releases its
-  channel charge onto its gate as CKN falls. They have the pair's L and finger count, so they
-  track its Vth. The width of 1.75 um came from a bisection of the offset (see the failure
-  note on kick-back below).
+  channel charge onto its gate as CKN falls. They are 1.58/0.25 um in two fingers (design
+  review R31). At the pair's 0.2 um the canceller's charge is mostly overlap, which grows less
+  from ss_cold to ff_hot (1.6 times per um) than the pair's kick (1.9 times), so the ideal width
+  was 1.57 um at ss_cold and 1.86 um at ff_hot; at 0.4 um the channel share turned it the other
+  way. At 0.25 um the width bisected at every corner is 1.58 um, and the offset with SN's
+  impedance (comparator_offset, case B) is +0.32, +1.54, +0.44, +0.80 and -0.90 mV over the five
+  corners and -0.85 to +1.66 mV at the crossings, against -4.50 mV at ff_hot and -3.33 mV at
+  ff_hot_wcs with the old 1.75/0.2 um device. The +-3 mV test of design review R4 decides every
+  cycle right at the five corners and the four crossings (schematic, before the comparator was
+  drawn). The pair stays 4/0.2 um, since a larger pair raises the raw kick on SN. The offset in
+  mismatch is 4.56 mV sigma (30 samples at tt, stretch row against 3 mV).
+- The comparator benches run at a 5 ps step ceiling: near the threshold the decision hangs on
+  a few ps of the regeneration, and at 0.1 ns the kick's charge on SN's 50 fF was integrated
+  with an error of about 1 mV of input. cmp_offset.sp, which feeds the model, keeps its 0.1 ns
+  ceiling, so each of its samples carries about 1 mV of that error (0.17 uA, under 0.2 % of
+  R_TH).
 - The latch is Q = NOR(ON, QB) and QB = NOR(OP, Q), so each output loads OP or ON with one
-  NOR input alike. SA_Q is an inverter on QB, and a dummy inverter on Q keeps the latch
-  symmetric.
+  NOR input alike. A dummy inverter on Q gives Q the same load as QB.
+- The output stage is SA_Q = NOR(QB, ENB) with ENB from an EN inverter inside the cell, so SA_Q
+  sits at VSS whenever the bias is off (design review R20). After a power-down VDDA decays
+  through leakage alone, over milliseconds at the cold corners, and the NOR's pull-down loses
+  its gate with it, so XHQ (0.5/0.13 um NMOS, gate on HG) holds SA_Q at VSS while the header is
+  off. In a scratch run of the comparator alone with VDDA falling to 0 over 4 us after PD,
+  SA_Q stayed under 0.02 mV (ff_hot); without XHQ it rose to 21 mV. With the header on, HG is
+  low and XHQ costs SA_Q 0.03 mV of its high level at ff_hot.
+
+The comparator is drawn by layout/comparator.py (see "Drawn blocks" below).
 
 ## Header
 
@@ -283,6 +332,34 @@ Both outputs low is the hold state of a NOR SR latch, so OP sets it and ON reset
   hold PG and VBP at VDDA (mirror and followers off) and NMOS switches hold VGM, VGR and VBN
   at VSS. Each switch is 1/0.3 um, strong enough to hold a node with the bias off and long
   enough that its off-leakage (a few nA at ff_hot) is no error on the 27.5 uA reference.
+
+## Drawn blocks
+
+Three blocks are drawn, each by one short klayout.db script that places the kit's PCells
+(SG13_dev nmos, pmos, rppd) with its parameters and their reasons at the top and writes
+build/layout/CELL.gds (`make layout`, never committed). Each has a configuration of kind
+analog (signoff/mirror.toml, signoff/ota5t.toml, signoff/comparator.toml) with DRC, LVS and a
+centroid row, and a layout fault that exchanges two drain vias with the placement table
+intact, which LVS passes and the centroid row catches. numbr.toml gives each a layout key, so
+every bench of the macro simulates their extraction (capacitance only).
+
+The centroid bench (benches/centroid.py CELL) extracts the MOS devices of the written GDS with
+klayout.db's LayoutToNetlist and groups them by type, gate net and source or drain net, as its
+table lists the matched pairs of each cell. Ports are named by their pin labels, inner nets
+(DP, LP, LN, D1, D2, ON, OP, CKN) by a text on the TEXT layer over their Metal1, which only
+this bench reads. It prints the largest distance between the two centroids of a pair.
+
+- ota5t (2757.2 um^2): the input pair and the load mirror each as a common-centroid row of
+  halves, A B B A with a shorted dummy at each end (the dummies are in the schematic too, so
+  LVS drops them as shorted devices), the followers as an ABBA row in their own n-wells, the
+  follower bias units beside them, the tail as one device. The inner tracks that slow the loop
+  (LN, LP, DP, OUT) run nearest the array.
+- comparator (1359.4 um^2): the tail, then the input pair and the cancellers, the cross-coupled
+  PMOS and the cross-coupled NMOS in rows that read B A A B about one vertical axis, the same
+  wiring mirrored on both sides and VDDA shields beside every matched track; the strobe buffer,
+  the EN inverter and the output stage sit beside the core. SA_Q's wire to the sequencer
+  (5 fF) moved into numbr_analog when the cell lost its estimated loads.
+- mirror_core: see "Mirror core".
 
 ## Parent cells
 
@@ -1001,3 +1078,90 @@ folders are under build/signoff/ and are not committed.
 - Run: tb/numbr_seq_tb.sv with the clock moved by 3 ps, in a scratch copy; the
   committed bench keeps every edge on a whole nanosecond.
 
+
+## Open fuse: the read OTA below its output floor
+
+- Symptom: with only the bleed in the read CG, VGM sat 73 mV (ff_hot) and 94 mV (fs_hot) under
+  the OTA's output floor, and RBL rested 25 to 33 mV above VREF at the strobes of open bits
+  (rbl_at_strobe, three recorded attempts). The first resize (pair 5.6/2.8, load 3/1.5,
+  followers 32/0.6 um, bleeds x3, CG 24/0.5 um) still left fs_hot 36 mV under the floor.
+- Cause: the floor is the tail node plus the pair's vdsat, and the model's vdss of the pair
+  and the tail at 125 C (about 4 UT plus the overdrive) is larger than the hand estimate; the
+  PMOS followers move the tail node by about 55 mV between ff_hot and fs_hot.
+- Fix: both CGs at minimum L (the halo raises their Vgs by about 90 mV), bleeds 30 and 7.5 uA,
+  followers 36/0.6 um, tail five units.
+- Run: the open-fuse table under "The clamp cell" (scratch operating-point bench built from
+  clamp_op), then read at every corner: rbl_err_mv 1.42, 8.60, 9.33, 5.96, 2.79 mV (schematic,
+  before the OTA was drawn).
+
+## Slow make with a four-unit tail
+
+- Symptom: clamp_step at ss_cold read a path of 1.02 x R_TH as intact at the strobe (SN 3.1 mV
+  below PG).
+- Cause: VGM climbs 0.39 V from its hold level after each gap at 7.5 uA into 0.33 pF.
+- Fix: five tail units, and the hold diode XDD at the CG's size, so the hold level sits higher.
+- Run: clamp_step at ss_cold in scratch sweeps, then at every corner: 0 strobe errors.
+
+## Read loop: phase lost to the larger OTA
+
+- Symptom: stab_read gave 50.7 deg at tt on an open fuse with the old 180 fF XCC; 300 fF gave
+  63 deg, but clamp_step at fs_hot then read 1.02 x R_TH as intact at the strobe.
+- Cause: the 16 um^2 pair and the larger load lower the OTA's mirror and tail poles.
+- Fix: 11.8 kohm of rppd in series with XCC, a zero at 75 MHz.
+- Run: stab_read 63.9 to 70.0 deg at 1 Gohm over the five corners, clamp_step 0 strobe errors.
+
+## rbl_at_strobe missed at ss_cold by 0.015 mV
+
+- Symptom: read at ss_cold gave 10.015 mV on the 5 kohm bits with a 3/1.5 um OTA load.
+- Cause: the five-transistor OTA's systematic offset (V(OUT) - V(DP)) / A, with VGM at 0.745 V
+  and DP at 0.444 V.
+- Fix: load 6/2.25 um (W/L 2.7), which moves the diode node up.
+- Run: read at ss_cold 8.60 mV.
+
+## Stalled runs read as figures
+
+- Symptom: a bisection deck (cmp_offset) took its decision from the last point of whatever
+  ran, and the readers failed only on lines starting with "error", while ngspice stops a
+  transient with "Timestep too small" or "simulation(s) aborted" and exits 0 when another
+  analysis follows (design review R19).
+- Fix: every deck whose figure rests on a transient compares the last time point with its end
+  time and otherwise prints an error line and quits with 1 before any figure, which signoff
+  reads as a run with no value; the readers fail on "Timestep too small", "simulation(s)
+  aborted" and "singular matrix" as on "error", with pytest cases fed such logs
+  (tests/test_logs.py). A rerun that threshold.sp logs may carry exactly one stall.
+- Run: pd at tt with its end-time check forced to fire in a scratch copy: "row pd_current,
+  not measured".
+
+## Mirror block run: a singular first solve
+
+- Symptom: threshold at tt failed on its mirror block run with "Warning: singular matrix:
+  check nodes pg and vdda#branch", after the forced reference current rose from 27.5 to
+  32.5 uA with the resized bleeds.
+- Cause: the operating point started from 0 V on PG, the first solve was singular and gmin
+  stepping took over; the figure was right, but the reader rightly fails on the warning.
+- Fix: a .nodeset of PG near VDD - 0.57 V in benches/mirror.sp.
+- Run: threshold at all five corners, no warning in any block log.
+
+## Comparator offset not converged at the benches' step ceiling
+
+- Symptom: with a new canceller, comparator_offset gave 1.55 mV at ff_hot at its 0.1 ns step
+  ceiling, 0.03 mV with reltol 1e-5 and -0.16 mV with 1e-6; a scan of the input at ff_hot_wcs
+  decided 1 at +0.25 to +0.75 mV, 0 at +1.0 mV and 1 again above.
+- Cause: near the threshold the decision hangs on a few ps of the regeneration, and the kick's
+  charge on SN's 50 fF was integrated with an error of about 1 mV of input.
+- Fix: a 5 ps step ceiling in comparator.sp and comparator_offset.sp; the threshold then moves
+  by about 0.1 mV between 5 and 2 ps and between reltol 1e-4 and 1e-5. The comparator bench
+  takes about 3.5 minutes a corner instead of 75 s (review only, not in CI).
+- Run: scratch scans at ff_hot_wcs, then `make review` decks at every corner.
+
+## Kick-back cancellation tracked neither corner end
+
+- Symptom: at the 5 ps ceiling the 1.75/0.2 um canceller gave -4.50 mV at ff_hot and -3.33 mV at
+  ff_hot_wcs with SN's impedance, so the +-3 mV test of design review R4 failed there
+  (crossing_comparator), with no margin at ss_cold (+2.37 mV).
+- Cause: the width sets the mean, not the spread over the corners: at L = 0.2 um the
+  canceller's charge is mostly overlap, which grows less from ss_cold to ff_hot than the pair's
+  kick (design review R31).
+- Fix: L = 0.25 um, width bisected at every corner to 1.58 um.
+- Run: comparator and comparator_offset at the five corners and the four crossings, every
+  decision right, offsets within -0.90 to +1.66 mV (schematic).
