@@ -101,7 +101,10 @@ R60 fs60 0 500
 R61 fs61 0 500
 R62 fs62 0 500
 R63 fs63 0 500
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e12 noopiter
 * rshunt: one ss_cold bisection step stopped with "timestep too small" at the VDD pin. 1 Tohm
 * on every node is far below any current of the read path (0.2 pA at VREF).
+* noopiter: each step's operating point goes straight to gmin stepping. A plain first solve
+* found the floating keeper nodes of the unselected rows singular at sf_cold once the drawn
+* blocks were extracted, and gmin stepping then solved the same point.
 .save v(sa_q) v(xdut.rbl) v(fs1) v(xdut.sn) v(xdut.pg) v(sa_clk) v(pv)

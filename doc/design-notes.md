@@ -1165,3 +1165,23 @@ folders are under build/signoff/ and are not committed.
 - Fix: L = 0.25 um, width bisected at every corner to 1.58 um.
 - Run: comparator and comparator_offset at the five corners and the four crossings, every
   decision right, offsets within -0.90 to +1.66 mV (schematic).
+
+## Compensation node without a DC path
+
+- Symptom: with the drawn OTA extracted, threshold's settle block logged "singular matrix:
+  check node xclmp.ccz".
+- Cause: XRZ sat between VGM and CCZ, so CCZ floated with VGM in power-down.
+- Fix: XRZ on the VSS side of XCC.
+- Run: threshold at tt with the drawn OTA extracted (scratch configuration), no warning.
+
+## Threshold bench: a singular first solve at sf_cold with the drawn blocks
+
+- Symptom: threshold at sf_cold, with the OTA and the comparator extracted, was voided by its
+  own log check on "Warning: singular matrix: check nodes xdut.xarr.kb7 and xdut.xarr.kb2" in
+  one bisection step's operating point (the same at ff_hot with an earlier drawing); dynamic
+  gmin stepping then solved the point.
+- Cause: the plain first solve of the operating point, with the keeper gates of the unselected
+  rows on nodes that only leakage defines.
+- Fix: `.options noopiter` in benches/threshold_path.inc, so each operating point starts with
+  gmin stepping.
+- Run: threshold at all five corners, no warning in any log.
