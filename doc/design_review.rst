@@ -4,7 +4,8 @@ Numbr design review
 The plan was reviewed three times before and during the design: a first review of the plan
 (findings R1 to R10), a second one of the same plan against the specification (cases C1 to
 C5), and a review of the second plan, which added the model, power-down during a load and the
-drawn core (R11 to R18). Every finding is listed once below with its failing case, its
+drawn core (R11 to R18). A third review read the built macro (R19 to R28) and the plan beyond
+the specification (R29 to R33). Every finding is listed once below with its failing case, its
 severity, what we changed, the test or run that shows the change, and the result.
 
 Severity: **high** means a row of the specification or the sign-off itself would fail, or a
@@ -221,6 +222,124 @@ Findings
        sigmas at tt (G, 30 samples each, stretch rows against the budget): read clamp 6.22 mV
        and replica clamp 4.64 mV against 2 mV, comparator 4.29 mV against 3 mV. The model's
        yield sweep with these draws finds no bit error at any corner (Y, doc/yield.md).
+   * - R19
+     - A stalled simulation is read as a result: ngspice exits 0 after "Timestep too small",
+       and cmp_offset's bisection took the last point of whatever ran.
+     - high
+     - Every deck whose figure rests on a transient checks its end time and quits with an
+       error line before any figure; the readers fail on "Timestep too small",
+       "simulation(s) aborted" and "singular matrix" as on "error".
+     - tests/test_logs.py feeds each reader such a log (must fail); pd with its check forced
+       to fire in a scratch copy.
+     - Met: every reader fails on each log; signoff reports the forced pd run as "not
+       measured", not as zero (S2). Two benches were then found resting on operating points
+       that only gmin stepping solved (the mirror block run, threshold at sf_cold with the
+       drawn blocks); both now solve without the warning (design notes).
+   * - R20
+     - SA_Q floats into the always-on VDDD domain while VDDA decays after a power-down.
+     - high
+     - SA_Q = NOR(QB, ENB), low while EN is low, and an NMOS on SA_Q gated by the header gate
+       HG (on VDD).
+     - read_b prints sa_q_pd_max_mv (project row sa_q_held, 50 mV, every corner).
+     - Met (H): HSAQ. Before the hold, 1046 to 1223 mV (read_b, S2).
+   * - R21
+     - The header drop misses its 30 mV budget: 36.65 mV at tt (G).
+     - medium
+     - Header 88/0.3 um, the NMOS of its gate buffer 1/0.13 um (it leaked 46 nA at 0.2 um),
+       decoupling 21 pF.
+     - load prints vdda_drop_mv (project row vdda_drop, 30 mV at tt); pd at ff_hot.
+     - Met (H): HDROP; pd HPD. The headroom stack of R9 at the loaded VDDA (S2, strobe of a
+       threshold step): PG 0.473 V at ss_cold and 0.530 V at fs_hot, read CG vds 0.275 and
+       0.318 V, comparator pair Vsg 0.577 and 0.512 V, tail drop 17.5 and 20.3 mV; with
+       the bleeds tripled PG loses 15 mV at ss_cold and the CG 28 mV of margin at fs_hot.
+       Every line of R9 holds.
+   * - R22
+     - An open fuse leaves the read OTA at its output floor, so RBL rests 25 to 33 mV above
+       VREF at the hot corners.
+     - high
+     - Both CGs at minimum L (the halo lifts VGM about 90 mV), bleeds 30 and 7.5 uA, followers
+       36/0.6 um, tail five units (one table in the design notes).
+     - rbl_at_strobe at every corner; VGM's margin over the floor at the five corners and
+       ff, 1.08 V, 125 C, rppd wcs.
+     - Met: margin 221, 337, 83, 356, 63 mV and 82 mV at the crossing (S2, was -73 mV at
+       ff_hot and -94 mV at fs_hot). rbl_at_strobe HRBL (H; 1.42, 8.60, 9.33, 5.96,
+       2.79 mV on the schematic OTA, S2). Its out-of-reach list is gone.
+   * - R23
+     - The clamp offsets set the threshold spread: 6.22 and 4.64 mV, 3.33 %.
+     - high
+     - OTA pair 5.6/2.8 um (16 um^2), load 6/2.25 um, followers 36/0.6 um.
+     - threshold_sigma, now a gate at 2 % with a stretch row at 1.5 %; the offset rows.
+     - Met (H): threshold sigma HSIG; clamp offset sigma HVOS. Before the OTA was drawn:
+       1.335 %, 1.692 and 1.986 mV (S2).
+   * - R24
+     - The model's load current leaves out the comparator and the drivers: 230.9 against
+       273.2 uA.
+     - low
+     - Their block currents from benches/load_blocks.sp, added to I_LOAD.
+     - The datasheet gives both figures with their runs.
+     - Done, and the gap stays: they add 6.85 uA (237.74 uA against 275.10 uA, S2). The rest
+       is the mirror's current at an intact bit, a second forced point not built (design
+       notes).
+   * - R25
+     - One via feeds each row's gate strap in the core.
+     - medium
+     - Two Via1 cuts on a 0.8 um Metal2 stub; the centroid bench counts 49 units, 24 ring
+       dummies on VDDA and one orientation.
+     - DRC and LVS of the core; the centroid bench, with pytest cases of each miscount.
+     - Met (H): SIGNOFF PASS for mirror, 49 units and 24 dummies counted.
+   * - R26
+     - "After extraction" means capacitance only.
+     - low
+     - README and datasheet say so; the design notes keep a hand estimate of the wiring's
+       resistance on the ratio.
+     - The estimate.
+     - Done: -0.007 % (-0.008 % at high sheet values), twice the earlier 0.0035 %.
+   * - R27
+     - WL and COL are shown glitch-free in RTL only.
+     - medium
+     - The sequencer's benches on the routed netlist.
+     - seq at gate level.
+     - **Open**: comes with the margin-read stage.
+   * - R28
+     - Comments that their decks contradict.
+     - low
+     - Each comment says what its run shows.
+     - Reading the cells against their runs.
+     - Done: VGM climb (120 to 150 mV/ns, 10 to 90 %), follower current 13.3 uA, the
+       followers' width lowering the tail, the header (54 ohm, 21 pF), the unit's gm/Id 8.8.
+   * - R29
+     - The planned clock gate closes too early and has no reset.
+     - medium
+     - Gate opens on the synchroniser's last edge and closes after header-off.
+     - Both sequencer benches at gate level.
+     - **Open**: comes with the margin-read stage.
+   * - R30
+     - Each fix of the open-fuse floor costs what another row needs.
+     - medium
+     - Sized in one table: bleed, CG, followers, row 5, the crossing.
+     - The table in the design notes; rbl_at_strobe.
+     - Met: load HLOAD against 320 uA at tt (H); the read CG keeps 150 mV over vdsat at 130 uA
+       at ss_cold; margin-low's current is not run yet.
+   * - R31
+     - A larger comparator pair widens the kick-back spread.
+     - medium
+     - The pair stays 4/0.2 um; the canceller 1.58/0.25 um, bisected at every corner.
+     - The +-3 mV test at five corners and the crossings, with SN's impedance.
+     - Met: every decision right, offsets -0.90 to +1.66 mV (S2, schematic);
+       crossing_comparator closed. Offset sigma 4.56 mV (S2), HCMP (H), stretch row.
+   * - R32
+     - A 1 kohm margin-low reads legal intact fuses as blown.
+     - high
+     - Margin-low at 1.33 kohm, its row fuse-referred.
+     - Margin benches.
+     - **Open**: comes with the margin-read stage.
+   * - R33
+     - Whole margin reads in CI would overrun its time.
+     - medium
+     - Short strobed margin bench in CI, whole reads by make review; each 30-sample run once.
+     - CI's time.
+     - Open for the margin modes; the drawn blocks' mismatch runs stay in numbr.toml only.
+       CI's time with the drawn blocks is below (H).
 
 Threshold in mismatch
 ---------------------

@@ -56,73 +56,78 @@ short block runs at each corner, and the sequencer goes through the kit's stock 
   off at once and the new one on 5 to 13 ns later (the drivers' own delay). In that gap DIS
   pulls every bit line to VSS and holds the read clamp's gate at a diode level where the clamp
   cannot conduct, so RBL reaches VREF from below on every bit and an open fuse never sees more
-  than VREF plus the loop's small overshoot (peak |V(FS)| 0.249 V at ff_hot in the read of run G
+  than VREF plus the loop's small overshoot (peak |V(FS)| 0.2214 V at ff_hot in the read of run H
   below, against 0.3 V).
 
 ## Results
 
-Run G is the clean-clone `.ci/run` of commit 16f51f1 (`make check`, whose `signoff run` wrote
-build/signoff/numbr/ and build/signoff/mirror/ in that clone): SIGNOFF PASS for mirror, and
-SIGNOFF OPEN for numbr with its one miss, rbl_at_strobe, on signoff/pending. Y is `make
-yield`. The source of each figure is the schematic with the mirror core extracted (every
-bench of signoff/numbr.toml simulates the core's extraction, the other blocks are schematics
-with estimated wire loads), the extracted core alone (signoff/mirror.toml), the model
-(model/numbr_model.sv under Icarus) or the flow (ORFS and OpenSTA). Corners are all five
-unless named, and the worst is given where a row runs at all five.
+Run H is the clean-clone `.ci/run` of commit 190b7e8 (`make check`, whose `signoff run` wrote
+build/signoff/{comparator,mirror,numbr,ota5t}/ in that clone): SIGNOFF PASS for all four
+configurations. Y is `make yield` (on an earlier design, see doc/yield.md). The source of each
+figure is the schematic with the drawn blocks extracted (every bench of signoff/numbr.toml
+simulates the extraction of the mirror core, the clamp OTA and the comparator, capacitance
+only; the other blocks are schematics with estimated wire loads), a drawn block alone (its own
+configuration), the model (model/numbr_model.sv under Icarus) or the flow (ORFS and OpenSTA).
+Corners are all five unless named, and the worst is given where a row runs at all five.
 
 | row (limit) | figure | result | source, run | status |
 |---|---|---|---|---|
-| read_tt (0) | read.bit_errors at tt | 0; Q = 0xfad639c6f9639aef | schematic, G read | met |
-| read (0) | read.bit_errors | 0 at every corner | schematic, G read | met |
-| read_rows (0, own row) | read_b.bit_errors, pattern B after a power-down mid-bit | 0 at every corner; Q = 0x5edcba7098f43216 | schematic, G read_b | met |
-| wake_time (10 us), stretch 8 us | read.t_ready_us | 7.6998 to 7.6999 | schematic, G read | met |
-| fuse_voltage (0.3 V) | read.vfuse_peak_v | 0.2283, 0.2183, 0.2491, 0.2221, 0.2399 (tt, ss_cold, ff_hot, sf_cold, fs_hot) | schematic, G read | met |
-| threshold (1.4 to 2.8 kohm) | threshold.rth_ohm, after an intact and after an open bit | 1755.9 (sf_cold) to 2244.4 (fs_hot); tt 1963.5 and 1970.9 | schematic, G threshold | met |
-| model_agreement (5 %) | threshold.model_error_pct | 0.179 (ss_cold) to 1.530 (fs_hot); tt 0.734 | model against schematic, G threshold | met |
-| strobe_shift (2 %, own row) | threshold.strobe_shift_pct | 0.028 (ff_hot) to 1.299 (fs_hot) | schematic, G threshold | met |
-| mirror_error (0.5 %), both configurations | mirror.ratio_error_pct at tt | 0.0017 (ratio 3.99993) | extracted, G mirror | met |
-| mirror_sigma (1.5 %), stretch 0.75 % | mirror.ratio sigma/mean, 30 samples | 0.265 % | extracted, G mirror | met |
-| load_current (320 uA) | load.idd_ua at tt | 273.22 | schematic, G load | met |
-| pd_current (200 nA) | pd.idd_na at ff_hot | 171.98 | schematic, G pd | met |
-| stability_read (45 deg) | stab_read.pm_deg, 2 k, 5 k and 1 Gohm | 62.20 (tt, 1 Gohm) to 89.36 | schematic, G stab_read | met |
-| stability_replica (45 deg) | stab_replica.pm_deg | 89.00 (sf_cold) to 91.71 | schematic, G stab_replica | met |
-| seq_bench (0) | seq.failures, bench around the model and reset runs | 0 (68993 checks) | model, G seq | met |
-| seq_reset (0) | seq.unknown_outputs | 0 | model, G seq | met |
-| seq_route (0) | flow.route_violations | 0 | flow, G flow | met |
-| seq_slack_slow (0 ns) | flow.slack_slow_ns, worst of setup and hold, 5 % derate | 0.3848 (hold; setup 0.4770) | flow, G flow | met |
-| seq_slack_fast (0 ns) | flow.slack_fast_ns | 0.1321 (hold; setup 1.2413) | flow, G flow | met |
-| column_gap (5 ns, own row) | read.gap_min_ns | 5.675 (ff_hot) | schematic, G read | met |
-| column_gap_max (13 ns, own row) | read.gap_max_ns | 10.51 (ss_cold) | schematic, G read | met |
-| settle_time (35 ns, own row) | read.settle_min_ns at 48 ns CLK low | 37.09 (ss_cold) | schematic, G read | met |
-| read_b_fuse_voltage (0.3 V, own row) | read_b.vfuse_peak_v, both power-downs and wakes | 0.2491 (ff_hot) | schematic, G read_b | met |
-| read_b_ready_fall (20 ns, own row) | read_b.ready_fall_ns | 0.642 (tt) | schematic, G read_b | met |
-| pd_load_fuse_voltage (0.3 V, own row) | pd_load.vfuse_peak_v, PD in a gap and at a strobe, ff_hot and ss_cold | 0.2491 (ff_hot) | schematic, G pd_load | met |
-| pd_load_ready_fall (20 ns, own row) | pd_load.ready_fall_ns | 0 (READY low throughout) | schematic, G pd_load | met |
-| threshold_mismatch (1.4 to 2.8 kohm, own row) | threshold_static.rth_static_ohm, 30 samples at tt | 1839.5 to 2092.3 | schematic, G threshold_static | met |
-| threshold_sigma (stretch 2 %, own row) | its sigma/mean | 3.33 % | schematic, G threshold_static | missed (stretch, gates nothing) |
-| clamp_offset_read_sigma (stretch 2 mV, own row) | clamp_offset.vos_read_mv, sigma of 30 samples at tt | 6.22 | schematic, G clamp_offset | missed (stretch) |
-| clamp_offset_rep_sigma (stretch 2 mV, own row) | clamp_offset.vos_rep_mv, sigma of 30 samples at tt | 4.64 | schematic, G clamp_offset | missed (stretch) |
-| cmp_offset_sigma (stretch 3 mV, own row) | cmp_offset.cmp_offset_mv, sigma of 30 samples at tt | 4.29 | schematic, G cmp_offset | missed (stretch) |
-| centroid (0.01 um, own row) | centroid.centroid_offset_um from the GDS | 0.000 (REF and OUT both at 11.84, 25.50 um) | extracted, G mirror | met |
-| DRC, LVS of mirror_core | signoff/mirror.toml | no violation; 50 devices and 5 ports match; 2804.6 um^2 | extracted, G mirror | met |
-| rbl_at_strobe (10 mV, own row) | read.rbl_err_mv, blown bits | 9.37, 5.80, **32.74**, 2.07, **24.89** | schematic, G read | **missed** at ff_hot and fs_hot; out of reach with the 5T OTA (doc/attempts), on signoff/pending |
-| yield (recorded, not a row) | bit errors over 31 mismatch draws, fuses 5 kohm to 1 Gohm and 0 to 500 ohm | 0 at every corner; worst draw's R_TH 1570 to 2442 ohm | model, Y (doc/yield.md) | recorded |
+| read_tt (0) | read.bit_errors at tt | 0 | schematic, H read | met |
+| read (0) | read.bit_errors | 0 at every corner | schematic, H read | met |
+| read_rows (0, own row) | read_b.bit_errors, pattern B after a power-down mid-bit | 0 at every corner | schematic, H read_b | met |
+| wake_time (10 us), stretch 8 us | read.t_ready_us | 7.6998 at every corner | schematic, H read | met |
+| fuse_voltage (0.3 V) | read.vfuse_peak_v | 0.2148, 0.2090, 0.2214, 0.2122, 0.2114 (tt, ss_cold, ff_hot, sf_cold, fs_hot) | schematic, H read | met |
+| threshold (1.4 to 2.8 kohm) | threshold.rth_ohm, after an intact and after an open bit | 1755.0 (sf_cold) to 2240.0 (fs_hot); tt 1958.3 and 1958.4 | schematic, H threshold | met |
+| model_agreement (5 %) | threshold.model_error_pct | 0.782 (sf_cold) to 1.207 (ff_hot); tt 1.177 | model against schematic, H threshold | met |
+| strobe_shift (2 %, own row) | threshold.strobe_shift_pct | 0.558 (sf_cold) to 1.075 (fs_hot) | schematic, H threshold | met |
+| mirror_error (0.5 %), both configurations | mirror.ratio_error_pct at tt | 0.0016 (ratio 3.99993) | extracted, H mirror | met |
+| mirror_sigma (1.5 %), stretch 0.75 % | mirror.ratio sigma/mean, 30 samples | 0.247 % | extracted, H numbr mirror | met |
+| load_current (320 uA) | load.idd_ua at tt | 291.74 | schematic, H load | met |
+| vdda_drop (30 mV at tt, own row) | load.vdda_drop_mv | 28.52 | schematic, H load | met |
+| pd_current (200 nA) | pd.idd_na at ff_hot | 177.71 | schematic, H pd | met |
+| stability_read (45 deg) | stab_read.pm_deg, 2 k, 5 k and 1 Gohm | 64.42 (fs_hot, 1 Gohm) to 79.18 | schematic, H stab_read | met |
+| stability_replica (45 deg) | stab_replica.pm_deg | 65.57 (tt) to 67.32 | schematic, H stab_replica | met |
+| seq_bench (0) | seq.failures, bench around the model and reset runs | 0 | model, H seq | met |
+| seq_reset (0) | seq.unknown_outputs | 0 | model, H seq | met |
+| seq_route (0) | flow.route_violations | 0 | flow, H flow | met |
+| seq_slack_slow (0 ns) | flow.slack_slow_ns, worst of setup and hold, 5 % derate | 0.3848 (hold; setup 0.4770) | flow, H flow | met |
+| seq_slack_fast (0 ns) | flow.slack_fast_ns | 0.1321 (hold; setup 1.2413) | flow, H flow | met |
+| column_gap (5 ns, own row) | read.gap_min_ns | 5.691 (ff_hot) | schematic, H read | met |
+| column_gap_max (13 ns, own row) | read.gap_max_ns | 10.478 (ss_cold) | schematic, H read | met |
+| settle_time (35 ns, own row) | read.settle_min_ns at 48 ns CLK low | 37.145 (ss_cold) | schematic, H read | met |
+| rbl_at_strobe (10 mV, own row) | read.rbl_err_mv, blown bits | 1.265, 8.445, 9.636, 5.842, 2.466 | schematic, H read | met |
+| read_b_fuse_voltage (0.3 V, own row) | read_b.vfuse_peak_v, both power-downs and wakes | 0.2214 (ff_hot) | schematic, H read_b | met |
+| read_b_ready_fall (20 ns, own row) | read_b.ready_fall_ns | 0.626 (ff_hot) | schematic, H read_b | met |
+| sa_q_held (50 mV, own row) | read_b.sa_q_pd_max_mv, from 100 ns after each PD rise | 0.01 (ff_hot), 0.00 elsewhere | schematic, H read_b | met |
+| pd_load_fuse_voltage (0.3 V, own row) | pd_load.vfuse_peak_v, PD in a gap and at a strobe, ff_hot and ss_cold | 0.2214 (ff_hot) | schematic, H pd_load | met |
+| pd_load_ready_fall (20 ns, own row) | pd_load.ready_fall_ns | 0 (READY low throughout) | schematic, H pd_load | met |
+| threshold_mismatch (1.4 to 2.8 kohm, own row) | threshold_static.rth_static_ohm, 30 samples at tt | 1907.7 to 2052.0 | schematic, H threshold_static | met |
+| threshold_sigma (2 %, own row), stretch 1.5 % | its sigma/mean | 1.456 % (was 3.33 % in G) | schematic, H threshold_static | met, stretch met |
+| clamp_offset_read_sigma (stretch 2 mV, own row) | clamp_offset.vos_read_mv, sigma of 30 samples at tt | 1.559 (was 6.22) | schematic, H clamp_offset | met (stretch) |
+| clamp_offset_rep_sigma (stretch 2 mV, own row) | clamp_offset.vos_rep_mv, sigma of 30 samples at tt | 1.806 (was 4.64) | schematic, H clamp_offset | met (stretch) |
+| cmp_offset_sigma (stretch 3 mV, own row) | cmp_offset.cmp_offset_mv, sigma of 30 samples at tt | 3.963 | schematic, H cmp_offset | missed (stretch, gates nothing) |
+| centroid of each drawn block (0.01 um, own rows) | centroid.centroid_offset_um from the GDS, worst pair | 0.000 in mirror_core (REF and OUT both at 11.84, 25.50 um; 49 units, 24 dummies), ota5t (3 pairs) and comparator (4 pairs) | extracted, H mirror, ota5t, comparator | met |
+| DRC, LVS of the drawn blocks | their configurations | no violation; LVS matches 50 devices and 5 ports (mirror_core), 13 and 7 (ota5t), 36 and 8 (comparator) | extracted, H | met |
+| yield (recorded, not a row) | bit errors over 31 mismatch draws, fuses 5 kohm to 1 Gohm and 0 to 500 ohm | 0 at every corner | model, Y (doc/yield.md, before the OTA was resized) | recorded |
 
-Further figures (no row of their own): extracted wiring capacitance of the core 104.1 fF on
-PG and 80.2 fF on OUT (each counts the 31.4 fF between them; G, centroid); VDDA drop during a
-load 36.65 mV at tt (G, load); the sequencer's cell area 9899.4 um^2 and its VDDD current
-116.2 uA while loading at 10 MHz (G, flow, typical Liberty). Faults, all caught (G): the drain
-vias of REF (1,1) and OUT (1,2) exchanged in the layout script move the centroid offset to
-0.875 um with LVS still matching; the miswired reference unit in the core's schematic is
-caught by LVS; the compensation capacitor on VGR drops the read loop's phase margin to 42.5
-deg at sf_cold; the sense-node resistor's far end on VSS moves the transistors' threshold
-away from the model by 8.8 to 24.1 % at every corner, with row 1 still met; READY one edge
-early fails the bench around the model with 497 failures. The model follows a real change:
-with the replica bleed doubled in a scratch copy, the transistors' threshold at tt fell 9.05
-% and the model's 8.93 % (S, doc/design-notes.md). The design-review findings and CI's time
-are in doc/design_review.rst, the crossing corners in doc/crossings.md, the yield sweep in
-doc/yield.md. The plots are drawn by doc/plots/make_plots.py from G's runs, the yield plot by
-benches/model_yield.py from Y, the core's picture by layout/plot_mirror.py from the built GDS:
+Further figures (no row of their own): areas of the drawn blocks 2804.6 um^2 (mirror_core),
+2757.2 um^2 (ota5t) and 1359.4 um^2 (comparator); extracted wiring capacitance of the core
+104.2 fF on PG and 80.2 fF on OUT (each counts the 31.4 fF between them; H, centroid); the
+sequencer's cell area 9899.4 um^2 and its VDDD current 116.2 uA while loading at 10 MHz (H,
+flow, typical Liberty); the model's load current 260.4 uA at tt beside the load bench's 291.7 uA
+(H threshold and load; the gap is the mirror's current at an intact bit, see the design
+notes). The one open item is the review finding R1 on signoff/pending: each clamp's systematic
+offset at threshold is -3.6 to -10.7 mV against 2 mV, which the replica shares, so R_TH and
+rbl_at_strobe hold. Faults, all caught (H): the drain vias of two matched devices exchanged
+in each layout script (centroid offsets 0.875 um in the core, 4.48 um in the OTA, 1.48 um in
+the comparator, LVS still matching); the miswired reference unit in the core's schematic
+(LVS); the read loop's compensation network on VGR (phase margin 25.3 deg at fs_hot); the
+sense-node resistor's far end on VSS (the transistors' threshold leaves the model by 12.6 to
+25.8 %); READY one edge early (497 failures of the bench around the model). The design-review
+findings and CI's time are in doc/design_review.rst, the crossing corners in doc/crossings.md,
+the yield sweep in doc/yield.md. The plots are drawn by doc/plots/make_plots.py from H's runs,
+the yield plot by benches/model_yield.py from Y, the layouts by layout/plot_layout.py from the
+built GDS:
 
 ![read threshold over corners](doc/plots/threshold.png)
 ![read at tt](doc/plots/read_tt.png)
@@ -130,6 +135,8 @@ benches/model_yield.py from Y, the core's picture by layout/plot_mirror.py from 
 ![mirror ratio in mismatch](doc/plots/mirror_ratio.png)
 ![model yield](doc/plots/yield.png)
 ![mirror core](doc/plots/mirror_core.png)
+![clamp OTA](doc/plots/ota5t.png)
+![comparator](doc/plots/comparator.png)
 
 ## Commands
 
