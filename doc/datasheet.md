@@ -7,15 +7,17 @@ select and column mux) is above the read threshold, nominally R_REF / 4 = 2 kohm
 are 500 ohm or less and blown fuses 5 kohm to 1 Gohm.
 
 Each figure gives its source and run. The source is the schematic (every block as
-transistors, the mirror core as its extracted layout, estimated wire loads elsewhere), the
-extracted layout, the model (model/numbr_model.sv under Icarus) or the flow (the sequencer
+transistors, the drawn blocks (mirror core, clamp OTA, comparator) as their extracted layouts,
+which hold wiring capacitance only, estimated wire loads elsewhere), the extracted layout, the model (model/numbr_model.sv under Icarus) or the flow (the sequencer
 through the kit's ORFS flow and OpenSTA).
 
 | run | what was run |
 |---|---|
-| G | clean-clone `.ci/run` of commit 16f51f1: `make check`, with `signoff run` of signoff/numbr.toml and signoff/mirror.toml |
+| H | clean-clone `.ci/run` of commit 190b7e8: `make check`, with `signoff run` of every configuration in signoff/ |
+| G | the same of commit 16f51f1, before the OTA was resized and the OTA and comparator were drawn |
 | Y | `make yield` on commit 311479b (the uncommitted changes were comments, tests and the report's wording) |
 | S0 | `signoff sim signoff/numbr.toml BENCH --corner C` before the core was drawn |
+| S2 | `signoff sim` runs while the OTA and comparator were resized, before they were drawn |
 | R | `signoff sim benches/review.toml BENCH --corner C` (design-review benches) |
 
 Corners are tt, ss_cold, ff_hot, sf_cold and fs_hot, as the locked limits define them. CLK is
@@ -51,38 +53,39 @@ with every column off, reads 64 bits and raises READY on the 77th falling edge.
 
 | parameter | min | typ (tt) | max | unit | source, run |
 |---|---|---|---|---|---|
-| PD falling to READY rising (64 bits) | 7.6998 | 7.6998 | 7.6999 | us | schematic, G read (limit 10, stretch 8) |
-| column gap | 5.675 (ff_hot) | 7.241 | 10.51 (ss_cold) | ns | schematic, G read (project rows 5 to 13 ns) |
-| end of the gap to the strobe | 37.09 (ss_cold) | 40.285 | 41.929 | ns | schematic, G read (project row 35 ns) |
-| bias settling after EN, to 1 mV on RBL | 51.3 (ff_hot) | 74.5 | 129.1 (ss_cold) | ns | schematic, G threshold (settle.sp) |
-| comparator strobe to SA_Q | 0.50 (ff_hot) | 0.82 | 2.32 (ss_cold) | ns | schematic, R comparator |
-| PD rising to READY falling, during or after a load | 0.263 (ss_cold) | 0.642 | 0.642 (tt) | ns | schematic, G read_b (project row 20 ns) |
-| CLK falling to WL, COL, EN, HDR_N | 0.44 (fast) | | 1.32 (slow) | ns | flow, G flow (OpenSTA, no derate) |
+| PD falling to READY rising (64 bits) | 7.6998 | 7.6998 | 7.6998 | us | schematic, H read (limit 10, stretch 8) |
+| column gap | 5.691 (ff_hot) | 7.261 | 10.478 (ss_cold) | ns | schematic, H read (project rows 5 to 13 ns) |
+| end of the gap to the strobe | 37.145 (ss_cold) | 40.306 | 41.957 (ff_hot) | ns | schematic, H read (project row 35 ns) |
+| bias settling after EN, to 1 mV on RBL | 89.1 (ff_hot) | 118.0 | 163.6 (ss_cold) | ns | schematic, H threshold (settle.sp) |
+| comparator strobe to SA_Q | 0.50 (ff_hot) | 0.80 | 2.24 (ss_cold) | ns | schematic, S2 comparator (benches/review.toml) |
+| PD rising to READY falling, during or after a load | 0.241 (sf_cold) | 0.417 | 0.626 (ff_hot) | ns | schematic, H read_b (project row 20 ns) |
+| highest V(SA_Q) in power-down, from 100 ns after PD rises | | 0.00 | 0.01 (ff_hot) | mV | schematic, H read_b (project row 50 mV) |
+| CLK falling to WL, COL, EN, HDR_N | 0.44 (fast) | | 1.32 (slow) | ns | flow, H flow (OpenSTA, no derate) |
 
 ## Read threshold
 
 | corner | strobed, intact bit before | strobed, open bit before | static | model | model error |
 |---|---|---|---|---|---|
-| tt | 1963.5 | 1970.9 | 1976.5 | 1977.9 | 0.734 % |
-| ss_cold | 2157.6 | 2150.2 | 2152.8 | 2153.8 | 0.179 % |
-| ff_hot | 1816.0 | 1816.0 | 1816.5 | 1811.1 | 0.270 % |
-| sf_cold | 1756.0 | 1755.9 | 1764.8 | 1765.6 | 0.550 % |
-| fs_hot | 2244.4 | 2236.9 | 2215.6 | 2210.1 | 1.530 % |
+| tt | 1958.3 | 1958.4 | 1976.5 | 1981.4 | 1.177 % |
+| ss_cold | 2142.1 | 2135.1 | 2152.9 | 2155.8 | 0.969 % |
+| ff_hot | 1811.2 | 1797.7 | 1817.2 | 1819.4 | 1.207 % |
+| sf_cold | 1755.0 | 1755.1 | 1764.8 | 1768.7 | 0.782 % |
+| fs_hot | 2239.1 | 2240.0 | 2216.1 | 2218.1 | 0.974 % |
 
-Thresholds are in ohm, as path resistance (fuse, select and mux), from G threshold. The
-strobed and static figures are the schematic with the core extracted (limits 1400 to 2800
+Thresholds are in ohm, as path resistance (fuse, select and mux), from H threshold. The
+strobed and static figures are the schematic with the drawn blocks extracted (limits 1400 to 2800
 ohm), and the model column is the model at each corner's block parameters (limit 5 %).
 
 | parameter | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|
-| static threshold in mismatch, 30 samples at tt | 1839.5 | sigma 3.33 % | 2092.3 | ohm | schematic, G threshold_static |
-| strobed against static threshold | 0.028 (ff_hot) | 0.662 | 1.299 (fs_hot) | % | schematic, G threshold (project row 2 %) |
-| mirror ratio OUT / REF at tt | | 3.99993 | | | extracted, G mirror (limit 4.00 within 0.5 %) |
-| mirror ratio sigma / mean, 30 samples at tt | | 0.265 | | % | extracted, G mirror (limit 1.5, stretch 0.75) |
-| read clamp offset at 100 uA, sigma of 30 samples | | 6.22 (mean 1.82) | | mV | schematic, G clamp_offset |
-| replica clamp offset at 25 uA, sigma of 30 samples | | 4.64 (mean 1.08) | | mV | schematic, G clamp_offset |
-| comparator offset, sigma of 30 samples | | 4.29 (mean 1.37) | | mV | schematic, G cmp_offset |
-| R_TH of the worst mismatch draw, all corners | 1570 (sf_cold) | 1767 to 2184 | 2442 (fs_hot) | ohm | model, Y |
+| static threshold in mismatch, 30 samples at tt | 1907.7 | sigma 1.456 % | 2052.0 | ohm | schematic, H threshold_static (project rows 2 %, stretch 1.5 %) |
+| strobed against static threshold | 0.558 (sf_cold) | 0.921 | 1.075 (fs_hot) | % | schematic, H threshold (project row 2 %) |
+| mirror ratio OUT / REF at tt | | 3.99993 | | | extracted, H mirror (limit 4.00 within 0.5 %) |
+| mirror ratio sigma / mean, 30 samples at tt | | 0.247 | | % | extracted, H mirror (limit 1.5, stretch 0.75) |
+| read clamp offset at 130 uA, sigma of 30 samples | | 1.559 (mean -3.44) | | mV | schematic, H clamp_offset (stretch 2 mV) |
+| replica clamp offset at 32.5 uA, sigma of 30 samples | | 1.806 (mean -3.91) | | mV | schematic, H clamp_offset (stretch 2 mV) |
+| comparator offset, sigma of 30 samples | | 3.963 (mean 1.85) | | mV | schematic, H cmp_offset (stretch 3 mV, missed) |
+| R_TH of the worst mismatch draw, all corners | 1570 (sf_cold) | 1767 to 2184 | 2442 (fs_hot) | ohm | model, Y (draws of G, before the OTA was resized) |
 | bit errors, 31 draws x 134 paths x 5 corners | | 0 | | | model, Y |
 
 The yield sweep (doc/yield.md) finds no bit error for any specified fuse at any corner. Its
@@ -93,28 +96,31 @@ between 500 ohm and the lowest R_TH (sf_cold).
 
 | parameter | value | unit | condition | source, run |
 |---|---|---|---|---|
-| analog supply current while loading | 273.22 | uA | tt, mean from PD falling to READY, fuses intact | schematic, G load (limit 320) |
-| same | 200.72 | uA | ss_cold | schematic, S0 load |
-| analog supply current in power-down | 171.98 | nA | ff_hot, header gate at VDD | schematic, G pd (limit 200) |
-| VDDA drop while loading | 36.65 | mV | tt, peaks included | schematic, G load |
-| VDDD current while loading | 116.2 | uA | typical Liberty, 1.2 V, 25 C, 10 MHz | flow, G flow (OpenSTA power report) |
-| VDDD current idle, clock running | 70.5 | uA | same | flow, G flow |
-| model's I_LOAD | 230.9 | uA | tt, static block currents | model parameter, G threshold |
+| analog supply current while loading | 291.74 | uA | tt, mean from PD falling to READY, fuses intact | schematic, H load (limit 320) |
+| same | 200.72 | uA | ss_cold, before the bleeds were tripled | schematic, S0 load |
+| analog supply current in power-down | 177.71 | nA | ff_hot, header gate at VDD | schematic, H pd (limit 200) |
+| VDDA drop while loading | 28.52 | mV | tt, peaks included | schematic, H load (project row 30 mV) |
+| VDDD current while loading | 116.2 | uA | typical Liberty, 1.2 V, 25 C, 10 MHz | flow, H flow (OpenSTA power report) |
+| VDDD current idle, clock running | 70.5 | uA | same | flow, H flow |
+| model's I_LOAD | 260.4 | uA | tt, block currents with the comparator and the drivers | model parameter, H threshold |
 
 The VDDD figures assume CLK at 10 MHz, SA_Q toggling every second cycle and the other nets
 as OpenSTA propagates them from the registers. They are about 2.5 times what a transistor
 simulation of the kit's flip-flops gives per flop, so they are an upper estimate. The model's
-I_LOAD leaves out the comparator's strobe current and the drivers' switching, so the load
-bench's figure is the one to use.
+I_LOAD now holds the comparator's strobe current and the drivers' switching, but not the
+mirror's extra current at an intact bit (the clamp's SN-to-PG resistor takes about 20 uA from
+PG there, which the mirror repeats four times), so the load bench's figure is the one to use.
 
 ## Area
 
 | part | area | source |
 |---|---|---|
-| mirror core (7 x 7 units, R_REF, rings) | 2804.6 um^2 | extracted layout, G mirror (mirror_core.area_um2) |
-| sequencer, cells | 9899.4 um^2 | flow, G flow |
-| sequencer, core | 16166.3 um^2 (die 170 x 170 um with its power ring) | flow, G flow |
-| other analog blocks | about 11500 um^2 | estimate: device footprints from the netlists (5750 um^2) doubled for wiring, not drawn |
+| mirror core (7 x 7 units, R_REF, rings) | 2804.6 um^2 | extracted layout, H mirror (mirror_core.area_um2) |
+| clamp OTA, one of two (ota5t) | 2757.2 um^2 | extracted layout, H ota5t |
+| comparator | 1359.4 um^2 | extracted layout, H comparator |
+| sequencer, cells | 9899.4 um^2 | flow, H flow |
+| sequencer, core | 16166.3 um^2 (die 170 x 170 um with its power ring) | flow, H flow |
+| other analog blocks (array, mux, clamp, header) | not drawn | no new estimate: the earlier one (about 11500 um^2 for every undrawn block, device footprints doubled for wiring) held the OTA and comparator and predates the larger header and bleeds |
 
 ## Plots
 
@@ -130,6 +136,10 @@ bench's figure is the one to use.
 
 ![mirror core layout](plots/mirror_core.png)
 
+![clamp OTA layout](plots/ota5t.png)
+
+![comparator layout](plots/comparator.png)
+
 The threshold, read and mirror plots are drawn by doc/plots/make_plots.py from G's run
-folders (schematic, core extracted), the yield plot by benches/model_yield.py from Y
+folders (schematic, drawn blocks extracted), the yield plot by benches/model_yield.py from Y
 (model), and the layouts by layout/plot_layout.py from the built GDS.
