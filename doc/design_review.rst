@@ -241,14 +241,14 @@ Findings
      - SA_Q = NOR(QB, ENB), low while EN is low, and an NMOS on SA_Q gated by the header gate
        HG (on VDD).
      - read_b prints sa_q_pd_max_mv (project row sa_q_held, 50 mV, every corner).
-     - Met (H): HSAQ. Before the hold, 1046 to 1223 mV (read_b, S2).
+     - Met (H): sa_q_pd_max_mv 0.00 at every corner but ff_hot (0.01). Before the hold, 1046 to 1223 mV (read_b, S2).
    * - R21
      - The header drop misses its 30 mV budget: 36.65 mV at tt (G).
      - medium
      - Header 88/0.3 um, the NMOS of its gate buffer 1/0.13 um (it leaked 46 nA at 0.2 um),
        decoupling 21 pF.
      - load prints vdda_drop_mv (project row vdda_drop, 30 mV at tt); pd at ff_hot.
-     - Met (H): HDROP; pd HPD. The headroom stack of R9 at the loaded VDDA (S2, strobe of a
+     - Met (H): vdda_drop_mv 28.52 at tt; pd 177.71 nA at ff_hot. The headroom stack of R9 at the loaded VDDA (S2, strobe of a
        threshold step): PG 0.473 V at ss_cold and 0.530 V at fs_hot, read CG vds 0.275 and
        0.318 V, comparator pair Vsg 0.577 and 0.512 V, tail drop 17.5 and 20.3 mV; with
        the bleeds tripled PG loses 15 mV at ss_cold and the CG 28 mV of margin at fs_hot.
@@ -262,14 +262,15 @@ Findings
      - rbl_at_strobe at every corner; VGM's margin over the floor at the five corners and
        ff, 1.08 V, 125 C, rppd wcs.
      - Met: margin 221, 337, 83, 356, 63 mV and 82 mV at the crossing (S2, was -73 mV at
-       ff_hot and -94 mV at fs_hot). rbl_at_strobe HRBL (H; 1.42, 8.60, 9.33, 5.96,
+       ff_hot and -94 mV at fs_hot). rbl_at_strobe 1.265, 8.445, 9.636, 5.842, 2.466 mV (H; 1.42, 8.60, 9.33, 5.96,
        2.79 mV on the schematic OTA, S2). Its out-of-reach list is gone.
    * - R23
      - The clamp offsets set the threshold spread: 6.22 and 4.64 mV, 3.33 %.
      - high
      - OTA pair 5.6/2.8 um (16 um^2), load 6/2.25 um, followers 36/0.6 um.
      - threshold_sigma, now a gate at 2 % with a stretch row at 1.5 %; the offset rows.
-     - Met (H): threshold sigma HSIG; clamp offset sigma HVOS. Before the OTA was drawn:
+     - Met (H): threshold sigma 1.456 % (stretch 1.5 % met too); clamp offset sigma 1.559 mV
+       (read) and 1.806 mV (replica), the 2 mV stretch rows met. Before the OTA was drawn:
        1.335 %, 1.692 and 1.986 mV (S2).
    * - R24
      - The model's load current leaves out the comparator and the drivers: 230.9 against
@@ -318,7 +319,7 @@ Findings
      - medium
      - Sized in one table: bleed, CG, followers, row 5, the crossing.
      - The table in the design notes; rbl_at_strobe.
-     - Met: load HLOAD against 320 uA at tt (H); the read CG keeps 150 mV over vdsat at 130 uA
+     - Met: load 291.74 uA against 320 uA at tt (H); the read CG keeps 150 mV over vdsat at 130 uA
        at ss_cold; margin-low's current is not run yet.
    * - R31
      - A larger comparator pair widens the kick-back spread.
@@ -326,7 +327,8 @@ Findings
      - The pair stays 4/0.2 um; the canceller 1.58/0.25 um, bisected at every corner.
      - The +-3 mV test at five corners and the crossings, with SN's impedance.
      - Met: every decision right, offsets -0.90 to +1.66 mV (S2, schematic);
-       crossing_comparator closed. Offset sigma 4.56 mV (S2), HCMP (H), stretch row.
+       crossing_comparator closed. Offset sigma 4.56 mV (S2), 3.963 mV on the drawn comparator (H), against the
+       3 mV stretch row.
    * - R32
      - A 1 kohm margin-low reads legal intact fuses as blown.
      - high
@@ -393,7 +395,7 @@ CI time
 -------
 
 The whole clean-clone ``.ci/run`` (empty HOME, ``time bash .ci/run``, 8 cores, nothing else
-running):
+running unless the row says so):
 
 ================================ ========= =============== ===============================
 run                              wall time CPU, user + sys result
@@ -411,9 +413,49 @@ model and flow, 164de07, 6 jobs  30.3 min  139.6 min       SIGNOFF PASS mirror, 
 threshold passes apart, ef574da  26.1 min  140.6 min       the same verdicts and figures
 G (16f51f1), 6 jobs              26.7 min  144.6 min       the same verdicts; every figure
                                                            as in the run of ef574da
-after the review, 3af1707         26.1 min  141.5 min       the same verdicts and figures
+after the review, 3af1707        26.1 min  141.5 min       the same verdicts and figures
                                                            as G; pytest 120 passed
+H (190b7e8), 6 jobs, drawn OTA   27.2 min  120.4 min       SIGNOFF PASS for comparator,
+and comparator                                             mirror, numbr and ota5t;
+                                                           pytest 162 passed; two
+                                                           helpers' ngspice runs beside
+                                                           it for its first 20 minutes
 ================================ ========= =============== ===============================
+
+Run H added the configurations of the drawn OTA and comparator (DRC, LVS, extraction, the
+centroid row and a fault each, under 25 s together), their extraction in every bench of
+numbr.toml, 600 ns more of read_b after its last power-down, and the block run of the
+comparator and drivers in the threshold bench. G's times were taken on an earlier machine of
+this kind, so the two CPU figures are not compared here. H was not rerun on an idle machine,
+so its wall time carries the load of up to four other ngspice runs that shared the cores.
+
+Drawn blocks, before and after
+------------------------------
+
+Before: the resized OTA and the new comparator as schematics, the core extracted (S2,
+``signoff sim signoff/numbr.toml BENCH``; the comparator's mismatch run on its own cell of that
+stage). After: the OTA and the comparator extracted too (H).
+
+========================== ================================ ================================
+figure                     before (S2)                      after (H)
+========================== ================================ ================================
+threshold, strobed (ohm)   1748.8 (sf_cold) to 2214.6       1755.0 (sf_cold) to 2240.0
+                           (fs_hot); tt 1956.6              (fs_hot); tt 1958.3
+strobe_shift (%)           0.095 to 1.078                   0.558 to 1.075
+model_error (%)            0.168 to 1.068                   0.782 to 1.207
+threshold sigma (%)        1.335                            1.456
+clamp offset sigma (mV)    1.692 read, 1.986 replica        1.559 read, 1.806 replica
+comparator offset sigma    4.56 mV                          3.963 mV
+rbl_at_strobe (mV)         1.309, 8.530, 9.419, 5.852,      1.265, 8.445, 9.636, 5.842,
+                           2.600                            2.466
+stab_read at 1 Gohm (deg)  65.60 (fs_hot) to 72.18          64.42 (fs_hot) to 69.74
+stab_replica (deg)         65.28 to 67.33                   65.57 to 67.32
+========================== ================================ ================================
+
+The drawn OTA's first wiring ran every Metal2 track across the block and put about 70 fF on
+each follower's source node, which took strobe_shift at fs_hot to 2.987 % (over its 2 % row);
+the committed drawing trims tracks and straps to their nets. rbl_at_strobe keeps 0.36 mV of
+margin at ff_hot.
 
 The model's stage added the sequencer's flow (2.3 min of wall time before the sign-off, 3.6
 CPU-minutes), the block runs and the model in the threshold bench, the offset draws (30
