@@ -7,10 +7,14 @@ holds the read bit line RBL at VREF (0.2 V), and the mirror feeds the sense node
 four times the replica current VREF / R_REF. A path that takes more than that current pulls
 SN below the mirror gate PG and reads intact, and a blown path leaves SN above PG.
 
-Figures here name their run. G is the clean-clone `.ci/run` of commit 16f51f1 (the README's
-results), S a `signoff sim signoff/numbr.toml BENCH --corner C` of one bench in this tree,
-and Y the `make yield` of doc/yield.md. All are the schematic with the mirror core extracted
-unless said otherwise.
+Figures here name their run. H is the clean-clone `.ci/run` of commit 190b7e8 (the README's
+results), G the same of commit 16f51f1 (before the OTA was resized and the OTA and comparator
+were drawn), S a `signoff sim signoff/numbr.toml BENCH --corner C` of one bench in this tree,
+S2 such runs while the OTA and comparator were resized, before they were drawn, and Y the
+`make yield` of doc/yield.md. Figures of G and S are the schematic with the mirror core
+extracted, figures of H the schematic with the core, the OTA and the comparator extracted,
+unless said otherwise. "Scratch" runs were made in an uncommitted copy of the tree with the
+one change named.
 
 ## Fuse array and fuse bank
 
@@ -1033,6 +1037,10 @@ folders are under build/signoff/ and are not committed.
   stretch row threshold_sigma.
 - Run: `signoff sim signoff/numbr.toml threshold_static --corner tt --samples 30`, and at
   sf_cold and fs_hot (schematic core), recorded in doc/design_review.rst.
+- Later fix: the OTA's offset was then found to be set by its 2/1 um pair (Pelgrom with the
+  kit's mismatch parameters predicted 3.9 mV for the pair alone and 3.5 % for the threshold,
+  design review R23). The resized OTA brought the spread to 1.456 % (H), and threshold_sigma
+  is now a gate at 2 % with a stretch row at 1.5 %.
 
 ## Threshold bench: ngspice stopped at ss_cold after the step ceiling was raised
 
