@@ -120,3 +120,23 @@ One run at a time, with up to two ngspice threads, beside other work on the mach
 | threshold_static | 9 to 11 s |
 
 The 36 runs took 760 s in all.
+
+## After the OTA resize and the new comparator
+
+The runs above are of the design before the clamp OTA was resized and the comparator's
+canceller was re-bisected (design review R22, R23, R31). Two sets of runs were made on the new
+cells, outside CI, schematic with the schematic core (S2):
+
+- A fifth crossing, ff_hot_low_wcs (ff, 1.08 V, 125 C, rppd wcs, cap and hbt bcs), is the
+  case where an open fuse leaves the read OTA nearest its output floor: the fast devices at
+  125 C need the least gate voltage on the CG, and high rppd with low supply leaves the
+  followers the least room. It is now in benches/crossings.toml and in `make crossings`.
+  A settled operating point of clamp_op's circuit with the fuse path at 1 Gohm gave VGM
+  0.481 V against a floor (tail node plus the pair's vdsat) of 0.399 V, a margin of 82 mV
+  against the 50 mV asked; RBL rested 2.9 mV above VREF, the follower's Vsg was 0.279 V and
+  the tail device kept 28 mV over its vdsat. clamp_op at the static threshold gave V(RBL) -
+  VREF of -1.72 mV there. The whole `make crossings` list was not rerun at this corner.
+- The comparator benches with the macro's input impedances at the four crossings decided
+  every +-3 mV and +-300 mV cycle right; the offset with SN's impedance was +1.662 mV
+  (ss_cold_bcs), +0.166 mV (ff_hot_wcs), -0.404 mV (ff_hot_low) and -0.850 mV (ss_hot), so
+  the miss at ff_hot_wcs (-3.03 mV) recorded above is closed.
