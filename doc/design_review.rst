@@ -420,6 +420,9 @@ and comparator                                             mirror, numbr and ota
                                                            pytest 162 passed; two
                                                            helpers' ngspice runs beside
                                                            it for its first 20 minutes
+again on 3db3a3a (documents      21.3 min  110.9 min       the same verdicts; every row's
+since H), 6 jobs                                           figure as in H; one helper's
+                                                           two runs beside it
 ================================ ========= =============== ===============================
 
 Run H added the configurations of the drawn OTA and comparator (DRC, LVS, extraction, the
