@@ -18,11 +18,12 @@ FLOW_INPUTS = ("rtl/numbr_seq.sv", "rtl/numbr_settle.svh", "rtl/numbr_clock_gate
 LIBRARIES = {"slow": "SLOW_LIB_FILES", "fast": "FAST_LIB_FILES", "typ": "TYP_LIB_FILES"}
 STA_FIGURES = ("setup_slack_ns", "hold_slack_ns", "gate_setup_ns", "gate_hold_ns",
                "constraint_warnings", "electrical_violations", "cell_area_um2",
-               "core_area_um2", "die_area_um2", "load_power_w", "unregistered_outputs",
+               "core_area_um2", "die_area_um2", "unregistered_outputs",
                "address_delay_ns", "strobe_delay_ns")
-IDLE_FIGURES = ("idle_power_w", "idle_annotated_pins", "idle_unannotated_pins")
-IDLE_BENCH = ("numbr_seq_idle_tb", "tb/numbr_seq_idle_tb.sv")
-IDLE_FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
+# dumps of the routed netlist: name, bench, its source, the define naming its VCD
+IDLE_DUMP = ("idle", "numbr_seq_idle_tb", "tb/numbr_seq_idle_tb.sv", "IDLE_VCD")
+LOAD_DUMP = ("load", "numbr_seq_load_tb", "tb/numbr_seq_load_tb.sv", "LOAD_VCD")
+DUMP_FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
 VIOLATION_ENTRY = re.compile(r"\s+(srcs:|bbox = \(|comment)")
 VIOLATION_COUNT = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.")
 NOM_VOLTAGE = re.compile(r"^\s*nom_voltage\s*:\s*([-+0-9.eE]+)\s*;", re.MULTILINE)
@@ -135,59 +136,69 @@ def current_ua(power_w, volts):
     return power_w / volts * 1e6
 
 
-# IDLE
+# DUMPS
 
-def idle_log(text):
-    """Check the idle bench's log: its own checks passed, no SDF trouble, ran to $finish."""
+def dump_figures(name):
+    return (f"{name}_power_w", f"{name}_annotated_pins", f"{name}_unannotated_pins")
+
+
+IDLE_FIGURES = dump_figures("idle")
+LOAD_FIGURES = dump_figures("load")
+
+
+def dump_log(text, name="idle"):
+    """Check a dump bench's log: its own checks passed, no SDF trouble, ran to $finish."""
     if not text.strip():
-        raise FlowError("idle bench: empty log")
+        raise FlowError(f"{name} bench: empty log")
     bad = gate_sim.sdf_trouble(text) + numbr_meas.log_trouble(text)
     if bad:
-        raise FlowError(f"idle bench: {bad[0]!r}")
+        raise FlowError(f"{name} bench: {bad[0]!r}")
     lines = [line.strip() for line in text.splitlines() if line.strip()]
-    if not lines or not IDLE_FINISH.fullmatch(lines[-1]):
-        raise FlowError("idle bench: the log does not end at its $finish (cut short)")
-    found = [line for line in lines if line.startswith("idle: failures")]
-    if len(found) != 1 or not re.fullmatch(r"idle: failures = (\d+)", found[0]):
-        raise FlowError("idle bench: no single line 'idle: failures = N'")
+    if not lines or not DUMP_FINISH.fullmatch(lines[-1]):
+        raise FlowError(f"{name} bench: the log does not end at its $finish (cut short)")
+    found = [line for line in lines if line.startswith(f"{name}: failures")]
+    if len(found) != 1 or not re.fullmatch(rf"{name}: failures = (\d+)", found[0]):
+        raise FlowError(f"{name} bench: no single line '{name}: failures = N'")
     failures = int(found[0].split()[-1])
     if failures:
-        raise FlowError(f"idle bench: {failures} failures, so the dump is not of the idle state")
+        raise FlowError(f"{name} bench: {failures} failures, so the dump is not of the {name} state")
 
 
-def idle_current_ua(figures, volts):
-    """VDDD current of the idle dump; most pins must come from the dump itself."""
-    annotated, unannotated = figures["idle_annotated_pins"], figures["idle_unannotated_pins"]
+def dump_current_ua(figures, volts, name="idle"):
+    """VDDD current of a dump; most pins must come from the dump itself."""
+    annotated = figures[f"{name}_annotated_pins"]
+    unannotated = figures[f"{name}_unannotated_pins"]
     if annotated < 100 or unannotated > 0.01 * annotated:
-        raise FlowError(f"the idle dump annotates {annotated:.0f} pins and leaves {unannotated:.0f}")
-    return current_ua(figures["idle_power_w"], volts)
+        raise FlowError(f"the {name} dump annotates {annotated:.0f} pins and leaves {unannotated:.0f}")
+    return current_ua(figures[f"{name}_power_w"], volts)
 
 
-def idle_dump(libraries, results, folder):
-    """VCD of the routed netlist with routed delays, one load and then idle."""
+def gate_dump(libraries, results, folder, dump=IDLE_DUMP):
+    """VCD of the routed netlist with routed delays in one of its dump benches, and its log."""
+    name, top, source, define = dump
     os.makedirs(folder, exist_ok=True)
     try:
         netlist, changed = gate_sim.prepare_netlist(results, folder)
         sdf = gate_sim.write_sdf(libraries, results, SDC, os.path.join(folder, "6_final.sdf"), changed)
-        vcd = os.path.join(folder, "idle.vcd")
-        top, source = IDLE_BENCH
-        vvp = gate_sim.compile_gate(folder, top, [source], netlist, sdf, f"{top}.dut", [f'IDLE_VCD="{vcd}"'])
+        vcd = os.path.join(folder, f"{name}.vcd")
+        vvp = gate_sim.compile_gate(folder, top, [source], netlist, sdf, f"{top}.dut", [f'{define}="{vcd}"'])
     except gate_sim.GateError as error:
-        raise FlowError(f"idle bench: {error}")
+        raise FlowError(f"{name} bench: {error}")
     run = subprocess.run(["vvp", "-n", vvp], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "idle.log"), "w") as handle:
-        handle.write(run.stdout + run.stderr)
+    log = run.stdout + run.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
     if run.returncode != 0:
-        raise FlowError(f"idle bench: vvp exit {run.returncode}")
-    idle_log(run.stdout + run.stderr)
+        raise FlowError(f"{name} bench: vvp exit {run.returncode}")
+    dump_log(log, name)
     try:
         with open(vcd) as handle:
             text = gate_sim.redotted_vcd(handle.read(), changed)
     except (OSError, gate_sim.GateError) as error:
-        raise FlowError(f"idle bench: {error}")
+        raise FlowError(f"{name} bench: {error}")
     with open(vcd, "w") as handle:
         handle.write(text)
-    return vcd
+    return vcd, log
 
 
 def liberty_voltage(text):
@@ -222,17 +233,17 @@ def check_current(results):
             raise FlowError(f"{name} is newer than {final}: run make flow")
 
 
-def run_sta(libraries, results, out, vcd=""):
+def run_sta(libraries, results, out, vcd="", dump=IDLE_DUMP):
     os.makedirs(out, exist_ok=True)
     env = dict(os.environ, STA_LIB=" ".join(libraries), STA_RESULTS=results,
-               STA_SDC=SDC, STA_OUT=out, STA_VCD=vcd, STA_VCD_SCOPE=f"{IDLE_BENCH[0]}/dut")
+               STA_SDC=SDC, STA_OUT=out, STA_VCD=vcd, STA_DUMP=dump[0], STA_VCD_SCOPE=f"{dump[1]}/dut")
     run = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", "-threads", "1",
                           STA_SCRIPT], cwd=ROOT, env=env, capture_output=True, text=True)
     with open(os.path.join(out, "sta.log"), "w") as handle:
         handle.write(run.stdout + run.stderr)
     if run.returncode != 0:
         raise FlowError(f"OpenSTA stopped ({run.returncode}): {(run.stdout + run.stderr).strip()[-500:]}")
-    return sta_figures(run.stdout + run.stderr, IDLE_FIGURES if vcd else ())
+    return sta_figures(run.stdout + run.stderr, dump_figures(dump[0]) if vcd else ())
 
 
 def main(argv):
@@ -247,7 +258,7 @@ def main(argv):
         violations = route_violations(
             read_text(os.path.join(settings["REPORTS_DIR"][0], "5_route_drc.rpt")),
             read_text(os.path.join(settings["LOG_DIR"][0], "5_2_route.log")))
-        vcd = idle_dump(settings["TYP_LIB_FILES"], results, os.path.join(out, "idle"))
+        vcd, _ = gate_dump(settings["TYP_LIB_FILES"], results, os.path.join(out, "idle"))
         corners = {corner: run_sta(settings[name], results, os.path.join(out, corner),
                                    vcd if corner == "typ" else "")
                    for corner, name in LIBRARIES.items()}
@@ -256,7 +267,7 @@ def main(argv):
                 raise FlowError(f"check_setup lists {figures['constraint_warnings']:.0f} objects "
                                 f"at {corner} (see {out}/{corner}/check_setup.txt)")
         volts = liberty_voltage(read_text(settings["TYP_LIB_FILES"][0]))
-        idle = idle_current_ua(corners["typ"], volts)
+        idle = dump_current_ua(corners["typ"], volts)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
@@ -276,7 +287,6 @@ def main(argv):
     print(f"cell_area_um2 = {typical['cell_area_um2']:.1f}")
     print(f"core_area_um2 = {typical['core_area_um2']:.1f}")
     print(f"die_area_um2 = {typical['die_area_um2']:.1f}")
-    print(f"idd_load_ua = {current_ua(typical['load_power_w'], volts):.2f}")
     print(f"idle_current_ua = {idle:.2f}")
     return 0
 

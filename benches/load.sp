@@ -1,4 +1,4 @@
-* load: mean analog supply current during a load, product netlist, all fuses intact
+* load: mean supply current during a load, product netlist, all fuses intact (VDD here, VDDD in post_load.py)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -80,7 +80,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     let ones = ones + 1
   end
 end
-echo "idd_ua = $&idd"
+echo "idd_vdd_ua = $&idd"
 echo "ones = $&ones"
 echo "t_load_us = $&tload"
 echo "vdda_min_v = $&vmin"

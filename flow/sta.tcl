@@ -118,24 +118,16 @@ set core [ord::get_db_core]
 set die [[ord::get_db_block] getDieArea]
 set micron [[ord::get_db_tech] getDbUnitsPerMicron]
 
-# POWER
-# During a load: CLK at its period, PD held, a new SA_Q bit every second cycle, every
-# other net as OpenSTA propagates it from the registers (the clock through the open gate).
-set_power_activity -input_ports PD -activity 0
-set_power_activity -input_ports SA_Q -activity 0.5
-report_power -digits 4 >> $paths
-set load_power [lindex [sta::design_power [sta::cmd_scene]] 3]
-
-# IDLE
-# OpenSTA carries the clock's activity through the gated-clock cell whatever its enable,
-# so the idle state comes from a dump of the netlist's own pins instead: the routed
-# netlist after a load, PD low, READY high and the gate closed (STA_VCD, by flow.py).
+# POWER FROM A DUMP
+# OpenSTA carries the clock's activity through a gated-clock cell whatever its enable, so
+# power comes from a dump of the netlist's own pins instead (STA_VCD, written by flow.py):
+# STA_DUMP names it, "idle" after a load with the gates closed, "load" over one load.
 # A global activity would override the dump, so none is set.
-set idle_figures {}
+set dump_figures {}
 if {[info exists ::env(STA_VCD)] && $::env(STA_VCD) ne ""} {
-  unset_power_activity -input_ports {PD SA_Q}
+  set dump $::env(STA_DUMP)
   read_vcd -scope $::env(STA_VCD_SCOPE) $::env(STA_VCD)
-  set annotation [file join $::env(STA_OUT) idle_annotation.txt]
+  set annotation [file join $::env(STA_OUT) ${dump}_annotation.txt]
   report_activity_annotation -report_unannotated > $annotation
   set handle [open $annotation]
   set text [read $handle]
@@ -144,10 +136,10 @@ if {[info exists ::env(STA_VCD)] && $::env(STA_VCD) ne ""} {
       ![regexp -line {^unannotated\s+(\d+)$} $text -> unannotated]} {
     error "no pin counts in $annotation"
   }
-  report_power -digits 4 > [file join $::env(STA_OUT) idle_power.txt]
-  set idle_power [lindex [sta::design_power [sta::cmd_scene]] 3]
-  lappend idle_figures "idle_power_w [format %.4e $idle_power]" \
-    "idle_annotated_pins $annotated" "idle_unannotated_pins $unannotated"
+  report_power -digits 4 > [file join $::env(STA_OUT) ${dump}_power.txt]
+  set dump_power [lindex [sta::design_power [sta::cmd_scene]] 3]
+  lappend dump_figures "${dump}_power_w [format %.4e $dump_power]" \
+    "${dump}_annotated_pins $annotated" "${dump}_unannotated_pins $unannotated"
 }
 
 # FIGURES
@@ -160,8 +152,7 @@ puts "sta electrical_violations [expr {[sta::max_slew_violation_count] + [sta::m
 puts "sta cell_area_um2 [format %.1f [expr {[rsz::design_area] * 1e12}]]"
 puts "sta core_area_um2 [format %.1f [expr {double([$core dx]) * [$core dy] / $micron / $micron}]]"
 puts "sta die_area_um2 [format %.1f [expr {double([$die dx]) * [$die dy] / $micron / $micron}]]"
-puts "sta load_power_w [format %.4e $load_power]"
 puts "sta unregistered_outputs $unregistered"
 puts "sta address_delay_ns [format %.4f $address_delay]"
 puts "sta strobe_delay_ns [format %.4f $strobe_delay]"
-foreach figure $idle_figures { puts "sta $figure" }
+foreach figure $dump_figures { puts "sta $figure" }

@@ -120,7 +120,7 @@ def test_missing_flow_prints_no_figure(tmp_path, capsys):
 def test_idle_current_known_answer():
     figures = flow.sta_figures(case("sta_typ_idle.txt"), flow.IDLE_FIGURES)
     volts = flow.liberty_voltage(case("liberty_head.lib"))
-    assert flow.idle_current_ua(figures, volts) == pytest.approx(4.0)
+    assert flow.dump_current_ua(figures, volts) == pytest.approx(4.0)
 
 
 def test_idle_figures_needed_only_when_asked():
@@ -132,11 +132,11 @@ def test_idle_figures_needed_only_when_asked():
 def test_idle_dump_that_misses_pins_fails():
     figures = flow.sta_figures(case("sta_typ_idle_sparse.txt"), flow.IDLE_FIGURES)
     with pytest.raises(flow.FlowError, match="annotates 40 pins"):
-        flow.idle_current_ua(figures, 1.2)
+        flow.dump_current_ua(figures, 1.2)
 
 
 def test_idle_log_passes():
-    flow.idle_log(case("idle_ok.log"))
+    flow.dump_log(case("idle_ok.log"))
 
 
 @pytest.mark.parametrize("name,message", [
@@ -146,9 +146,9 @@ def test_idle_log_passes():
 ])
 def test_bad_idle_log_fails(name, message):
     with pytest.raises(flow.FlowError, match=message):
-        flow.idle_log(case(name))
+        flow.dump_log(case(name))
 
 
 def test_missing_idle_log_fails():
     with pytest.raises(flow.FlowError, match="cannot read"):
-        flow.idle_log(case("idle_missing.log"))
+        flow.dump_log(case("idle_missing.log"))
