@@ -15,7 +15,7 @@ VCM vcm 0 {vcm}
 
 * inputs: PG as 3 pF parallel to 1.5 kohm, SN as in zsn
 VP p vcm 0
-RP p inp 6.4k $ SN at low frequency (zsn at tt)
+RP p inp 11.7k $ SN at low frequency (zsn at tt)
 CP inp 0 150f $ SN at 100 MHz (zsn at tt, 135 fF) and its 15 fF of wire
 RN vcm inn 1.5k $ PG's impedance, as in comparator_offset
 CN inn 0 3p $ PG's capacitance, as in comparator_offset

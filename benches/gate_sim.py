@@ -148,12 +148,13 @@ def undotted_sdf(text, changed):
 
 
 def redotted_vcd(text, changed):
-    """A dump of the undotted netlist with each changed instance under its flow name again."""
+    """A dump of the undotted netlist with each changed instance and net under its flow name again."""
     for name, plain in changed.items():
-        scope = f"$scope module {plain} $end"
-        if text.count(scope) != 1:
-            raise GateError(f"VCD: {text.count(scope)} scopes {plain}")
-        text = text.replace(scope, f"$scope module {name} $end")
+        declaration = re.compile(r"^(\$scope module |\$var \S+ \d+ \S+ )" + re.escape(plain)
+                                 + r"( \$end|\s*\[)", re.MULTILINE)
+        text, count = declaration.subn(lambda match: match.group(1) + name + match.group(2), text)
+        if not count:
+            raise GateError(f"VCD: {plain} names no scope and no variable")
     return text
 
 

@@ -61,7 +61,7 @@ RF7 fs7 0 500
 * COMPARATOR
 * SN 30 mV above and below PG in turn, a new decision at every strobe
 VP p 0 PULSE({vcm-0.03} {vcm+0.03} {t0} 150p 150p 99.85n 200n)
-RP p inp 6.4k $ SN at low frequency (zsn at tt)
+RP p inp 11.7k $ SN at low frequency (zsn at tt)
 CP inp 0 150f $ SN at 100 MHz and its 15 fF of wire
 VCM vcm 0 {vcm}
 RN vcm inn 1.5k $ PG's impedance, as in cmp_offset

@@ -85,10 +85,10 @@ RFUSE63 fs63 0 1e9
 .include read_body.inc
 
 * PD TIMING
-* With n_settle = 4 address 0 comes on the edge at 0.9 us: t_pd = 1.303u is 3 ns into the gap
-* where word line 0 falls and word line 1 rises, and 1.248u is the strobe of bit 3. Signoff
+* With n_settle = 5 address 0 comes on the edge at 1.0 us: t_pd = 1.403u is 3 ns into the gap
+* where word line 0 falls and word line 1 rises, and 1.348u is the strobe of bit 3. Signoff
 * runs both; each moves by 100 ns a cycle of n_settle.
-.param t_pd=1.303u
+.param t_pd=1.403u
 VPD pds 0 PWL(0 {vddd} 200n {vddd} 201n 0 {t_pd} 0 {t_pd+1n} {vddd})
 RPD pds pd 1k
 * 500 ns after PD, with READY checked low to the end

@@ -26,7 +26,7 @@ XCC  VGM CCZ cap_cmim w=11u l=11u                   $ 180 fF: crossover 37 MHz o
 XRZ  CCZ VSS VSS rppd w=0.5u l=27u b=0 m=1          $ 13.9 kohm: zero at 64 MHz
 XCCR VGR VSS cap_cmim w=12u l=12u                   $ 215 fF: 65 deg in the replica loop
 * SENSE-NODE RESISTOR
-XRSN SN  PG  VSS rppd w=0.5u l=57u b=0 m=1          $ 30 kohm (114 squares + heads): SN settles in a few ns, no current at SN = PG
+XRSN SN  PG  VSS rppd w=0.5u l=115.5u b=0 m=1       $ 60 kohm (231 squares + heads): SN settles in a few ns, no current at SN = PG
 * BIAS
 XEN  ENB EN  VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ EN inverter
 XEP  ENB EN  VDDA VDDA sg13_lv_pmos w=1u   l=0.13u ng=1 $ 2 x the NMOS, drives only XSW

@@ -30,10 +30,12 @@ export CTS_BUF_DISTANCE = 50
 # No latency balancing: it put five delay buffers on the synchroniser's branch to match
 # the gated tree, and they toggle with CLK while the gate is closed (about 2 uA of the
 # idle current). The paths from the synchroniser into the gated flops get hold repair
-# instead.
+# instead. The tree is built of sg13g2_buf_4, not the platform's buf_8: at 10 MHz the
+# buf_8 tree drew 3 uA more from VDDD over a load (35.6 against 32.6 uA), and buf_2 missed
+# setup at slow by 0.03 ns.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
-  -no_insertion_delay
+  -no_insertion_delay -buf_list sg13g2_buf_4
 
 # ROUTING
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl

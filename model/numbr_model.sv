@@ -13,13 +13,13 @@ module numbr_model #(
     parameter real VOS_M  = 0.0,       // read clamp offset (V)
     parameter real VOS_R  = 0.0,       // replica clamp offset (V)
     parameter real VOS_C  = 0.0,       // comparator offset, SN - PG (V)
-    parameter real Z_SN   = 6.0e3,     // impedance of SN (ohm)
+    parameter real Z_SN   = 11.7e3,    // impedance of SN (ohm)
     // timing
-    parameter real T_WAKE_NS = 171.0,  // bias settle after the header: slowest of settle.sp, 170.4 ns
+    parameter real T_WAKE_NS = 207.0,  // bias settle after the header: slowest of settle.sp, 206.2 ns
     parameter real T_ADDR_NS = 48.0,   // address to strobe: 13 ns gap + 35 ns settle
     parameter real T_CMP_NS  = 3.0,    // strobe to SA_Q
     // analog supply current
-    parameter real I_LOAD = 303.8e-6,  // header on (A): the load bench at tt
+    parameter real I_LOAD = 273.1e-6,  // header on (A): the load bench's VDD at tt
     parameter real I_PD   = 177.7e-9   // header off (A): the pd bench at ff_hot
 ) (
     input  logic        CLK,

@@ -4,6 +4,6 @@
 `define NUMBR_SETTLE_SVH
 
 // cycles from EN to the first address, every column off
-`define NUMBR_N_SETTLE 4
+`define NUMBR_N_SETTLE 5
 
 `endif

@@ -101,8 +101,12 @@ def test_missing_flow_prints_no_figure(tmp_path, capsys):
 
 
 def test_dump_gets_the_flow_names_back():
-    dump = "$scope module dut $end\n$scope module u_gate_latch $end\n$var wire 1 ! CLK $end\n"
-    back = gate_sim.redotted_vcd(dump, {"u_gate.latch": "u_gate_latch"})
+    dump = ("$scope module dut $end\n$var wire 1 ! u_qgate0_GCLK $end\n"
+            "$scope module u_gate_latch $end\n$var wire 1 \" CLK $end\n")
+    changed = {"u_gate.latch": "u_gate_latch", "u_qgate0.GCLK": "u_qgate0_GCLK"}
+    back = gate_sim.redotted_vcd(dump, changed)
     assert "$scope module u_gate.latch $end" in back
-    with pytest.raises(gate_sim.GateError, match="0 scopes"):
-        gate_sim.redotted_vcd(dump.replace("u_gate_latch", "other"), {"u_gate.latch": "u_gate_latch"})
+    assert "$var wire 1 ! u_qgate0.GCLK $end" in back
+    assert "u_gate_latch" not in back and "u_qgate0_GCLK" not in back
+    with pytest.raises(gate_sim.GateError, match="no scope and no variable"):
+        gate_sim.redotted_vcd(dump.replace("u_gate_latch", "other"), changed)
