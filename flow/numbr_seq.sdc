@@ -29,8 +29,8 @@ set_max_delay 5.0 -ignore_clock_latency -from [get_ports PD]
 set_false_path -hold -from [get_ports PD]
 
 # COMPARATOR
-# SA_Q follows the strobe by 0.5 to 2.3 ns on transistors, and 5 ns leaves room for
-# the wires both ways. It is captured at the falling edge, 50 ns after the strobe.
+# SA_Q can follow the strobe by more than 5 ns at ss_cold (the drawn comparator, a blown
+# bit after an intact one). The falling edge that captures it comes 50 ns after the strobe.
 set_input_delay -clock SA_CLK -max 5.0 [get_ports SA_Q]
 set_input_delay -clock SA_CLK -min 0.5 [get_ports SA_Q]
 

@@ -77,7 +77,7 @@ settling of any mode.
 | end of the gap to the strobe | 37.138 (ss_cold) | 40.318 | 41.975 (ff_hot) | ns | schematic, L read (project row 35 ns) |
 | bias settling after EN, to 1 mV on RBL, normal mode | 89.1 (ff_hot) | 118.0 | 162.5 (ss_cold) | ns | schematic, L threshold (settle.sp) |
 | the same, slowest corner (ss_cold) in each mode: normal, margin-low, margin-high | | | 159.5, 170.4, 158.7 | ns | schematic, S3 (settle.sp by hand, path at the mode's threshold) |
-| comparator strobe to SA_Q | 0.50 (ff_hot) | 0.80 | 2.24 (ss_cold) | ns | schematic, S2 comparator (benches/review.toml) |
+| comparator strobe to SA_Q | 0.50 (ff_hot) | 0.80 | 2.24 (ss_cold) | ns | on the comparator's schematic before it was drawn (S2). The drawn comparator is slower, and in the read a blown bit after an intact one is slower still (SN's input is off and PG is lifted). Both exceed 5 ns at ss_cold. SA_Q is captured 50 ns after the strobe. |
 | PD rising to READY falling, during or after a load | 0.212 (ff_hot) | 0.289 | 0.454 (fs_hot) | ns | schematic, L read_b (project row 20 ns) |
 | highest V(SA_Q) in power-down, from 100 ns after PD rises | | 0.00 | 0.01 (ff_hot) | mV | schematic, L read_b (project row 50 mV) |
 | CLK falling to the last WL or COL change | 0.673 (fast) | | 1.602 (slow) | ns | flow, L flow (OpenSTA, 5 % derate; 1.32 ns at slow before the clock gate, H, no derate) |
