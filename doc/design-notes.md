@@ -16,8 +16,11 @@ extracted, figures of H the schematic with the core, the OTA and the comparator 
 unless said otherwise. "Scratch" runs were made in an uncommitted copy of the tree with the
 one change named. S3 are the `signoff sim` runs and hand runs of the margin stage (the margin
 modes, the clock gate, N_SETTLE at 4), made on its branches and on main before its clean-clone
-run L; J, K and L are the clean-clone `.ci/run`s of that stage (L the last, whose figures
-the README gives; J and K in doc/design_review.rst, CI time).
+run L; J, K and L are the clean-clone `.ci/run`s of that stage (L the last; J and K in
+doc/design_review.rst, CI time). S4 are the `signoff sim` runs, scratch copies and scratch
+flows of the load-current stage (row 5 with VDDD, the gated shadow register, the 60 kohm
+SN-to-PG resistor, N_SETTLE at 5), and P is its clean-clone `.ci/run`, whose figures the
+README gives.
 
 ## Fuse array and fuse bank
 
@@ -178,14 +181,17 @@ The OTA is drawn by layout/ota5t.py (see "Drawn blocks" below).
   63 deg but a slow make, so XCC keeps 180 fF behind XRZ, 11.8 kohm of rppd, whose zero at
   75 MHz gives the phase back. The read loop crosses over at 27 to 37 MHz on an open fuse with
   64 to 70 deg; XCCR (215 fF) gives the replica loop 65 to 67 deg.
-- Sense-node resistor. XRSN (30 kohm of rppd, 114 squares and heads) runs from SN to PG. At
+- Sense-node resistor. XRSN (60 kohm of rppd, 231 squares and heads) runs from SN to PG. At
   the decision SN = PG, so it carries no current and moves no threshold. Off balance it
   lowers the impedance of SN, because each uA it takes from PG adds 4 uA to the mirror's
-  output (and the reverse). SN then sees about R/5 = 6 kohm instead of the mirror's several
-  hundred kohm and settles with a time constant of a few ns instead of about 100 ns (mirror
-  ro x 0.3 pF). A path 2 % off R_TH still puts SN 10 to 15 mV off PG at the strobe. A blown
-  bit (SN near VDDA) takes up to 20 uA from PG, and the mirror then gives 35 uA instead of
-  110 uA, still far above the 10 uA bleed.
+  output (and the reverse). SN then sees about R/5 (zsn 10.4 to 13.2 kohm over the corners)
+  instead of the mirror's several hundred kohm and settles in a few ns instead of about
+  100 ns (mirror ro x 0.3 pF). The same gain costs current on every intact bit: SN falls
+  near RBL, the resistor takes 7.3 uA from PG (mean over the bits) and the mirror repeats it
+  four times. At 30 kohm that was 13.6 uA, 68 uA of the 329 uA drawn while the bits are read,
+  and at 90 kohm the strobed threshold moved 3.9 % from the static one at fs_hot (S4, see the
+  failure note on the load current). A blown bit (SN near VDDA) takes up to 10 uA from PG,
+  and the mirror then gives less, still far above the 30 uA bleed.
 - Bias, on only while EN is high. An EN inverter drives the PMOS enable XSW (a few mV at
   5 uA), which feeds an rppd of 182 kohm into the NMOS diode XDN (two units). That is about
   5 uA at tt, (1.18 - 0.27) V / 182 kohm, and 3.6 to 6.5 uA over the corners since it
@@ -308,9 +314,10 @@ mirror's Vsg is 0.641 V and PG 0.425 V (budget 0.65 V and 0.40 V), the read CG h
 across it, 107 mV over its saturation voltage, the comparator's common mode is 0.425 V (0
 errors in the comparator bench at 0.41 V) and the fuse peaks at 0.193 V (clamp_op and
 clamp_step with `--at mr=1`, schematic, S3). The smallest OTA margin falls from 103 to 79 mV,
-on the replica OTA's load device. The whole macro draws 348.98 uA from VDD at tt in margin-low
-(the load bench with mr = 1, S3) against 303.82 uA in the normal mode, and VDDA drops by
-30.91 mV against the 30 mV budget of the normal load; margin-high draws 258.40 uA.
+on the replica OTA's load device. With the 30 kohm SN-to-PG resistor of that stage the whole
+macro drew 348.98 uA from VDD at tt in margin-low (the load bench with mr = 1, S3) against
+303.82 uA in the normal mode, with VDDA 30.91 mV below VDD, and margin-high 258.40 uA. The
+margin modes' load was not run again after the resistor went to 60 kohm.
 
 Margin-high halves them. At ss_cold the strobed decisions of clamp_step are right, but paths
 10 % from the threshold reach only -25.9 and +26.0 mV at the strobe, against -53.8 and +44.9
@@ -327,9 +334,13 @@ on its SN test (errors_sn), against 0 at 0.48 V, while clamp_step, with the real
 decides right at ff_hot in every mode (S3). The first case predates the margin modes; it is
 recorded here and not investigated further at this stage.
 
-The bias settles in 159.5 ns (normal), 170.4 ns (margin-low) and 158.7 ns (margin-high) after
+The bias settles in 179.5 ns (normal), 206.2 ns (margin-low) and 179.4 ns (margin-high) after
 EN at ss_cold, the slowest corner in every mode (settle.sp with the fuse path at the mode's
-threshold, S3). The sequencer waits 4 cycles, at least twice the slowest.
+nominal threshold, schematic, through benches/review.toml, S4). The sequencer waits 5 cycles,
+at least twice the slowest. The path sits about 7 % below ss_cold's threshold, so SN rests
+low with the read CG near triode, and RBL's last millivolt follows SN's slow climb; the
+larger SN-to-PG resistor slows that climb (165.4 ns in margin-low at 30 kohm, 192.2 ns at
+50 kohm, S4).
 
 ## Comparator
 
@@ -502,18 +513,18 @@ glitch. Counting falling edges from the release of PD, with E1 the first:
 | E1, E2 | two-flop synchroniser (s1, s2); the clock gate opens after E1 |
 | E2 | MR taken into ML and MH, held until PD rises |
 | E3 | HDR_N low, EN high, all columns off while the bias settles |
-| E7 | address 0 applied (N_SETTLE = 4 cycles) |
-| E7 + k | SA_Q into Q[k-1], address k applied (k = 1 to 63) |
-| E71 | SA_Q into Q[63], all WL and COL off, READY high |
-| E72 | EN low |
-| E73 | HDR_N high, so the macro draws no load current while idle; the clock gate closes |
+| E8 | address 0 applied (N_SETTLE = 5 cycles) |
+| E8 + k | SA_Q into Q[k-1], address k applied (k = 1 to 63) |
+| E72 | SA_Q into Q[63], all WL and COL off, READY high |
+| E73 | EN low |
+| E74 | HDR_N high, so the macro draws no load current while idle; the clock gate closes |
 
-PD release to READY takes 70 cycles plus the wait for E1 (0 to 1 cycle), inside the
+PD release to READY takes 71 cycles plus the wait for E1 (0 to 1 cycle), inside the
 78-cycle budget (7.8 us at 10 MHz). N_SETTLE is the fewest whole cycles that leave at least
-twice the slowest bias settling of any mode and corner (170.4 ns, margin-low at ss_cold, see
+twice the slowest bias settling of any mode and corner (206.2 ns, margin-low at ss_cold, see
 "Margin modes"). It is set once, in rtl/numbr_settle.svh, from which the RTL, its benches
-and the decks' times (through the d_cosim card's .param n_settle) take it. Until this stage
-it was 10 cycles and the wake 7.70 us.
+and the decks' times (through the d_cosim card's .param n_settle) take it. It was 10 cycles
+until the margin stage, then 4, and is 5 since the SN-to-PG resistor went to 60 kohm.
 
 MR is taken once per load, on E2, so a mode never changes inside a load, and ML and MH are
 flops cleared by PD. The chip must hold MR steady around E2; the SDC launches it from a
@@ -522,12 +533,27 @@ rising edge with up to 20 ns of delay.
 Every flop but the synchroniser runs on a gated clock from the kit's latch-based cell
 sg13g2_lgcp_1 (rtl/numbr_clock_gate.sv). Its enable is s1 while the counter is short of its
 end, and the cell holds it while CLK is high, so an enable launched on a falling edge decides
-whether the next falling edge passes. The gated flops then see every edge from E2 through
-E73, and none while idle or in power-down. The cell has no reset and is transparent while CLK
+whether the next falling edge passes. The gated clock gclk then has every edge from E2
+through E74, and none while idle or in power-down. The cell has no reset and is transparent while CLK
 is low, so every functional enable stays in the flops' D logic: an edge that passes while the
 latch is unknown at power-up, or still open after a PD pulse inside a high phase, changes no
-state. SA_CLK is made from the gated clock rather than CLK, so that the clock tree balances
-the AND with strb's own flop (see the failure note on the strobe gate).
+state. SA_CLK is made from the gated clock rather than CLK, and strb's flop sits one gate
+further down the same tree, so strb changes after gclk has fallen at the AND (see the failure
+note on the strobe gate).
+
+Below u_gate, ten more of the same cells gate gclk for flops that change on few of its
+edges, because a clocked flop draws about 0.5 uA at 10 MHz whether its data moves or not:
+
+| gate | flops | enable (launched on the edge before) |
+|---|---|---|
+| u_cgate | ML, MH, HDR_N, EN, strb, READY | the synchroniser's end, and counts C_ON, C_FIRST, C_LAST, C_EN_OFF, C_HDR_OFF |
+| u_wgate | WL[15:0] | the first bit of a row, and C_LAST |
+| u_qgate0 to u_qgate7 | Q of rows 2w and 2w + 1 (8 bits) | WL[2w] or WL[2w + 1] |
+
+Only the counter and COL take every gclk edge. The enables repeat conditions that the D
+logic keeps, so each dropped edge is one at which D equals Q. Over a load with every fuse
+intact the routed block draws 79.4 uA from VDDD without these gates and 29.1 uA with them
+(the routed netlist's own dump, typical Liberty, S4).
 
 PD clears every flop at once, with or without a clock. WL, COL, SA_CLK, EN and READY go low,
 HDR_N goes high and Q goes to 0. Only s1 samples a 1 when PD is released, and the other
@@ -594,7 +620,7 @@ they break rule M1.b after routing.
   there, and folds the margin into the setup and hold figures.
 - benches/flow.py reads the router's DRC report and log, runs sta.tcl at slow, fast and
   typical, and prints route_violations, slack_slow_ns and slack_fast_ns (each the worst of
-  setup and hold), the areas and the VDDD current from the typical power report.
+  setup and hold), the areas and the idle VDDD current.
 - With the same core count two runs gave the same result from synthesis on. With
   NUM_CORES = 2 the router took another path (4.5 CPU-minutes); its result was not
   timed, so a machine with another core count must pass the rows on its own run.
@@ -603,19 +629,23 @@ they break rule M1.b after routing.
 - CTS runs without latency balancing (CTS_ARGS with -no_insertion_delay). Balancing put five
   delay buffers on the synchroniser's branch to match the gated tree, and they toggle with CLK
   while the gate is closed. The paths from the synchroniser into the gated flops get hold
-  repair instead.
+  repair instead. The tree is built of sg13g2_buf_4: over a load the platform's buf_8 drew
+  35.6 uA from VDDD against 32.6 uA (before the control flops' gate), and buf_2 missed setup
+  at slow by 0.03 ns (S4, scratch flows).
 - sta.tcl also checks that each of WL, COL, EN, HDR_N, ML and MH starts at one flop and
   passes only buffers and inverters (flow.unregistered_outputs). A timing simulation cannot
   show this: a sequencer that decodes WL after its flops passed both benches on the routed
   netlist, because the cells' delays swallow the short pulses, and the check counts 16 such
   outputs there (design review R27; the planted fault seq_wl_decoded).
-- The idle current is read from a dump, not from a set activity: OpenSTA passes the clock's
-  activity through the gated-clock cell whatever its enable, so a set activity cannot show
-  the gate closed. tb/numbr_seq_idle_tb.sv runs the routed netlist with its typical-corner
-  SDF through one load and dumps 100 idle cycles (PD low, READY high, gate closed), which
-  read_vcd annotates on every pin (2066 pins, none missing); the same power came out with the
-  dump started 100 cycles later. It is 2.79 uA at 1.2 V, 25 C and 10 MHz against 76.2 uA
-  ungated by the same method (S3, flow).
+- VDDD currents are read from dumps, not from a set activity: OpenSTA passes the clock's
+  activity through a gated-clock cell whatever its enable, so a set activity cannot show a
+  gate closed. tb/numbr_seq_idle_tb.sv runs the routed netlist with its typical-corner SDF
+  through one load and dumps 100 idle cycles (PD low, READY high, gate closed), which
+  read_vcd annotates on every pin; the same power came out with the dump started 100 cycles
+  later. It was 2.79 uA at 1.2 V, 25 C and 10 MHz against 76.2 uA ungated by the same method
+  (S3, flow). tb/numbr_seq_load_tb.sv dumps one load instead, from PD falling to READY with
+  SA_Q low as every fuse intact gives it, and flow/sta.tcl reads either dump (STA_DUMP names
+  it). That load dump is the VDDD part of row 5 (benches/post_load.py, below).
 
 ### Gate level
 
@@ -630,8 +660,9 @@ from PD), and the model takes 46 ns rather than 48 ns from address to strobe, th
 for WL and COL. Icarus cannot read two things of the flow's output as they are:
 OpenSTA's conditional (COND) delay entries stop its SDF reader, and it reads the flattened
 name of the clock gate's instance, with a '.' inside an escaped name, as two levels. The
-copies of netlist and SDF (benches/gate_sim.py) drop the conditions and rename that instance,
-and the idle dump is renamed back before OpenSTA reads it. Both benches pass at both corners
+copies of netlist and SDF (benches/gate_sim.py) drop the conditions and rename that instance
+and every such net, and each dump is renamed back, scopes and variables, before OpenSTA reads
+it. Both benches pass at both corners
 with 0 failures and 0 unknown outputs (S3, seq_gate).
 
 ## Real-number model
@@ -662,10 +693,10 @@ The supply current idda is I_LOAD with the header on and I_PD with it off.
 | R_REF, R_REF_L, R_REF_H | rref.sp | the extracted core's reference network and margin_sw, RTOP at 0.2 V, in each mode |
 | I_B, I_BR | bleed.sp | clamp alone, both CGs off, RBL and RTOP held at 0.2 V |
 | VOS_M, VOS_R | clamp_offset.sp | clamp and both OTAs, 100 uA drawn from RBL, 25 uA from RTOP |
-| VOS_C | cmp_offset.sp | comparator alone, SN as 6.4 kohm and 150 fF, PG as 1.5 kohm and 3 pF |
-| Z_SN | zsn.sp | extracted core at 27.5 uA and the clamp's 30 kohm resistor, +-1 uA at SN |
-| T_WAKE_NS | settle.sp | header, clamps, core and comparator from EN, 2 kohm path (default 171 ns, the slowest of every mode) |
-| I_LOAD | load.sp (default, not a block run) | the load bench at tt, 303.8 uA (L) |
+| VOS_C | cmp_offset.sp | comparator alone, SN as 11.7 kohm and 150 fF, PG as 1.5 kohm and 3 pF |
+| Z_SN | zsn.sp | extracted core at 32.5 uA and the clamp's 60 kohm resistor, +-1 uA at SN |
+| T_WAKE_NS | settle.sp | header, clamps, core and comparator from EN, 2 kohm path (default 207 ns, the slowest of every mode) |
+| I_LOAD | load.sp (default, not a block run) | the load bench's VDD part at tt, 273.1 uA (S4) |
 | I_PD | pd.sp (default, not a block run) | the pd bench at ff_hot, 177.7 nA (L) |
 
 SN and PG are held at VDD - 0.57 V in the clamp benches, the mirror gate at 27.5 uA below
@@ -691,10 +722,10 @@ corner. No row reads the model's supply current, and those two runs took 113 s o
 block chain at tt in CI, run again by the model fault at every corner, so they left CI when
 the margin benches came in (see doc/design_review.rst, CI time). load_blocks.sp stays a
 design-review bench (`make review`). Its block sum fell short of the load bench anyway: the
-load bench reads 64 intact fuses, an intact path pulls SN near VSS, and the clamp's 30 kohm
-SN-to-PG resistor then takes about 20 uA from PG, which the replica loop adds to the REF
-current and the mirror repeats four times (205 uA in the mirror during the bits against
-137.5 uA at the threshold point), so the load bench's figure is the one the model carries.
+load bench reads 64 intact fuses, an intact path pulls SN near RBL, and the clamp's SN-to-PG
+resistor then takes current from PG, which the replica loop adds to the REF current and the
+mirror repeats four times, so the load bench's figure is the one the model carries. I_LOAD
+is the analog supply alone; the sequencer's VDDD is not in the model.
 
 We checked that the model follows a real change. With the replica bleed doubled (a second
 XBR unit in a scratch copy), the transistors' threshold at tt moved from 1963.5 and 1970.9
@@ -725,7 +756,7 @@ reset as between strobes. Figures are printed as "name = number".
 | bench | what runs | figures |
 |---|---|---|
 | read, read_b | numbr_analog with the sequencer under d_cosim, fuse pattern A (read) or B (read_b) | post_read.py, below |
-| load | the product netlist numbr, all fuses intact, with the sequencer | idd_ua, ones, t_load_us, vdda_min_v, vdda_drop_mv |
+| load | the product netlist numbr, all fuses intact, with the sequencer; then post_load.py | idd_vdd_ua, ones, t_load_us, vdda_min_v, vdda_drop_mv; idd_vddd_ua, idd_ua |
 | pd | numbr_analog with the sequencer's power-down outputs | idd_na, vdda_pd_v |
 | pd_load | read_body with all fuses at 1 Gohm, PD raised in a column gap or at a strobe | post_pd_load.py, vfuse_peak_v and ready_fall_ns |
 | threshold, threshold_static | the read path under bench controls, one fuse under test | threshold.py from thr_iter.txt, and rth_static_ohm, rfuse_static_ohm, rsm_static_ohm, rbl_static_mv |
@@ -767,14 +798,14 @@ those paths keep the harder predecessor only. It takes 90 to 106 s a corner.
   over the whole run, wake included) and read_wave.txt (PD, READY, DIS, SA_CLK, RBL and VREF
   at the clamp) in its run folder. Q is taken at the last point with PD low, because a deck
   that ends in a power-down has Q cleared by then.
-- read releases PD at 200 ns, so bit k is applied at the clock fall of 1.5 us + k x 100 ns
+- read releases PD at 200 ns, so bit k is applied at the clock fall of 1.0 us + k x 100 ns
   and strobed 48 ns later.
 - read_b raises PD 30 ns into bit 2, after the longest column gap (13 ns) and before the
   strobe, and releases it 200 ns later, 30 ns clear of a clock fall. READY follows at
-  9.6 us, and PD rises again 30 ns after it while EN is still high.
+  8.6 us, and PD rises again 30 ns after it while EN is still high.
 - pd_load has all sites blown at 1 Gohm, so no intact fuse holds a site node and each kick
   of a word line or bit line stays on the site until its keeper returns. PD rises at t_pd,
-  1.903 us (3 ns into the gap where word line 0 falls and word line 1 rises) or 1.848 us (on
+  1.403 us (3 ns into the gap where word line 0 falls and word line 1 rises) or 1.348 us (on
   the strobe of bit 3, the last site of row 0).
 
 `python3 benches/post_read.py PATTERN.csv [RUN_FOLDER] [--ready-fall]` reads both files
@@ -799,11 +830,19 @@ where PD landed (DIS, the last strobe, the site of the peak) for the log.
 ### Load and power-down
 
 - load runs the product netlist numbr with the sequencer and the read sources, PD released
-  at 200 ns. idd_ua is the mean current from VDD from the release to READY, without the
-  sequencer's supply. ones counts the Q bits read 1 (0 expected), t_load_us is release
-  to READY, vdda_min_v the lowest VDDA over the same span (the header's turn-on included),
-  and vdda_drop_mv the largest VDD - VDDA from one cycle before the first strobe to READY,
-  which is the header's drop while the bits are read.
+  at 200 ns. idd_vdd_ua is the mean current from VDD from the release to READY. ones counts
+  the Q bits read 1 (0 expected), t_load_us is release to READY, vdda_min_v the lowest VDDA
+  over the same span (the header's turn-on included), and vdda_drop_mv the largest VDD -
+  VDDA from one cycle before the first strobe to READY, which is the header's drop while the
+  bits are read.
+- The sequencer runs under d_cosim there and draws nothing, so benches/post_load.py adds its
+  VDDD over the same load: the routed netlist through tb/numbr_seq_load_tb.sv (the deck's
+  clock, PD released at 200.5 ns, SA_Q low) with the typical SDF, and OpenSTA's power from
+  that dump at the typical Liberty (1.2 V, 25 C against the corner's 27 C). It prints
+  idd_vddd_ua and idd_ua, their sum, which row 5 judges. It fails when the dump and the deck
+  differ in length by more than 5 ns (a load a cycle longer or shorter), when the sequencer
+  draws nothing, or when either log is missing, garbled or cut short; tests/test_load_meas.py
+  runs it on the cases in tests/cases/load.
 - pd drives numbr_analog with the sequencer's power-down outputs from bench sources through
   1 kohm (HDR_N at VDD, EN, word lines, columns and strobe low) and keeps VREF driven, since
   it is the chip's reference. The fuse sites carry pattern A. The current is the mean of the
@@ -1480,3 +1519,28 @@ folders are under build/signoff/ and are not committed.
 - Fix: the resistors are gone again (ML and MH straight from their sources, as in L, where
   every corner passed), with a comment beside them.
 - Run: M, then N (doc/design_review.rst, CI time).
+
+## Load current: row 5 over 320 uA with VDDD counted
+
+- Symptom: row 5 counts both supplies over a load, and the load bench with VDDD added read
+  383.23 uA at tt against 320 uA: VDD 303.82 uA and VDDD 79.41 uA (the load deck, then
+  post_load.py on its log with the routed sequencer of that tree, S4).
+- Cause: the load budget gave all of row 5 to VDD. On VDDD every flop but the synchroniser
+  took every clock edge of the load, and a clocked flop draws about 0.5 uA at 10 MHz whether
+  its data moves or not; the 64 flops of Q, which take one bit a cycle, drew most of it. On
+  VDD the SN-to-PG resistor took 13.6 uA from PG during every intact bit, which the mirror
+  repeats four times: 68 uA of the 329 uA drawn while bits are read (a scratch copy of the
+  load deck over bits 0 to 11, with a 0 V source in each block's VDDA).
+- Attempts (S4): Q gated by words and the word lines by row steps, 35.6 uA of VDDD; a buf_2
+  clock tree, 30.9 uA but -0.03 ns of setup at slow (not kept); buf_4, 32.6 uA; the control
+  flops gated too, 29.1 uA. The SN-to-PG resistor at 50, 60 and 90 kohm: 303.5, 296.9 and
+  285.6 uA over the same bits; at 90 kohm strobe_shift at fs_hot rose to 3.89 % (row 2 %),
+  and at 60 kohm it fell to 0.95 %. At 60 kohm the settle bench takes 206.2 ns in margin-low
+  at ss_cold, against 165.4 at 30 kohm and 192.2 at 50 kohm, so the settle wait needs five
+  cycles.
+- Fix: ten gated-clock cells below the sequencer's gate (control flops, word lines, eight
+  words of Q), a buf_4 clock tree, XRSN at 60 kohm, N_SETTLE 5 (wake 7.20 us).
+- Run: load at tt 304.07 uA, VDD 273.09 and VDDD 30.98 uA, vdda_drop 26.76 mV (S4); the other
+  rows as before at the corners run (read at ss_cold and ff_hot, margin_decisions at sf_cold,
+  stab_read at fs_hot, stab_replica at tt, pd_load at ff_hot, threshold at all five corners
+  in a scratch copy, S4), then P.
