@@ -173,7 +173,7 @@ def dump_current_ua(figures, volts, name="idle"):
     return current_ua(figures[f"{name}_power_w"], volts)
 
 
-def gate_dump(libraries, results, folder, dump=IDLE_DUMP):
+def gate_dump(libraries, results, folder, dump=IDLE_DUMP, plusargs=()):
     """VCD of the routed netlist with routed delays in one of its dump benches, and its log."""
     name, top, source, define = dump
     os.makedirs(folder, exist_ok=True)
@@ -184,7 +184,7 @@ def gate_dump(libraries, results, folder, dump=IDLE_DUMP):
         vvp = gate_sim.compile_gate(folder, top, [source], netlist, sdf, f"{top}.dut", [f'{define}="{vcd}"'])
     except gate_sim.GateError as error:
         raise FlowError(f"{name} bench: {error}")
-    run = subprocess.run(["vvp", "-n", vvp], cwd=folder, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", vvp] + list(plusargs), cwd=folder, capture_output=True, text=True)
     log = run.stdout + run.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)

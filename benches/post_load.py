@@ -11,7 +11,7 @@ import numbr_meas as m  # noqa: E402
 # end at READY rising, a few routed gate delays apart. A settle wait or clock that differs
 # between them moves the end by whole cycles.
 WINDOW_TOLERANCE_US = 0.005
-DUMPED = re.compile(r"load: dumped ([0-9.]+) ns from ([0-9.]+) ns")
+DUMPED = re.compile(r"load: dumped ([0-9.]+) ns from ([0-9.]+) ns, MR ([01]{2})")
 
 
 def analog_figures(text):
@@ -22,11 +22,24 @@ def analog_figures(text):
     return figures
 
 
-def dump_window_us(log):
-    """Length of the gate-level load dump, from its bench's log."""
+def read_mode(text):
+    """The deck's parameter mr (signoff passes it as SIGNOFF_MR, 0 when unset): 0 to 3."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise m.MeasureError(f"read mode {text!r} is no number")
+    if value not in (0, 1, 2, 3):
+        raise m.MeasureError(f"read mode {text!r} is none of 0, 1, 2 and 3")
+    return int(value)
+
+
+def dump_window_us(log, mode=0):
+    """Length of the gate-level load dump, from its bench's log, which must be of the mode."""
     found = DUMPED.findall(log)
     if len(found) != 1:
         raise m.MeasureError(f"the load bench's log has {len(found)} lines 'load: dumped ... ns'")
+    if int(found[0][2], 2) != mode:
+        raise m.MeasureError(f"the gate-level load ran with MR {found[0][2]}, the deck in mode {mode}")
     return float(found[0][0]) * 1e-3
 
 
@@ -43,17 +56,17 @@ def load_current_ua(vdd_ua, vddd_ua):
     return vdd_ua + vddd_ua
 
 
-def vddd_current_ua(run):
+def vddd_current_ua(run, mode):
     """VDDD current of the routed sequencer over one load: its own dump, typical Liberty."""
     settings = flow.flow_settings(os.path.abspath(flow.WORK))
     results = settings["RESULTS_DIR"][0]
     flow.check_current(results)
     libraries = settings["TYP_LIB_FILES"]
     folder = os.path.join(run, "vddd")
-    vcd, log = flow.gate_dump(libraries, results, folder, flow.LOAD_DUMP)
+    vcd, log = flow.gate_dump(libraries, results, folder, flow.LOAD_DUMP, [f"+mr={mode}"])
     figures = flow.run_sta(libraries, results, folder, vcd, flow.LOAD_DUMP)
     volts = flow.liberty_voltage(flow.read_text(libraries[0]))
-    return flow.dump_current_ua(figures, volts, "load"), dump_window_us(log)
+    return flow.dump_current_ua(figures, volts, "load"), dump_window_us(log, mode)
 
 
 def main(argv):
@@ -66,8 +79,9 @@ def main(argv):
         return 2
     run = os.path.abspath(run)
     try:
+        mode = read_mode(os.environ.get("SIGNOFF_MR", "0"))
         analog = analog_figures(m.check_log(os.path.join(run, "run.log")))
-        vddd, window = vddd_current_ua(run)
+        vddd, window = vddd_current_ua(run, mode)
         same_window(analog["t_load_us"], window)
         total = load_current_ua(analog["idd_vdd_ua"], vddd)
     except (m.MeasureError, flow.FlowError) as error:

@@ -23,7 +23,14 @@ module numbr_seq_load_tb;
     end
 
     int failures = 0;
+    int mode = 0;
     realtime t_release, t_ready;
+
+    // read mode of the load, +mr=N as the deck's parameter mr
+    initial begin
+        void'($value$plusargs("mr=%d", mode));
+        MR = mode[1:0];
+    end
 
     // PD falls just after the falling edge at 200 ns, as in the load bench; the dump spans
     // PD falling to READY rising, the window of the bench's mean.
@@ -45,7 +52,7 @@ module numbr_seq_load_tb;
             failures++;
             $display("load: FAIL %t: READY=%b HDR_N=%b EN=%b Q=%h", $realtime, READY, HDR_N, EN, Q);
         end
-        $display("load: dumped %.1f ns from %.1f ns", t_ready - t_release, t_release);
+        $display("load: dumped %.1f ns from %.1f ns, MR %b", t_ready - t_release, t_release, MR);
         $display("load: failures = %0d", failures);
         $finish;
     end

@@ -19,7 +19,7 @@ def case(folder, name):
 def test_deck_known_answer():
     figures = post_load.analog_figures(case("load", "run_ok.log"))
     assert figures["idd_vdd_ua"] == pytest.approx(303.82)
-    assert figures["t_load_us"] == pytest.approx(7.0998)
+    assert figures["t_load_us"] == pytest.approx(7.1998)
 
 
 @pytest.mark.parametrize("name,message", [
@@ -48,22 +48,43 @@ def test_missing_run_prints_no_figure(tmp_path, capsys):
 def test_dump_window_known_answer():
     log = case("load", "bench_ok.log")
     flow.dump_log(log, "load")
-    assert post_load.dump_window_us(log) == pytest.approx(7.1003)
+    assert post_load.dump_window_us(log) == pytest.approx(7.2003)
 
 
-@pytest.mark.parametrize("deck,dump", [(7.0998, 7.1003), (7.1003, 7.0998)])
+@pytest.mark.parametrize("deck,dump", [(7.1998, 7.2003), (7.2003, 7.1998)])
 def test_same_load_passes_either_order(deck, dump):
     post_load.same_window(deck, dump)
 
 
-@pytest.mark.parametrize("deck,dump", [(7.0998, 7.2003), (7.2003, 7.0998)])
+@pytest.mark.parametrize("deck,dump", [(7.1998, 7.3003), (7.3003, 7.1998)])
 def test_window_a_cycle_apart_fails_either_order(deck, dump):
     with pytest.raises(m.MeasureError, match="not the same load"):
         post_load.same_window(deck, dump)
 
 
 def test_late_dump_is_a_cycle_longer():
-    assert post_load.dump_window_us(case("load", "bench_late.log")) == pytest.approx(7.2003)
+    assert post_load.dump_window_us(case("load", "bench_late.log")) == pytest.approx(7.3003)
+
+
+def test_margin_low_dump_known_answer():
+    assert post_load.dump_window_us(case("load", "bench_margin_low.log"), 1) == pytest.approx(7.2003)
+
+
+@pytest.mark.parametrize("name,mode", [("bench_ok.log", 1), ("bench_margin_low.log", 0)])
+def test_dump_of_another_mode_fails(name, mode):
+    with pytest.raises(m.MeasureError, match="the deck in mode"):
+        post_load.dump_window_us(case("load", name), mode)
+
+
+@pytest.mark.parametrize("text,mode", [("0", 0), ("1.0", 1), ("2", 2)])
+def test_read_mode_known_answer(text, mode):
+    assert post_load.read_mode(text) == mode
+
+
+@pytest.mark.parametrize("text", ["", "one", "4", "1.5", "-1"])
+def test_bad_read_mode_fails(text):
+    with pytest.raises(m.MeasureError, match="read mode"):
+        post_load.read_mode(text)
 
 
 @pytest.mark.parametrize("name,message", [
