@@ -29,10 +29,7 @@ XDUT vdd 0 vref hdr_n en sa_clk sa_q ml mh
 + fs32 fs33 fs34 fs35 fs36 fs37 fs38 fs39 fs40 fs41 fs42 fs43 fs44 fs45 fs46 fs47
 + fs48 fs49 fs50 fs51 fs52 fs53 fs54 fs55 fs56 fs57 fs58 fs59 fs60 fs61 fs62 fs63
 + numbr_analog
-.options method=gear reltol=5e-4
-* reltol 5e-4 rather than 1e-4 saves a third of the time points of CI's longest runs. No figure
-* of read, read_b, pd_load or load moved by more than 0.07 ns (ready_fall_ns 0.33 ns), 0.4 mV
-* or 0.01 uA at the corners tried.
+.options method=gear reltol=1e-4
 .save v(pd) v(ready) v(xdut.dis) v(sa_clk) v(sa_q) v(xdut.rbl) v(vref) v(vddd) v(xdut.sn) v(xdut.pg)
 .save v(ml) v(mh)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39) v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51) v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63)
