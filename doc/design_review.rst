@@ -5,14 +5,17 @@ The plan was reviewed three times before and during the design: a first review o
 (findings R1 to R10), a second one of the same plan against the specification (cases C1 to
 C5), and a review of the second plan, which added the model, power-down during a load and the
 drawn core (R11 to R18). A third review read the built macro (R19 to R28) and the plan beyond
-the specification (R29 to R33). Every finding is listed once below with its failing case, its
+the specification (R29 to R33). E1 and E2 were found in the landed macro after the margin
+stage. Every finding is listed once below with its failing case, its
 severity, what we changed, the test or run that shows the change, and the result.
 
 Severity: **high** means a row of the specification or the sign-off itself would fail, or a
 block would not work; **medium** means a budget or a margin of the plan would not hold;
 **low** means a minor case with a simple fix.
 
-Runs of the margin stage: L is the clean-clone ``.ci/run`` of commit 1e15372 (J and K the
+Runs of the load-current stage: P1, P2 and P3 are the clean-clone ``.ci/run`` of commits
+080ae2e, 36d2a30 and 5a27834 (P3 the last), R4 ``make review-margin`` on P3's tree, S4 the ``signoff sim`` and hand runs of that stage (design notes). Runs of the
+margin stage: L is the clean-clone ``.ci/run`` of commit 1e15372 (J and K the
 same of earlier commits of that stage, in the CI-time table), S3 the ``signoff sim`` and hand
 runs of that stage (design notes), R3 ``make review-margin``. Runs: G is the full ``signoff run`` of each configuration in signoff/ made by the clean-clone
 ``.ci/run`` of commit 16f51f1 (folders build/signoff/numbr/ and build/signoff/mirror/ of that
@@ -360,6 +363,19 @@ Findings
        four whole margin reads by ``make review-margin`` (R3: 0 bit errors); CI's time in L
        is below, 26.4 minutes and 161.9 CPU-minutes.
 
+   * - E1
+     - Row 5 counts VDDD too: 303.82 plus 79.41 uA at tt.
+     - high
+     - Gated control, word-line and Q flops; SN-to-PG resistor 60 kohm; five settle cycles.
+     - load (VDD and VDDD) at tt.
+     - Met: 304.07 uA (P3).
+   * - E2
+     - SDC and datasheet gave strobe-to-SA_Q from the undrawn comparator; drawn, it exceeds 5 ns at ss_cold.
+     - low
+     - Words corrected; input delay kept.
+     - None (documents).
+     - Done.
+
 Whole margin reads
 ------------------
 
@@ -379,7 +395,20 @@ read_margin_high fs_hot  0          7.0999    0.2117    7.965 / 8.120 39.550    
 ================ ======= ========== ========= ========= ============= =========== ============
 
 The same four runs on an earlier tree (b24ceb3, the margin-low switch still at R_ML's lower
-end) read the same, to the last digit or two.
+end) read the same, to the last digit or two. R4, on the tree of P3 (60 kohm SN-to-PG
+resistor, five settle cycles):
+
+================ ======= ========== ========= ========= ============= =========== ============
+bench            corner  bit errors wake (us) vfuse (V) gap (ns)      settle (ns) rbl_err (mV)
+================ ======= ========== ========= ========= ============= =========== ============
+read_margin_low  tt      0          7.1998    0.2157    7.257 / 7.401 40.308      1.046
+read_margin_low  sf_cold 0          7.1998    0.2131    7.156 / 7.304 40.382      5.670
+read_margin_high tt      0          7.1999    0.2157    7.299 / 7.398 40.304      1.325
+read_margin_high fs_hot  0          7.1999    0.2119    7.987 / 8.120 39.554      2.376
+================ ======= ========== ========= ========= ============= =========== ============
+
+At reltol 5e-4 (tree of P2) the margin-low read at sf_cold stopped on "Timestep too small"
+at 5.5 us, and the other three read 0 bit errors.
 
 Threshold in mismatch
 ---------------------
@@ -483,7 +512,29 @@ M (f733792), review pass, 7 jobs 26.1 min  155.7 min       SIGNOFF FAIL numbr: o
 N (the fix of M), 7 jobs         26.5 min  160.2 min       SIGNOFF PASS for all four; every
                                                            row's and fault's figure as in
                                                            L; pytest 217 passed
+P1 (080ae2e), load-current       34.8 min  209.3 min       SIGNOFF FAIL numbr: the READY
+stage, 7 jobs                                              fault's patch did not apply;
+                                                           every row met; over the 30
+                                                           minutes and 180 CPU-minutes
+P2 (36d2a30), reltol 5e-4 in     35.9 min  200.8 min       SIGNOFF PASS for all four; every
+the whole-circuit decks, 7 jobs                            row met, every fault caught;
+                                                           pytest 247 passed; over the 30
+                                                           minutes and 180 CPU-minutes
+P3 (5a27834), reltol 1e-4 again, 39.7 min  235.8 min       SIGNOFF PASS for all four; every
+7 jobs                                                     row met, every fault caught;
+                                                           pytest 247 passed; over the 30
+                                                           minutes and 180 CPU-minutes
 ================================ ========= =============== ===============================
+
+P1 to P3 ran on a machine that took 178 s for margin_decisions at tt alone, on this tree and
+on the tree before the load-current stage alike, against the 90 to 106 s a corner that the
+design notes give for the margin stage, and P3 ran the same work as P1 about a seventh slower
+still. In P3 the spec check took 1790 s and the faults 336 s: the eleven whole-circuit runs
+(728 to 910 s each) fill two rounds of seven jobs, margin_decisions took 165 to 194 s a corner,
+and the model fault reruns the threshold bench at five corners two at a time. reltol 5e-4 in
+the whole-circuit decks (P2) saved 8.5 CPU-minutes but stopped the margin-low read at sf_cold
+(R4), at 1e-3 read at ss_cold stopped too, and KLU logged a singular matrix on a noise node,
+so none is used. CI's time stays on signoff/pending.
 
 The margin stage (J, K, L) added threshold_margin, margin_sw and margin_decisions at five
 corners, the gate-level benches and the idle-current dump, and the model's two margin modes

@@ -52,7 +52,9 @@ def plot_read(run, out):
     a1.set_ylabel("V")
     a1.set_title(f"read, pattern A, tt ({SOURCE}): PD release to READY", fontsize=9)
     a1.legend(loc="center right")
-    m = (t > 2.2) & (t < 2.85)
+    # the first bits: from just before the first strobe, 650 ns
+    first = t[np.argmax(w["sa_clk"] > 0.5 * w["sa_clk"].max())] - 0.1
+    m = (t > first) & (t < first + 0.65)
     a2.plot(t[m], w["sa_clk"][m] * 0.25, label="SA_CLK / 4")
     a2.plot(t[m], w["dis"][m] * 0.25, label="DIS / 4")
     a2.plot(t[m], w["rbl"][m], label="RBL")

@@ -9,7 +9,7 @@ MR[1:0] for each load, read the same array against 1.33 kohm (margin-low, intact
 with margin) and 4 kohm (margin-high, blown fuses read 1 with margin).
 
 Every block is a hand-written SPICE subcircuit and the sequencer is synthesisable
-SystemVerilog, clock-gated with the kit's gated-clock cell and run under ngspice's d_cosim
+SystemVerilog, clock-gated with the kit's gated-clock cells and run under ngspice's d_cosim
 (Icarus) in the whole-circuit benches. Three of the
 eight blocks are drawn, each by one short klayout.db script: the core (the 1:4 mirror with its
 reference resistor, layout/mirror_core.py), the clamp OTA (layout/ota5t.py) and the
@@ -62,99 +62,101 @@ short block runs at each corner, and the sequencer goes through the kit's stock 
   off at once and the new one on 5 to 13 ns later (the drivers' own delay). In that gap DIS
   pulls every bit line to VSS and holds the read clamp's gate at a diode level where the clamp
   cannot conduct, so RBL reaches VREF from below on every bit and an open fuse never sees more
-  than VREF plus the loop's small overshoot (peak |V(FS)| 0.2214 V at ff_hot in the read of run L
+  than VREF plus the loop's small overshoot (peak |V(FS)| 0.2215 V at ff_hot in the read of run P3
   below, against 0.3 V).
 - **Margin reads from the same array.** R_ML and R_MH are rppd strips of R_REF's own size
   beside it in the core, switched on RTOP by NMOS switches, so the three thresholds keep
   their ratios over process and temperature (1.4976 to 1.4988 and 1.9917 to 1.9950 at the
-  five corners, L) and the bleeds cancel in every mode. Margin-low is set against the fuse:
+  five corners, P3) and the bleeds cancel in every mode. Margin-low is set against the fuse:
   after select and mux it leaves at least 825 ohm for the fuse (sf_cold), 1.65 times the
   largest intact fuse.
 
 ## Results
 
-Run L is the clean-clone `.ci/run` of commit 1e15372 (`make check`, whose `signoff run` wrote
+Run P3 is the clean-clone `.ci/run` of commit 5a27834 (`make check`, whose `signoff run` wrote
 build/signoff/{comparator,mirror,numbr,ota5t}/ in that clone): SIGNOFF PASS for all four
-configurations, 26.4 minutes and 161.9 CPU-minutes on 8 cores. N, the same run after the
-review pass (a test bench's task, a comment, one more test case), gave SIGNOFF PASS with every
-row's and fault's figure as in L, in 26.5 minutes and 160.2 CPU-minutes. R3 are the whole margin reads of `make review-margin` on the same tree, S3
-the `signoff sim` runs of the margin stage (design notes), Y is `make yield` (on an earlier
-design, see doc/yield.md). The source of each figure is the schematic with the drawn blocks
-extracted (every bench of signoff/numbr.toml simulates the extraction of the mirror core, the
-clamp OTA and the comparator, capacitance only; the other blocks are schematics with
-estimated wire loads), a drawn block alone (its own configuration), the model
+configurations, every planted fault caught, pytest 247 passed, in 39.7 minutes and 235.8
+CPU-minutes on 8 cores, over CI's aim of 30 minutes and 180 CPU-minutes (see below and
+signoff/pending). S4 are the `signoff sim` runs of the load-current stage (design notes), R4
+the whole margin reads of `make review-margin` on the same tree, Y is `make yield` (on an
+earlier design, see doc/yield.md). The source of each figure is the schematic with the drawn
+blocks extracted (every bench of signoff/numbr.toml simulates the extraction of the mirror
+core, the clamp OTA and the comparator, capacitance only; the other blocks are schematics
+with estimated wire loads), a drawn block alone (its own configuration), the model
 (model/numbr_model.sv under Icarus) or the flow (ORFS, OpenSTA and the routed netlist in
 Icarus). Corners are all five unless named, and the worst is given where a row runs at all
 five.
 
 | row (limit) | figure | result | source, run | status |
 |---|---|---|---|---|
-| read_tt (0) | read.bit_errors at tt | 0 | schematic, L read | met |
-| read (0) | read.bit_errors | 0 at every corner | schematic, L read | met |
-| read_rows (0, own row) | read_b.bit_errors, pattern B after a power-down mid-bit | 0 at every corner | schematic, L read_b | met |
-| wake_time (10 us), stretch 8 us | read.t_ready_us | 7.0998 at every corner (7.6998 before the settle wait fell to 4 cycles) | schematic, L read | met |
-| fuse_voltage (0.3 V) | read.vfuse_peak_v | 0.2149, 0.2090, 0.2214, 0.2122, 0.2114 (tt, ss_cold, ff_hot, sf_cold, fs_hot) | schematic, L read | met |
-| threshold (1.4 to 2.8 kohm) | threshold.rth_ohm, after an intact and after an open bit | 1760.6 (sf_cold) to 2250.6 (fs_hot); tt 1963.3 and 1963.3 | schematic, L threshold | met |
-| model_agreement (5 %) | threshold.model_error_pct | 0.783 (sf_cold) to 1.225 (fs_hot); tt 1.153 | model against schematic, L threshold | met |
-| strobe_shift (2 %, own row) | threshold.strobe_shift_pct | 0.560 (sf_cold) to 1.323 (fs_hot) | schematic, L threshold | met |
-| mirror_error (0.5 %), both configurations | mirror.ratio_error_pct at tt | 0.0016 (ratio 3.99993) | extracted, L mirror | met |
-| mirror_sigma (1.5 %), stretch 0.75 % | mirror.ratio sigma/mean, 30 samples | 0.239 % | extracted, L numbr mirror | met |
-| load_current (320 uA) | load.idd_ua at tt | 303.82 | schematic, L load | met |
-| vdda_drop (30 mV at tt, own row) | load.vdda_drop_mv | 28.50 | schematic, L load | met |
-| pd_current (200 nA) | pd.idd_na at ff_hot | 177.72 | schematic, L pd | met |
-| stability_read (45 deg) | stab_read.pm_deg, 2 k, 5 k and 1 Gohm | 64.41 (fs_hot, 1 Gohm) to 79.17 | schematic, L stab_read | met |
-| stability_replica (45 deg) | stab_replica.pm_deg | 65.44 (tt) to 67.20 | schematic, L stab_replica | met |
-| seq_bench (0) | seq.failures, bench around the model (every mode, MR at random) and reset runs | 0 | model, L seq | met |
-| seq_reset (0) | seq.unknown_outputs | 0 | model, L seq | met |
-| seq_route (0) | flow.route_violations | 0 | flow, L flow | met |
-| seq_slack_slow (0 ns) | flow.slack_slow_ns, worst of setup and hold, 5 % derate | 0.1959 (setup; hold 0.4077) | flow, L flow | met |
-| seq_slack_fast (0 ns) | flow.slack_fast_ns | 0.1417 (hold; setup 1.1247) | flow, L flow | met |
-| seq_gate_bench, seq_gate_unknown (0, own rows) | seq_gate.failures and unknown_outputs: both benches on the routed netlist, slow and fast SDF | 0 and 0 | flow netlist in Icarus, L seq_gate | met |
-| seq_idle_current (5 uA, own row) | flow.idle_current_ua: VDDD with CLK running after the load, typical Liberty | 2.79 (70.5 before the clock gate, H) | flow, L flow | met |
-| seq_registered_outputs (0, own row) | flow.unregistered_outputs | 0 (16 with the decoded word lines planted, `make fault-registered`, S3) | flow, L flow | met |
-| column_gap (5 ns, own row) | read.gap_min_ns | 5.691 (ff_hot) | schematic, L read | met |
-| column_gap_max (13 ns, own row) | read.gap_max_ns | 10.477 (ss_cold) | schematic, L read | met |
-| settle_time (35 ns, own row) | read.settle_min_ns at 48 ns CLK low | 37.138 (ss_cold) | schematic, L read | met |
-| rbl_at_strobe (10 mV, own row) | read.rbl_err_mv, blown bits | 1.266, 8.446, 9.638, 5.843, 2.468 | schematic, L read | met |
-| read_b_fuse_voltage (0.3 V, own row) | read_b.vfuse_peak_v, both power-downs and wakes | 0.2214 (ff_hot) | schematic, L read_b | met |
-| read_b_ready_fall (20 ns, own row) | read_b.ready_fall_ns | 0.454 (fs_hot) | schematic, L read_b | met |
-| sa_q_held (50 mV, own row) | read_b.sa_q_pd_max_mv, from 100 ns after each PD rise | 0.01 (ff_hot), 0.00 elsewhere | schematic, L read_b | met |
-| pd_load_fuse_voltage (0.3 V, own row) | pd_load.vfuse_peak_v, PD in a gap and at a strobe, ff_hot and ss_cold | 0.2214 (ff_hot) | schematic, L pd_load | met |
-| pd_load_ready_fall (20 ns, own row) | pd_load.ready_fall_ns | 0 (READY low throughout) | schematic, L pd_load | met |
-| threshold_mismatch (1.4 to 2.8 kohm, own row) | threshold_static.rth_static_ohm, 30 samples at tt | 1920.7 to 2029.5 | schematic, L threshold_static | met |
-| threshold_sigma (2 %, own row), stretch 1.5 % | its sigma/mean | 1.274 % | schematic, L threshold_static | met, stretch met |
-| margin_low_threshold (700 ohm, own row) | threshold_margin.rfuse_low_ohm: margin-low's R_TH less select and mux | 825.5 (sf_cold) to 1117.8 (fs_hot) | schematic, L threshold_margin | met |
-| margin_high_threshold (5 kohm, own row) | threshold_margin.rth_high_ohm | 3529.7 (sf_cold) to 4425.2 (fs_hot) | schematic, L threshold_margin | met |
-| margin_low_ratio (1.35 to 1.65, own row) | threshold_margin.ratio_low | 1.4976 to 1.4988 | schematic, L threshold_margin | met |
-| margin_high_ratio (1.8 to 2.2, own row) | threshold_margin.ratio_high | 1.9917 to 1.9950 | schematic, L threshold_margin | met |
-| model_agreement_margin (5 %, own row) | threshold.model_error_margin_pct, the worse of both margin modes | 0.167 (fs_hot) to 0.458 (sf_cold) | model against schematic, L threshold | met |
-| margin_decisions (0, own row), margin_decisions_made (12) | wrong strobed decisions in both margin modes | 0 of 12 at every corner; least SN - PG at the strobe 47.8 mV (sf_cold) | schematic, L margin_decisions | met |
-| margin_bypass (40 ohm, own row) | margin_sw.ron_mh_ohm | 28.26 (fs_hot); 30.93 at ss, 1.08 V, 125 C | schematic, L margin_sw; S3 for ss_hot | met |
-| clamp_offset_read_sigma (stretch 2 mV, own row) | clamp_offset.vos_read_mv, sigma of 30 samples at tt | 1.559 | schematic, L clamp_offset | met (stretch) |
-| clamp_offset_rep_sigma (stretch 2 mV, own row) | clamp_offset.vos_rep_mv, sigma of 30 samples at tt | 1.806 | schematic, L clamp_offset | met (stretch) |
-| cmp_offset_sigma (stretch 3 mV, own row) | cmp_offset.cmp_offset_mv, sigma of 30 samples at tt | 3.958 | schematic, L cmp_offset | missed (stretch, gates nothing) |
-| centroid of each drawn block (0.01 um, own rows) | centroid.centroid_offset_um from the GDS, worst pair | 0.000 in mirror_core (49 units, 24 dummies), ota5t (3 pairs) and comparator (4 pairs) | extracted, L mirror, ota5t, comparator | met |
-| DRC, LVS of the drawn blocks | their configurations | no violation; LVS matches 53 devices and 7 ports (mirror_core with its four strips), 13 and 7 (ota5t), 36 and 8 (comparator) | extracted, L | met |
-| whole margin reads (recorded, not rows) | read_margin_low and read_margin_high, pattern read_margin (500 ohm, 5 kohm, 1 Gohm, rsil) | 0 bit errors in margin-low at tt and sf_cold and in margin-high at tt and fs_hot | schematic, R3 | recorded |
+| read_tt (0) | read.bit_errors at tt | 0 | schematic, P3 read | met |
+| read (0) | read.bit_errors | 0 at every corner | schematic, P3 read | met |
+| read_rows (0, own row) | read_b.bit_errors, pattern B after a power-down mid-bit | 0 at every corner | schematic, P3 read_b | met |
+| wake_time (10 us), stretch 8 us | read.t_ready_us | 7.1998 at every corner (five settle cycles) | schematic, P3 read | met |
+| fuse_voltage (0.3 V) | read.vfuse_peak_v | 0.2149, 0.2090, 0.2215, 0.2123, 0.2114 (tt, ss_cold, ff_hot, sf_cold, fs_hot) | schematic, P3 read | met |
+| threshold (1.4 to 2.8 kohm) | threshold.rth_ohm, after an intact and after an open bit | 1773.3 (sf_cold) to 2242.2 (fs_hot); tt 1985.8 and 1985.7 | schematic, P3 threshold | met |
+| model_agreement (5 %) | threshold.model_error_pct | 0.027 (sf_cold) to 0.957 (fs_hot); tt 0.070 | model against schematic, P3 threshold | met |
+| strobe_shift (2 %, own row) | threshold.strobe_shift_pct | 0.169 (sf_cold) to 0.947 (fs_hot) | schematic, P3 threshold | met |
+| mirror_error (0.5 %), both configurations | mirror.ratio_error_pct at tt | 0.0016 (ratio 3.99993) | extracted, P3 mirror | met |
+| mirror_sigma (1.5 %), stretch 0.75 % | mirror.ratio sigma/mean, 30 samples | 0.239 % | extracted, P3 numbr mirror | met |
+| load_current (320 uA) | load.idd_ua at tt: VDD and VDDD over the same load | 304.07: VDD 273.09 (schematic) and VDDD 30.98 (the routed sequencer's own dump, typical Liberty) | schematic and flow netlist, P3 load | met |
+| vdda_drop (30 mV at tt, own row) | load.vdda_drop_mv | 26.76 | schematic, P3 load | met |
+| pd_current (200 nA) | pd.idd_na at ff_hot | 177.72 | schematic, P3 pd | met |
+| stability_read (45 deg) | stab_read.pm_deg, 2 k, 5 k and 1 Gohm | 65.01 (fs_hot, 1 Gohm) to 84.69 | schematic, P3 stab_read | met |
+| stability_replica (45 deg) | stab_replica.pm_deg | 65.81 (tt) to 67.72 | schematic, P3 stab_replica | met |
+| seq_bench (0) | seq.failures, bench around the model (every mode, MR at random) and reset runs | 0 | model, P3 seq | met |
+| seq_reset (0) | seq.unknown_outputs | 0 | model, P3 seq | met |
+| seq_route (0) | flow.route_violations | 0 | flow, P3 flow | met |
+| seq_slack_slow (0 ns) | flow.slack_slow_ns, worst of setup and hold, 5 % derate | 0.1042 (setup; hold 0.3122) | flow, P3 flow | met |
+| seq_slack_fast (0 ns) | flow.slack_fast_ns | 0.0990 (hold; setup 1.0812) | flow, P3 flow | met |
+| seq_gate_bench, seq_gate_unknown (0, own rows) | seq_gate.failures and unknown_outputs: both benches on the routed netlist, slow and fast SDF | 0 and 0 | flow netlist in Icarus, P3 seq_gate | met |
+| seq_idle_current (5 uA, own row) | flow.idle_current_ua: VDDD with CLK running after the load, typical Liberty | 2.85 | flow, P3 flow | met |
+| seq_registered_outputs (0, own row) | flow.unregistered_outputs | 0 (16 with the decoded word lines planted, `make fault-registered`, S4) | flow, P3 flow | met |
+| column_gap (5 ns, own row) | read.gap_min_ns | 5.710 (ff_hot) | schematic, P3 read | met |
+| column_gap_max (13 ns, own row) | read.gap_max_ns | 10.477 (ss_cold) | schematic, P3 read | met |
+| settle_time (35 ns, own row) | read.settle_min_ns at 48 ns CLK low | 37.108 (ss_cold) | schematic, P3 read | met |
+| rbl_at_strobe (10 mV, own row) | read.rbl_err_mv, blown bits | 1.005, 8.391, 9.661, 5.659, 2.109 | schematic, P3 read | met |
+| read_b_fuse_voltage (0.3 V, own row) | read_b.vfuse_peak_v, both power-downs and wakes | 0.2214 (ff_hot) | schematic, P3 read_b | met |
+| read_b_ready_fall (20 ns, own row) | read_b.ready_fall_ns | 0.415 (ss_cold) | schematic, P3 read_b | met |
+| sa_q_held (50 mV, own row) | read_b.sa_q_pd_max_mv, from 100 ns after each PD rise | 0.01 (ff_hot), 0.00 elsewhere | schematic, P3 read_b | met |
+| pd_load_fuse_voltage (0.3 V, own row) | pd_load.vfuse_peak_v, PD in a gap and at a strobe, ff_hot and ss_cold | 0.2215 (ff_hot) | schematic, P3 pd_load | met |
+| pd_load_ready_fall (20 ns, own row) | pd_load.ready_fall_ns | 0 (READY low throughout) | schematic, P3 pd_load | met |
+| threshold_mismatch (1.4 to 2.8 kohm, own row) | threshold_static.rth_static_ohm, 30 samples at tt | 1920.7 to 2029.5 | schematic, P3 threshold_static | met |
+| threshold_sigma (2 %, own row), stretch 1.5 % | its sigma/mean | 1.274 % | schematic, P3 threshold_static | met, stretch met |
+| margin_low_threshold (700 ohm, own row) | threshold_margin.rfuse_low_ohm: margin-low's R_TH less select and mux | 825.5 (sf_cold) to 1117.8 (fs_hot) | schematic, P3 threshold_margin | met |
+| margin_high_threshold (5 kohm, own row) | threshold_margin.rth_high_ohm | 3529.8 (sf_cold) to 4425.2 (fs_hot) | schematic, P3 threshold_margin | met |
+| margin_low_ratio (1.35 to 1.65, own row) | threshold_margin.ratio_low | 1.4976 to 1.4988 | schematic, P3 threshold_margin | met |
+| margin_high_ratio (1.8 to 2.2, own row) | threshold_margin.ratio_high | 1.9917 to 1.9950 | schematic, P3 threshold_margin | met |
+| model_agreement_margin (5 %, own row) | threshold.model_error_margin_pct, the worse of both margin modes | 0.023 (fs_hot) to 0.303 (sf_cold) | model against schematic, P3 threshold | met |
+| margin_decisions (0, own row), margin_decisions_made (12) | wrong strobed decisions in both margin modes | 0 of 12 at every corner; least SN - PG at the strobe 82.0 mV (fs_hot) | schematic, P3 margin_decisions | met |
+| margin_bypass (40 ohm, own row) | margin_sw.ron_mh_ohm | 28.26 (fs_hot); 30.93 at ss, 1.08 V, 125 C | schematic, P3 margin_sw; S3 for ss_hot | met |
+| clamp_offset_read_sigma (stretch 2 mV, own row) | clamp_offset.vos_read_mv, sigma of 30 samples at tt | 1.559 | schematic, P3 clamp_offset | met (stretch) |
+| clamp_offset_rep_sigma (stretch 2 mV, own row) | clamp_offset.vos_rep_mv, sigma of 30 samples at tt | 1.806 | schematic, P3 clamp_offset | met (stretch) |
+| cmp_offset_sigma (stretch 3 mV, own row) | cmp_offset.cmp_offset_mv, sigma of 30 samples at tt | 3.958 | schematic, P3 cmp_offset | missed (stretch, gates nothing) |
+| centroid of each drawn block (0.01 um, own rows) | centroid.centroid_offset_um from the GDS, worst pair | 0.000 in mirror_core (49 units, 24 dummies), ota5t (3 pairs) and comparator (4 pairs) | extracted, P3 mirror, ota5t, comparator | met |
+| DRC, LVS of the drawn blocks | their configurations | no violation; LVS matches (53 devices and 7 ports in mirror_core with its four strips, 13 and 7 in ota5t, 36 and 8 in the comparator, L) | extracted, P3 | met |
+| whole margin reads (recorded, not rows) | read_margin_low and read_margin_high, pattern read_margin (500 ohm, 5 kohm, 1 Gohm, rsil) | 0 bit errors in margin-low at tt and sf_cold and in margin-high at tt and fs_hot | schematic, R4 | recorded |
 | yield (recorded, not a row) | bit errors over 31 mismatch draws, fuses 5 kohm to 1 Gohm and 0 to 500 ohm | 0 at every corner | model, Y (doc/yield.md, before the OTA was resized) | recorded |
 
 Further figures (no row of their own): areas of the drawn blocks 3240.9 um^2 (mirror_core
 with R_ML and R_MH), 2757.2 um^2 (ota5t) and 1359.4 um^2 (comparator); the sequencer's cell
-area 10111.7 um^2 and its VDDD current 74.85 uA while loading at 10 MHz (L, flow, typical
-Liberty); CLK to the last WL or COL change 1.602 ns at slow (L flow, 5 % derate). The one
-open item is the review finding R1 on signoff/pending: each clamp's systematic offset at a
-forced 100 uA is -10.93 to +4.65 mV against 2 mV (L, the threshold bench's block runs), which
-the replica shares, so R_TH and rbl_at_strobe hold. Faults, all caught (L): the drain vias of two matched devices exchanged
-in each layout script (centroid offsets 0.875 um in the core, LVS still matching, and the
-same kind in the OTA and the comparator); the miswired reference unit in the core's
-schematic (LVS); the read loop's compensation network on VGR (phase margin 25.27 deg at
-fs_hot); the sense-node resistor's far end on VSS (the transistors' threshold leaves the
-model by 12.7 to 25.9 %); READY one edge early (538 failures of the bench around the model).
+area 11555.9 um^2 with its eleven gated-clock cells (P3, flow); CLK to the last WL or COL change
+1.695 ns at slow (P3 flow, 5 % derate). In the margin modes the load at tt draws 352.01 uA
+(margin-low, VDD 321.02 and VDDD 30.99) and 255.75 uA (margin-high), the load bench with mr = 1
+and 2 (S4); no row covers them. The open items on signoff/pending are the review finding R1
+(each clamp's systematic offset at a forced 100 uA is -10.93 to +4.65 mV against 2 mV, P3,
+the threshold bench's block runs, which the replica shares, so R_TH and rbl_at_strobe hold)
+and CI's time on this machine. Faults, all caught (P3): the drain vias of two matched devices
+exchanged in each layout script (centroid offsets 0.875 um in the core, LVS still matching,
+and the same kind in the OTA and the comparator); the miswired reference unit in the core's
+schematic (LVS); the read loop's compensation network on VGR (phase margin 31.77 deg at
+sf_cold); the sense-node resistor's far end on VSS (the transistors' threshold leaves the
+model by 5.42 to 11.56 %); READY one edge early (538 failures of the bench around the model).
 The decoded word lines (tests/faults/seq_wl_decoded.patch) are planted by `make
 fault-registered` outside CI, because they need a whole flow run. The design-review findings
 and CI's time are in doc/design_review.rst, the crossing corners in doc/crossings.md, the
-yield sweep in doc/yield.md. The plots are drawn by doc/plots/make_plots.py from an earlier
-run's folders (H), the yield plot by benches/model_yield.py from Y, the layouts by
+yield sweep in doc/yield.md. The plots are drawn by doc/plots/make_plots.py from P3's run
+folders, the yield plot by benches/model_yield.py from Y, the layouts by
 layout/plot_layout.py from the built GDS:
 
 ![read threshold over corners](doc/plots/threshold.png)
@@ -229,7 +231,7 @@ of the routed netlist).
 - doc/datasheet.md: pins, timing, threshold, currents and area, with the source and run
   behind each figure
 - doc/yield.md: the model's yield sweep (generated by `make yield`)
-- doc/design_review.rst: every finding of the design reviews (R1 to R33, C1 to C5) with its
+- doc/design_review.rst: every finding of the design reviews (R1 to R33, C1 to C5, E1 and E2) with its
   run and result, the threshold in mismatch, and CI's time
 - doc/crossings.md: each block's shortest bench at the crossing corners
 - doc/design-notes.md: each block's design, the model, the benches and measurement code,

@@ -14,15 +14,14 @@ through the kit's ORFS flow and OpenSTA).
 
 | run | what was run |
 |---|---|
-| L | clean-clone `.ci/run` of commit 1e15372: `make check`, with `signoff run` of every configuration in signoff/ |
-| R3 | `make review-margin` on the same tree: whole margin reads (benches/review.toml) |
+| P3 | clean-clone `.ci/run` of commit 5a27834: `make check`, with `signoff run` of every configuration in signoff/ |
+| R4 | the whole margin reads of `make review-margin` (benches/review.toml) on the same tree |
+| S4 | `signoff sim` and hand runs of the load-current stage (design notes) |
+| L | clean-clone `.ci/run` of commit 1e15372, before the load-current stage |
 | S3 | `signoff sim` and hand runs of the margin stage (design notes) |
-| H | clean-clone `.ci/run` of commit 190b7e8, before the margin modes and the clock gate |
-| G | the same of commit 16f51f1, before the OTA was resized and the OTA and comparator were drawn |
+| G | clean-clone `.ci/run` of commit 16f51f1, before the OTA was resized and the OTA and comparator were drawn |
 | Y | `make yield` on commit 311479b (the uncommitted changes were comments, tests and the report's wording) |
-| S0 | `signoff sim signoff/numbr.toml BENCH --corner C` before the core was drawn |
 | S2 | `signoff sim` runs while the OTA and comparator were resized, before they were drawn |
-| R | `signoff sim benches/review.toml BENCH --corner C` (design-review benches) |
 
 Corners are tt, ss_cold, ff_hot, sf_cold and fs_hot, as the locked limits define them. CLK is
 48 ns low and 52 ns high with 200 ps edges in every bench.
@@ -65,69 +64,70 @@ off at once and the new one turns on after a gap made by the column drivers, in 
 clamp gate and every bit line are pulled to VSS. The comparator strobes on the rising edge,
 so the 48 ns low phase must hold the gap and the settling of the sense node. After PD falls
 the sequencer takes two synchroniser cycles (taking MR on the second), turns the header and
-bias on, waits 4 cycles with every column off, reads 64 bits and raises READY on the 71st
+bias on, waits 5 cycles with every column off, reads 64 bits and raises READY on the 72nd
 falling edge. The wait is the fewest whole cycles that leave at least twice the slowest bias
 settling of any mode.
 
 | parameter | min | typ (tt) | max | unit | source, run |
 |---|---|---|---|---|---|
-| PD falling to READY rising (64 bits), every mode | 7.0998 | 7.0998 | 7.0998 | us | schematic, L read; R3 in the margin modes (limit 10, stretch 8) |
+| PD falling to READY rising (64 bits), every mode | 7.1998 | 7.1998 | 7.1999 | us | schematic, P3 read; the load bench in both margin modes at tt (S4) (limit 10, stretch 8) |
 | MR valid before the second falling edge after PD falls | 30 | | | ns | flow SDC (input delay 20 ns after the rising edge) |
-| column gap | 5.691 (ff_hot) | 7.261 | 10.477 (ss_cold) | ns | schematic, L read (project rows 5 to 13 ns) |
-| end of the gap to the strobe | 37.138 (ss_cold) | 40.318 | 41.975 (ff_hot) | ns | schematic, L read (project row 35 ns) |
-| bias settling after EN, to 1 mV on RBL, normal mode | 89.1 (ff_hot) | 118.0 | 162.5 (ss_cold) | ns | schematic, L threshold (settle.sp) |
-| the same, slowest corner (ss_cold) in each mode: normal, margin-low, margin-high | | | 159.5, 170.4, 158.7 | ns | schematic, S3 (settle.sp by hand, path at the mode's threshold) |
+| column gap | 5.710 (ff_hot) | 7.280 | 10.477 (ss_cold) | ns | schematic, P3 read (project rows 5 to 13 ns) |
+| end of the gap to the strobe | 37.108 (ss_cold) | 40.315 | 42.011 (ff_hot) | ns | schematic, P3 read (project row 35 ns) |
+| bias settling after EN, to 1 mV on RBL, normal mode | 100.4 (ff_hot) | 138.5 | 183.4 (ss_cold) | ns | schematic, P3 threshold (settle.sp) |
+| the same, slowest corner (ss_cold) in each mode: normal, margin-low, margin-high | | | 179.5, 206.2, 179.4 | ns | every block as its schematic, S4 (settle.sp through benches/review.toml, path at the mode's nominal threshold) |
 | comparator strobe to SA_Q | 0.50 (ff_hot) | 0.80 | 2.24 (ss_cold) | ns | on the comparator's schematic before it was drawn (S2). The drawn comparator is slower, and in the read a blown bit after an intact one is slower still (SN's input is off and PG is lifted). Both exceed 5 ns at ss_cold. SA_Q is captured 50 ns after the strobe. |
-| PD rising to READY falling, during or after a load | 0.212 (ff_hot) | 0.289 | 0.454 (fs_hot) | ns | schematic, L read_b (project row 20 ns) |
-| highest V(SA_Q) in power-down, from 100 ns after PD rises | | 0.00 | 0.01 (ff_hot) | mV | schematic, L read_b (project row 50 mV) |
-| CLK falling to the last WL or COL change | 0.673 (fast) | | 1.602 (slow) | ns | flow, L flow (OpenSTA, 5 % derate; 1.32 ns at slow before the clock gate, H, no derate) |
+| PD rising to READY falling, during or after a load | 0.236 (tt) | 0.236 | 0.415 (ss_cold) | ns | schematic, P3 read_b (project row 20 ns) |
+| highest V(SA_Q) in power-down, from 100 ns after PD rises | | 0.00 | 0.01 (ff_hot) | mV | schematic, P3 read_b (project row 50 mV) |
+| CLK falling to the last WL or COL change | 0.718 (fast) | | 1.695 (slow) | ns | flow, P3 flow (OpenSTA, 5 % derate) |
 
 ## Read threshold
 
 | corner | strobed, intact bit before | strobed, open bit before | static | model | model error |
 |---|---|---|---|---|---|
-| tt | 1963.3 | 1963.3 | 1981.6 | 1985.9 | 1.153 % |
-| ss_cold | 2148.2 | 2141.2 | 2158.7 | 2161.5 | 0.946 % |
-| ff_hot | 1810.2 | 1803.5 | 1820.3 | 1822.6 | 1.062 % |
-| sf_cold | 1760.6 | 1760.8 | 1770.5 | 1774.4 | 0.783 % |
-| fs_hot | 2241.5 | 2250.6 | 2221.2 | 2223.0 | 1.225 % |
+| tt | 1985.8 | 1985.7 | 1981.6 | 1984.4 | 0.070 % |
+| ss_cold | 2170.7 | 2170.8 | 2158.7 | 2160.7 | 0.464 % |
+| ff_hot | 1823.9 | 1823.9 | 1820.3 | 1819.1 | 0.266 % |
+| sf_cold | 1773.3 | 1773.5 | 1770.5 | 1773.1 | 0.027 % |
+| fs_hot | 2242.2 | 2233.0 | 2221.2 | 2220.8 | 0.957 % |
 
-Thresholds are in ohm, as path resistance (fuse, select and mux), from L threshold. The
+Thresholds are in ohm, as path resistance (fuse, select and mux), from P3 threshold. The
 strobed and static figures are the schematic with the drawn blocks extracted (limits 1400 to 2800
-ohm), and the model column is the model at each corner's block parameters (limit 5 %). They
-sit 0.2 to 0.4 % above those of H, about the 20 to 28 ohm that R_MH's bypass switch adds to
-R_REF in the normal mode.
+ohm), and the model column is the model at each corner's block parameters (limit 5 %). With the
+60 kohm SN-to-PG resistor the strobed thresholds lie 0.17 to 0.95 % above the static ones,
+against 0.56 to 1.32 % with 30 kohm (L).
 
 ### Margin modes
 
 | corner | normal, static | margin-low, static | margin-low, fuse's share | margin-high, static | low ratio | high ratio | model error, low / high |
 |---|---|---|---|---|---|---|---|
-| tt | 1981.6 | 1322.1 | 1059.7 | 3953.1 | 1.4988 | 1.9950 | 0.141 / 0.444 % |
-| ss_cold | 2158.7 | 1441.2 | 1058.2 | 4305.8 | 1.4979 | 1.9946 | 0.077 / 0.259 % |
-| ff_hot | 1820.3 | 1214.8 | 962.8 | 3625.4 | 1.4985 | 1.9917 | 0.090 / 0.256 % |
-| sf_cold | 1770.5 | 1182.3 | 825.5 | 3529.7 | 1.4976 | 1.9936 | 0.130 / 0.458 % |
-| fs_hot | 2221.2 | 1482.6 | 1117.8 | 4425.2 | 1.4982 | 1.9922 | 0.047 / 0.167 % |
+| tt | 1981.6 | 1322.1 | 1059.7 | 3953.1 | 1.4988 | 1.9950 | 0.091 / 0.296 % |
+| ss_cold | 2158.7 | 1441.2 | 1058.2 | 4305.8 | 1.4979 | 1.9946 | 0.058 / 0.196 % |
+| ff_hot | 1820.3 | 1214.8 | 962.8 | 3625.4 | 1.4985 | 1.9917 | 0.044 / 0.138 % |
+| sf_cold | 1770.5 | 1182.3 | 825.5 | 3529.8 | 1.4976 | 1.9936 | 0.080 / 0.303 % |
+| fs_hot | 2221.2 | 1482.6 | 1117.8 | 4425.2 | 1.4982 | 1.9922 | 0.017 / 0.023 % |
 
 Static thresholds in ohm as path resistance, the fuse's share as the fuse alone (the path less
-select and mux), from L threshold_margin; the model errors from L threshold. Project rows:
+select and mux), from P3 threshold_margin; the model errors from P3 threshold. Project rows:
 margin-low's fuse share at least 700 ohm, margin-high's threshold at most 5 kohm, ratios 1.35
-to 1.65 and 1.8 to 2.2, the model within 5 %. In margin_decisions (L) every one of the twelve
+to 1.65 and 1.8 to 2.2, the model within 5 %. In margin_decisions (P3) every one of the twelve
 strobed decisions a corner is right in both modes (500 ohm and 5 kohm fuses after an intact
-and after an open bit, paths at 0.8 and 1.2 of the mode's threshold), with at least 47.8 mV
-between SN and PG at the strobe (sf_cold). Whole reads of the margin pattern read 0 bit errors
-in margin-low at tt and sf_cold and in margin-high at tt and fs_hot (R3). At fs_hot the strobed
-threshold of margin-high lies about 5 % below its static one (clamp_step, S3), which makes the
-screen a little more lenient to blown fuses.
+and after an open bit, paths at 0.8 and 1.2 of the mode's threshold), with at least 82.0 mV
+between SN and PG at the strobe (fs_hot). Whole reads of the margin pattern read 0 bit errors
+in margin-low at tt and sf_cold and in margin-high at tt and fs_hot (R4).
+With the 30 kohm resistor the strobed threshold of margin-high lay about 5 % below its static
+one at fs_hot (clamp_step, S3), which makes the screen a little more lenient to blown fuses;
+that bench was not run again with 60 kohm.
 
 | parameter | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|
-| static threshold in mismatch, 30 samples at tt | 1920.7 | sigma 1.274 % | 2029.5 | ohm | schematic, L threshold_static (project rows 2 %, stretch 1.5 %) |
-| strobed against static threshold | 0.560 (sf_cold) | 0.922 | 1.323 (fs_hot) | % | schematic, L threshold (project row 2 %) |
-| mirror ratio OUT / REF at tt | | 3.99993 | | | extracted, L mirror (limit 4.00 within 0.5 %) |
-| mirror ratio sigma / mean, 30 samples at tt | | 0.239 | | % | extracted, L mirror (limit 1.5, stretch 0.75) |
-| read clamp offset at 130 uA, sigma of 30 samples | | 1.559 (mean -3.44) | | mV | schematic, L clamp_offset (stretch 2 mV) |
-| replica clamp offset at 32.5 uA, sigma of 30 samples | | 1.806 (mean -3.91) | | mV | schematic, L clamp_offset (stretch 2 mV) |
-| comparator offset, sigma of 30 samples | | 3.958 (mean 1.85) | | mV | schematic, L cmp_offset, bisected to 0.31 mV (stretch 3 mV, missed) |
+| static threshold in mismatch, 30 samples at tt | 1920.7 | sigma 1.274 % | 2029.5 | ohm | schematic, P3 threshold_static (project rows 2 %, stretch 1.5 %) |
+| strobed against static threshold | 0.169 (sf_cold) | 0.214 | 0.947 (fs_hot) | % | schematic, P3 threshold (project row 2 %) |
+| mirror ratio OUT / REF at tt | | 3.99993 | | | extracted, P3 mirror (limit 4.00 within 0.5 %) |
+| mirror ratio sigma / mean, 30 samples at tt | | 0.239 | | % | extracted, P3 mirror (limit 1.5, stretch 0.75) |
+| read clamp offset at 130 uA, sigma of 30 samples | | 1.559 (mean -3.44) | | mV | schematic, P3 clamp_offset (stretch 2 mV) |
+| replica clamp offset at 32.5 uA, sigma of 30 samples | | 1.806 (mean -3.91) | | mV | schematic, P3 clamp_offset (stretch 2 mV) |
+| comparator offset, sigma of 30 samples, SN as 11.7 kohm | | 3.958 (mean 2.10) | | mV | schematic, P3 cmp_offset, bisected to 0.31 mV (stretch 3 mV, missed) |
 | R_TH of the worst mismatch draw, all corners | 1570 (sf_cold) | 1767 to 2184 | 2442 (fs_hot) | ohm | model, Y (draws of G, before the OTA was resized) |
 | bit errors, 31 draws x 134 paths x 5 corners | | 0 | | | model, Y |
 
@@ -139,37 +139,38 @@ between 500 ohm and the lowest R_TH (sf_cold).
 
 | parameter | value | unit | condition | source, run |
 |---|---|---|---|---|
-| analog supply current while loading, normal mode | 303.82 | uA | tt, mean from PD falling to READY, fuses intact | schematic, L load (limit 320) |
-| same, margin-low | 348.98 | uA | tt, the same bench with mr = 1; VDDA drop 30.91 mV | schematic, S3 load (`--at mr=1`) |
-| same, margin-high | 258.40 | uA | tt, the same bench with mr = 2; VDDA drop 26.08 mV | schematic, S3 load (`--at mr=2`) |
+| supply current while loading, VDD and VDDD (row 5) | 304.07 | uA | tt, 1.2 V, 27 C, mean from PD falling to READY, fuses intact, normal mode | the two parts below, P3 load (limit 320) |
+| the VDD part | 273.09 | uA | the same | schematic, P3 load (idd_vdd_ua) |
+| the VDDD part | 30.98 | uA | the same load on the routed sequencer, typical Liberty (1.2 V, 25 C) | flow netlist in Icarus and OpenSTA, P3 load (idd_vddd_ua) |
+| the same, margin-low | 352.01 (VDD 321.02, VDDD 30.99) | uA | tt, the load bench with mr = 1; VDDA drop 29.35 mV | schematic and flow netlist, S4 load (`--at mr=1`) |
+| the same, margin-high | 255.75 (VDD 224.76, VDDD 30.99) | uA | tt, the load bench with mr = 2; VDDA drop 24.12 mV | schematic and flow netlist, S4 load (`--at mr=2`) |
 | read-path current at the threshold (fuse path, SN's mirror share less the bleed) | 100, 150, 50 | uA | normal, margin-low, margin-high, nominal: 4 VREF / R of the mode | design |
-| analog supply current in power-down | 177.72 | nA | ff_hot, header gate at VDD, every mode | schematic, L pd (limit 200) |
-| VDDA drop while loading | 28.50 | mV | tt, peaks included | schematic, L load (project row 30 mV) |
-| VDDD current while loading | 74.85 | uA | typical Liberty, 1.2 V, 25 C, 10 MHz | flow, L flow (OpenSTA power report) |
-| VDDD current idle, clock running | 2.79 | uA | the same, PD low after the load, from a dump of the routed netlist | flow, L flow (project row 5 uA; 70.5 uA before the clock gate, H) |
-| model's I_LOAD and I_PD | 303.8 uA and 177.7 nA | | the load bench at tt and the pd bench at ff_hot, as the model's defaults | model parameters from L |
+| analog supply current in power-down | 177.72 | nA | ff_hot, header gate at VDD, every mode | schematic, P3 pd (limit 200) |
+| VDDA drop while loading | 26.76 | mV | tt, peaks included | schematic, P3 load (project row 30 mV) |
+| VDDD current idle, clock running | 2.85 | uA | typical Liberty, PD low after the load, from a dump of the routed netlist | flow, P3 flow (project row 5 uA) |
+| model's I_LOAD and I_PD | 273.1 uA and 177.7 nA | | the load bench's VDD part at tt and the pd bench at ff_hot, as the model's defaults; the model has no VDDD | model parameters from S4 and P3 |
 
-The 320 uA of row 5 and the 30 mV header budget hold for the normal load, the one after
-every power-down. A margin-low read, made at test, draws 45 uA more and drops VDDA by 30.9 mV
-at tt; no row covers the margin modes' supply current.
+The 320 uA of row 5 and the 30 mV header budget hold for the normal load, the one after every
+power-down. A margin-low read, made at test, draws 352.01 uA at tt, 32 uA over row 5's figure,
+and drops VDDA by 29.35 mV; no row covers the margin modes' supply current.
 
-The loading current rose from 291.74 uA (H) with the settle wait cut from ten cycles to four,
-which most likely leaves fewer of the low-current settle cycles in the mean from PD falling
-to READY. The VDDD current while loading assumes SA_Q toggling every second cycle and the
-other nets as OpenSTA propagates them from the registers, which is about 2.5 times what a
-transistor simulation of the kit's flip-flops gives per flop, so it is an upper estimate.
-The idle figure comes from the routed netlist's own activity over 100 idle cycles: with the
-clock gate closed only the synchroniser and the clock tree up to the gate toggle.
+Both VDDD figures come from the routed netlist's own switching, dumped in a gate-level run with
+the flow's typical delays and read by OpenSTA: one load with every fuse intact (SA_Q low), and
+100 idle cycles after a load. Every flop of the sequencer but the two-flop synchroniser sits
+behind a gated-clock cell, and only the counter and the column selects take every edge of a
+load; the shadow register takes one word of eight bits at a time. Before these gates and the
+60 kohm SN-to-PG resistor the same benches gave 383.23 uA (VDD 303.82, VDDD 79.41, S4). No
+transistor-level run of the sequencer's cells was made here.
 
 ## Area
 
 | part | area | source |
 |---|---|---|
-| mirror core (7 x 7 units, R_REF, R_ML, R_MH, rings) | 3240.9 um^2 | extracted layout, L mirror (mirror_core.area_um2) |
-| clamp OTA, one of two (ota5t) | 2757.2 um^2 | extracted layout, L ota5t |
-| comparator | 1359.4 um^2 | extracted layout, L comparator |
-| sequencer, cells (with the clock gate) | 10111.7 um^2 | flow, L flow |
-| sequencer, core | 16166.3 um^2 (die 170 x 170 um with its power ring) | flow, L flow |
+| mirror core (7 x 7 units, R_REF, R_ML, R_MH, rings) | 3240.9 um^2 | extracted layout, P3 mirror (mirror_core.area_um2) |
+| clamp OTA, one of two (ota5t) | 2757.2 um^2 | extracted layout, P3 ota5t |
+| comparator | 1359.4 um^2 | extracted layout, P3 comparator |
+| sequencer, cells (with its eleven gated-clock cells) | 11555.9 um^2 | flow, P3 flow |
+| sequencer, core | 16166.3 um^2 (die 170 x 170 um with its power ring) | flow, P3 flow |
 | other analog blocks (array, mux, clamp, header, margin_sw) | not drawn | no new estimate: the earlier one (about 11500 um^2 for every undrawn block, device footprints doubled for wiring) held the OTA and comparator and predates the larger header and bleeds |
 
 ## Plots
@@ -190,6 +191,6 @@ clock gate closed only the synchroniser and the clock tree up to the gate toggle
 
 ![comparator layout](plots/comparator.png)
 
-The threshold, read and mirror plots are drawn by doc/plots/make_plots.py from G's run
+The threshold, read and mirror plots are drawn by doc/plots/make_plots.py from P3's run
 folders (schematic, drawn blocks extracted), the yield plot by benches/model_yield.py from Y
 (model), and the layouts by layout/plot_layout.py from the built GDS.

@@ -19,8 +19,8 @@ modes, the clock gate, N_SETTLE at 4), made on its branches and on main before i
 run L; J, K and L are the clean-clone `.ci/run`s of that stage (L the last; J and K in
 doc/design_review.rst, CI time). S4 are the `signoff sim` runs, scratch copies and scratch
 flows of the load-current stage (row 5 with VDDD, the gated shadow register, the 60 kohm
-SN-to-PG resistor, N_SETTLE at 5), and P is its clean-clone `.ci/run`, whose figures the
-README gives.
+SN-to-PG resistor, N_SETTLE at 5), and P1, P2 and P3 are its clean-clone `.ci/run`s (P3 the
+last, whose figures the README gives).
 
 ## Fuse array and fuse bank
 
@@ -790,7 +790,8 @@ those paths keep the harder predecessor only. It takes 90 to 106 s a corner.
 
 - read_body.inc holds what read.sp and read_b.sp share. Each deck includes the cells, its
   fuse pattern (fuse k from fs<k> to ground) and then read_body.inc, and sets its PD
-  waveform and .tran (1 ns step ceiling).
+  waveform and .tran (1 ns step ceiling, reltol 1e-4; see the failure note on CI's time in
+  the load-current stage).
 - The patterns are benches/patterns/read_a.csv and read_b.csv. `make build` writes each as
   an .inc with `python3 benches/patterns/gen_fuses.py PATTERN.csv > PATTERN.inc`, which
   gives each site either the kit's rsil link at drawn size or a bench resistor.
@@ -1543,4 +1544,26 @@ folders are under build/signoff/ and are not committed.
 - Run: load at tt 304.07 uA, VDD 273.09 and VDDD 30.98 uA, vdda_drop 26.76 mV (S4); the other
   rows as before at the corners run (read at ss_cold and ff_hot, margin_decisions at sf_cold,
   stab_read at fs_hot, stab_replica at tt, pd_load at ff_hot, threshold at all five corners
-  in a scratch copy, S4), then P.
+  in a scratch copy, S4), then P1 to P3.
+
+## CI over its 30 minutes in the load-current stage
+
+- Symptom: the clean-clone run P1 took 34.8 minutes and 209.3 CPU-minutes, and its sign-off
+  failed on the planted READY fault, whose patch no longer applied to the gated RTL.
+- Cause: the eleven whole-circuit runs (read and read_b at five corners, load) took 670 to
+  813 s each beside six other jobs, two rounds of them in the spec check's 1596 s. A read at
+  tt took 617 s on this tree and 625 s on the tree before this stage, side by side (S4), so
+  the circuit did not slow it, and the fifth settle cycle adds 1 to 2 % to each long run.
+  margin_decisions at tt alone took 178 s on both trees, where the margin stage gave it 90
+  to 106 s a corner, so this machine runs the same work far slower than L's did.
+- Attempts: reltol 5e-4 in read_body.inc and load.sp (P2, commit 36d2a30) took a third fewer
+  time points, moved no figure of CI's reads and load by more than 0.07 ns, 0.4 mV or 0.01 uA,
+  and gave 35.9 minutes and 200.8 CPU-minutes; but the whole margin-low read at sf_cold
+  (review) stopped there on "Timestep too small" at 5.5 us, and read at ss_cold did the same
+  at 1e-3. KLU cut a read by 12 % but logged a singular matrix on a noise node of the
+  comparator, which voids a run.
+- Fix: the planted bugs rewritten for the gated RTL (seq_ready_early adds its early step to
+  the control gate's enable too). reltol is back at 1e-4, since every whole read runs there.
+  CI's time stays on signoff/pending: every bench holds rows, and no regrouping brings the
+  eleven long runs below two rounds of seven jobs.
+- Run: P1, P2, then P3.
