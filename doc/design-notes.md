@@ -552,8 +552,8 @@ edges, because a clocked flop draws about 0.5 uA at 10 MHz whether its data move
 
 Only the counter and COL take every gclk edge. The enables repeat conditions that the D
 logic keeps, so each dropped edge is one at which D equals Q. Over a load with every fuse
-intact the routed block draws 79.4 uA from VDDD without these gates and 29.1 uA with them
-(the routed netlist's own dump, typical Liberty, S4).
+intact the routed block draws 79.4 uA from VDDD without these gates (S4) and 30.98 uA with
+them (P3, the load bench), both from the routed netlist's own dump at the typical Liberty.
 
 PD clears every flop at once, with or without a clock. WL, COL, SA_CLK, EN and READY go low,
 HDR_N goes high and Q goes to 0. Only s1 samples a 1 when PD is released, and the other
@@ -591,13 +591,14 @@ The whole-circuit benches run the sequencer inside ngspice through d_cosim and I
 - The delays are set in the file because XSPICE defaults to 1 ns. The input bridge takes
   10 ps, the logic 100 ps from clock to output (in the model card), and the output bridge
   only its ramp.
-- The routed sequencer is slower than that estimate. With the clock gate, the routed STA at
-  slow with the 5 % derate puts the last WL or COL change 1.573 ns after the falling edge and
-  SA_CLK 1.140 ns after the rising edge (fast: 0.665 and 0.483 ns; S3, flow). Against the
-  0.1 ns of the d_cosim card on both, the settling before the strobe loses 0.433 ns, so the
-  least settling of the read, 37.133 ns at ss_cold (S3, read), becomes about 36.70 ns against
-  the 35 ns row. This is arithmetic on the two runs, not a simulation with the routed delays.
-  Before the gate, CLK to WL was 1.32 ns at slow.
+- The routed sequencer is slower than that estimate. With its eleven gated-clock cells, the
+  routed STA at slow with the 5 % derate puts the last WL or COL change 1.695 ns after the
+  falling edge and SA_CLK 1.088 ns after the rising edge (fast: 0.718 and 0.456 ns; P3,
+  flow). Against the 0.1 ns of the d_cosim card on both, the settling before the strobe loses
+  0.607 ns, so the least settling of the read, 37.108 ns at ss_cold (P3, read), becomes about
+  36.50 ns against the 35 ns row. This is arithmetic on the two runs, not a simulation with
+  the routed delays. With one clock gate CLK to WL was 1.573 ns at slow (S3), before it
+  1.32 ns.
 
 ## Sequencer flow
 
@@ -663,7 +664,7 @@ name of the clock gate's instance, with a '.' inside an escaped name, as two lev
 copies of netlist and SDF (benches/gate_sim.py) drop the conditions and rename that instance
 and every such net, and each dump is renamed back, scopes and variables, before OpenSTA reads
 it. Both benches pass at both corners
-with 0 failures and 0 unknown outputs (S3, seq_gate).
+with 0 failures and 0 unknown outputs (P3, seq_gate, with the eleven gated-clock cells).
 
 ## Real-number model
 
